@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed twice against the specification and the locked limits, by people with no part in it. The first review (DR1 to DR11) worked its failing cases by hand from the kit's model cards and Liberty files. The second (DR12 to DR15) worked four more cases by reading only, and each was then run as the shortest simulation that shows it. The table keeps the failing case, its severity, the fix, and the test or run that covers it now. "Not yet" names the part that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 26 26
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1 stage swing
+     - tt and ff_hot at cmpos 0 and 1. An output on one pair's drain stops near the pair's common source, so no single threshold downstream serves both common-mode ends above about 3 V.
+     - serious
+     - Each stage sums both pairs' currents into rail-referenced mirrors on one high-impedance output.
+     - stage bench (swing_high_mv, swing_low_mv) at every corner and cmpos 0, 0.5 and 1; function_tt at cmpos 0 and 1
+   * - DR2 down-shifter split
+     - ss_cold and fs_cold. An hv inverter on VDD pulls up with at most 1.08 V of gate drive, which alone costs several percent of duty.
+     - serious
+     - drico_lsdrv pulls down only, with hv NMOS on both polarities into an lv cross-coupled load.
+     - lsdrv bench (split_ps, delay_ns) at every corner; the opposite-supply crossings run once outside CI (DR8)
+   * - DR3 weak merge
+     - fs_cold at cmpos 1. A latch after squaring closes the gap between the stages' edges by only tens of ps, and in a slow ramp it moves the later trip by at most half its hysteresis.
+     - serious
+     - The weak latch sits on the stage outputs before squaring. No merge credit is taken for offset.
+     - clk bench prints merge_ps and the delay of each edge; stage bench prints each stage's own split; offset row on the whole receiver
+   * - DR4 current against slow delay
+     - ss_cold at cmpos 0. About 45 uA in one half of the stage slews its output node too slowly for 0.75 ns.
+     - serious
+     - Stage budgets are set at a slow corner, a common-mode end and one half conducting.
+     - stage bench delay_ns at ss_cold and ss_hot, cmpos 0 and 1; current row
+   * - DR5 CI time
+     - A 2-core machine. Long fine-step ramps exceed the CI limit on their own.
+     - serious
+     - Ramp over 400 ns each way at 0.5 ns, start-up at 1 ns outside the cycles, clk at 5 ps, and a CPU cap for each bench.
+     - one timed whole CI run, recorded in the README
+   * - DR6 loop without crossover
+     - Every corner at cmpos 0. The NMOS half carries only subthreshold current, its loop gain never reaches 0 dB, and a phase-margin measure with no crossing voids the run.
+     - moderate
+     - Each self-bias loop has its own break ports. A loop without a 0 dB crossing prints 180 degrees with its peak gain, and the loops that cross are judged.
+     - loop bench at cmpos 0, 0.5 and 1 at every corner; measurement tests on a known 60 degree loop, a loop with no crossing and garbled files
+   * - DR7 termination switch
+     - ss_cold, 2.5 V, common mode 1.3 to 1.4 V. With its well on VDDIO the switch PMOS is nearly off and the termination reaches 140 to 176 ohm.
+     - moderate
+     - The switch PMOS sits in its own n-well tied to the termination centre node.
+     - term bench (term_min_ohm, term_max_ohm) over the common-mode range, 1.4 V included, at every corner
+   * - DR8 opposite supplies
+     - fs at -40 C with VDDIO 3.6 V and VDD 1.08 V, and sf at -40 C with VDDIO 2.5 V and VDD 1.32 V. Neither is a corner.
+     - moderate
+     - Both join the once-per-block crossing runs outside CI.
+     - lsdrv bench at both crossings, run once and recorded in doc/notes
+   * - DR9 modes never run
+     - TERM_EN low and ACC_EN high are never simulated, and nothing prints the termination, the divider or the output edges.
+     - moderate
+     - Project rows for toggling unterminated and AC-coupled at every corner, and block benches for the termination, divider, edges and hysteresis.
+     - rows toggle_unterminated and toggle_ac_coupled; term and combiner benches; edge_ps in the clk bench
+   * - DR10 planted latch fault
+     - ss_cold and fs_cold. A latch sized like the stage output still flips every cycle, only later, so no row moves.
+     - moderate
+     - Plant a latch several times stronger than the stage output, and try it once before declaring it.
+     - not yet: the strong-latch fault entry, listed in signoff/pending
+   * - DR11 drawn core unjudged
+     - Kind models has no DRC, LVS or extraction check, so a missing contact in the drawn core would not be caught.
+     - moderate
+     - The drawn core gets a configuration of kind analog of its own, where DRC, LVS, extraction and the layout fault live.
+     - not yet: signoff/drico_core.toml and its fault come with the layout, listed in signoff/pending

@@ -1,0 +1,17 @@
+* DRICO top level
+
+.subckt drico INP INN TERM_EN ACC_EN CLK_OUT VDDIO VDD VSS
+
+xterm INP INN TERM_EN ACC_EN VDDIO VSS drico_term
+xcore INP INN y yb VDDIO VSS drico_core
+xlsdrv y yb CLK_OUT VDD VSS drico_lsdrv
+
+* WIRE LOADS
+* Pads to termination and core, core to level shifter, driver to the clock buffer.
+cwire_inp INP VSS 20f
+cwire_inn INN VSS 20f
+cwire_y y VSS 10f
+cwire_yb yb VSS 10f
+cwire_clk CLK_OUT VSS 10f
+
+.ends drico
