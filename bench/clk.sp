@@ -38,7 +38,7 @@ rext inp inn {ac_on > 0.5 ? 100 : 1e12}
 
 * RECEIVER AND LOAD
 xdut inp inn term_en acc_en clk_out vddio vdd 0 drico
-xload clk_out load vddload 0 sg13g2_buf_16
+xload load clk_out vddload 0 sg13g2_buf_16
 cload load 0 200f
 
 .save v(inp) v(inn) v(clk_out) v(xdut.xcore.a) v(xdut.xcore.b) i(vvddio) i(vvdd)

@@ -24,7 +24,7 @@ rsrcn srcn inn 50 noisy=0
 
 * RECEIVER AND LOAD
 xdut inp inn term_en acc_en clk_out vddio vdd 0 drico
-xload clk_out load vddload 0 sg13g2_buf_16
+xload load clk_out vddload 0 sg13g2_buf_16
 cload load 0 200f
 
 .control
