@@ -12,8 +12,9 @@ DRICO clk bench: whole receiver toggling for 24 cycles
 .param ac_on = {coupling}
 .param period = {1u/fclk}
 .param ramp = {200p/0.6}
-.param delay = 1n
+.param delay = {1n + ac_on*period}
 .param tstop = {delay + 24.3*period}
+.param tlow = {delay - period/2 + (1 - ac_on)*period}
 
 * SUPPLIES
 * The clock buffer has its own source, so its current is not counted.
@@ -26,8 +27,12 @@ vacc_en acc_en 0 {ac_on*vddio}
 * SOURCE
 * Trapezoid of +/-50 mV on each side behind 50 ohm. With coupling = 1 the pins are coupled
 * through 10 nF and terminated by an external 100 ohm resistor.
-vsrcp srcp 0 pulse({vcm - 0.05} {vcm + 0.05} {delay} {ramp} {ramp} {period/2 - ramp} {period})
-vsrcn srcn 0 pulse({vcm + 0.05} {vcm - 0.05} {delay} {ramp} {ramp} {period/2 - ramp} {period})
+* The coupled source starts at its mean, so the capacitors hold no differential charge,
+* and steps to its low level half a period before the first rising edge.
+vsrcp srcp0 0 pulse({vcm - 0.05} {vcm + 0.05} {delay} {ramp} {ramp} {period/2 - ramp} {period})
+vsrcn srcn0 0 pulse({vcm + 0.05} {vcm - 0.05} {delay} {ramp} {ramp} {period/2 - ramp} {period})
+vstartp srcp srcp0 pwl(0 {ac_on*0.05} {tlow} {ac_on*0.05} {tlow + ramp} 0)
+vstartn srcn srcn0 pwl(0 {-ac_on*0.05} {tlow} {-ac_on*0.05} {tlow + ramp} 0)
 rsrcp srcp padp 50
 rsrcn srcn padn 50
 ccoupp padp inp 10n

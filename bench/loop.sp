@@ -4,8 +4,8 @@ DRICO loop bench: loop gain of each self-bias loop at the trip point
 
 * CONDITIONS
 * Four copies of the core, each with one self-bias loop opened by a test source between
-* its bias node and its tail gate. A tail gate is a high-impedance node, so voltage
-* injection alone gives the loop gain. Each copy drives its level shifter, which loads
+* its bias node and the gate that it drives (a follower gate of a few fF inside the
+* stage), so voltage injection alone gives the loop gain. Each copy drives its level shifter, which loads
 * the clock output with one buffer input and its wire.
 .param cmfrac = {cmpos}
 .param vcm = {0.3 + cmfrac*(vddio - 0.6)}

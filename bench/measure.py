@@ -186,14 +186,15 @@ def clk_figures(table, vdd, fclk_mhz, skip=4, cycles=20):
                     raise MeasureError(f"no 20-80 % edge around {at:.4g} s")
                 edges.append(edge)
         figures["edge_ps"] = 1e12 * max(edges)
-    if "va" in table and "vb" in table:
+    if good and "va" in table and "vb" in table:
         merged = [a - b for a, b in zip(column(table, "va"), column(table, "vb"))]
-        figures.update(merge_figures(t, vin, merged, judged, period))
+        figures.update(merge_figures(t, vin, merged, good, period))
     return figures
 
 
 def merge_figures(t, vin, merged, judged, period):
-    """Time from each input crossing to the next crossing of A and B, both edges."""
+    """Time from each input crossing to the next crossing of A and B, both edges, over the
+    cycles given (the good ones)."""
     rises = crossings(t, merged, 0.0, +1)
     falls = crossings(t, merged, 0.0, -1)
     input_falls = crossings(t, vin, 0.0, -1)

@@ -132,6 +132,22 @@ def test_merge_figures_known_answer():
     assert figures["merge_split_ps"] == pytest.approx(150.0, abs=5)
 
 
+def test_merge_skips_bad_cycles_and_still_counts_them():
+    table = clock_table(drop=(8,))
+    times = table["time"]
+    edges = []
+    for k in range(25):
+        if k == 8:
+            continue
+        edges += [k * PERIOD + 1e-9 + 0.3e-9, k * PERIOD + 1e-9 + PERIOD / 2 + 0.45e-9]
+    a = trapezoid(times, edges, 0.0, 3.3, 300e-12)
+    table["va"] = a
+    table["vb"] = [3.3 - v for v in a]
+    figures = measure.clk_figures(table, 1.2, 100.0)
+    assert figures["bad_cycles"] == 1
+    assert figures["merge_fall_ps"] == pytest.approx(450.0, abs=3)
+
+
 # WORST PICK
 
 @pytest.mark.parametrize("values, expected", [
