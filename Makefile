@@ -32,16 +32,17 @@ check: netlist test signoff
 
 # Clock bench at typical, all three common modes
 clk: netlist
-	signoff sim signoff/drico.toml clk --corner tt --at cmpos=0,0.5,1 --at fclk_mhz=100
+	signoff sim signoff/drico.toml clk --corner tt --at cmpos=0,0.5,1 --at fclk_mhz=100 \
+	  --at termination=1 --at coupling=0 --samples 0
 
 # Fine common-mode sweep of the clock and loop benches at every corner (recorded, not in CI)
 sweep-cmpos: netlist
 	@mkdir -p doc/sweeps
 	for corner in $(CORNERS); do \
 	  signoff sim signoff/drico.toml clk --corner $$corner --at cmpos=$(SWEEP_CMPOS) --at fclk_mhz=100 \
-	    > doc/sweeps/clk_$$corner.txt 2>&1; \
+	    --at termination=1 --at coupling=0 --samples 0 --out build/sweep > doc/sweeps/clk_$$corner.txt 2>&1; \
 	  signoff sim signoff/drico.toml loop --corner $$corner --at cmpos=$(SWEEP_CMPOS) \
-	    > doc/sweeps/loop_$$corner.txt 2>&1; \
+	    --samples 0 --out build/sweep > doc/sweeps/loop_$$corner.txt 2>&1; \
 	done
 
 clean:

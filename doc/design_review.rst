@@ -20,12 +20,12 @@ The plan was reviewed twice against the specification and the locked limits, by 
    * - DR2 down-shifter split
      - ss_cold and fs_cold. An hv inverter on VDD pulls up with at most 1.08 V of gate drive, which alone costs several percent of duty.
      - serious
-     - drico_lsdrv pulls down only, with hv NMOS on both polarities into an lv cross-coupled load.
+     - drico_lsdrv drives its lv nodes with hv NMOS only, on both polarities. Pull-downs alone into the lv cross-coupled load gave 0.33 ns at ss_cold, so hv source followers from VDD now pull each node up, with the lv pair kept as a keeper. No hv PMOS is used on the core side.
      - lsdrv bench (split_ps, delay_ns) at every corner; the opposite-supply crossings run once outside CI (DR8)
    * - DR3 weak merge
      - fs_cold at cmpos 1. A latch after squaring closes the gap between the stages' edges by only tens of ps, and in a slow ramp it moves the later trip by at most half its hysteresis.
      - serious
-     - The weak latch sits on the stage outputs before squaring. No merge credit is taken for offset.
+     - The weak latch sits on the stage outputs before squaring. No merge credit is taken for offset. The latch is current-starved to about 7% of the stage drive, because a quarter of the drive gave 17 mV of hysteresis at ss_cold.
      - clk bench prints merge_ps and the delay of each edge; stage bench prints each stage's own split; offset row on the whole receiver
    * - DR4 current against slow delay
      - ss_cold at cmpos 0. About 45 uA in one half of the stage slews its output node too slowly for 0.75 ns.
@@ -40,7 +40,7 @@ The plan was reviewed twice against the specification and the locked limits, by 
    * - DR6 loop without crossover
      - Every corner at cmpos 0. The NMOS half carries only subthreshold current, its loop gain never reaches 0 dB, and a phase-margin measure with no crossing voids the run.
      - moderate
-     - Each self-bias loop has its own break ports. A loop without a 0 dB crossing prints 180 degrees with its peak gain, and the loops that cross are judged.
+     - Each self-bias loop has its own break ports. A loop without a 0 dB crossing prints 180 degrees with its peak gain, and the loops that cross are judged. In the stage as built each tail is set by a Vgs/R reference that does not pass through the input pairs, so every loop conducts at every common mode.
      - loop bench at cmpos 0, 0.5 and 1 at every corner; measurement tests on a known 60 degree loop, a loop with no crossing and garbled files
    * - DR7 termination switch
      - ss_cold, 2.5 V, common mode 1.3 to 1.4 V. With its well on VDDIO the switch PMOS is nearly off and the termination reaches 140 to 176 ohm.
