@@ -67,3 +67,23 @@ The plan was reviewed twice against the specification and the locked limits, by 
      - moderate
      - The drawn core gets a configuration of kind analog of its own, where DRC, LVS, extraction and the layout fault live.
      - not yet: signoff/drico_core.toml and its fault come with the layout, listed in signoff/pending
+   * - DR12 merge with unequal stage edges
+     - ss_cold at cmpos 0. Each stage output falls through one mirror and rises through two, so after every input edge A and B are both low for about 0.3 ns and Y and YB overlap. A CLK_OUT taken from one lv node copies one stage's two delays. In the lsdrv bench that gave 316 ps of split with a 300 ps overlap, while merge_ps still looked perfect.
+     - serious
+     - A C-element in drico_lsdrv takes both lv nodes and moves CLK_OUT only on the later of them, so both CLK_OUT edges wait for the same kind of event.
+     - lsdrv bench split_overlap_ps and split_underlap_ps (300 ps each way) at every corner; duty row on the whole receiver
+   * - DR13 AC coupling without termination
+     - TERM_EN low, ACC_EN high. A divider tapped at the termination centre node is cut off from both pins by the open switch, so behind the coupling capacitors the pins drift with leakage. No planned row runs this mode.
+     - moderate
+     - The divider reaches INP and INN through separate equal rhigh resistors and its own switches, independent of the termination switch. The centre-node form was not simulated.
+     - row toggle_ac_coupled (10 nF coupling, 100 ohm across the pins outside, TERM_EN low, ACC_EN high) at every corner; term bench divider figures
+   * - DR14 common-mode handover
+     - The rows ran cmpos 0, 0.5 and 1 only, where each pair is fully off or fully on. Poor margin, delay or duty where a pair turns on would pass every row.
+     - moderate
+     - make sweep-cmpos runs clk and loop over 17 common modes at every corner and is recorded in doc/sweeps. It found no failure inside the handover regions. The worst points are held as rows.
+     - rows toggle_handover, duty_handover and delay_handover at cmpos 0.1 and 0.85, and loop_margin_handover at cmpos 0.15, 0.75 and 0.85
+   * - DR15 extracted core hides the loops
+     - Once drico_core is the listed leaf, its loop-break ports are joined inside it, the loop bench cannot open a loop, the planted stage and combiner faults no longer reach the rows, and the mismatch rows run extracted while the specification asks for the schematic.
+     - moderate
+     - When the layout lands, a second configuration of kind models keeps drico_stage and drico_combiner as schematic leaves and runs the loop, mismatch and block benches and both circuit faults. drico.toml keeps the extracted-core rows.
+     - not yet: the layout and the schematic configuration, listed in signoff/pending
