@@ -20,7 +20,7 @@ The plan was reviewed twice against the specification and the locked limits, by 
    * - DR2 down-shifter split
      - ss_cold and fs_cold. An hv inverter on VDD pulls up with at most 1.08 V of gate drive, which alone costs several percent of duty.
      - serious
-     - drico_lsdrv drives its lv nodes with hv NMOS only, on both polarities. Pull-downs alone into the lv cross-coupled load gave 0.33 ns at ss_cold, so hv source followers from VDD now pull each node up, with the lv pair kept as a keeper. No hv PMOS is used on the core side.
+     - drico_lsdrv pulls down only, with hv NMOS on both polarities into an lv cross-coupled PMOS load, and a C-element waits for both lv nodes before it moves CLK_OUT.
      - lsdrv bench (split_ps, delay_ns) at every corner; the opposite-supply crossings run once outside CI (DR8)
    * - DR3 weak merge
      - fs_cold at cmpos 1. A latch after squaring closes the gap between the stages' edges by only tens of ps, and in a slow ramp it moves the later trip by at most half its hysteresis.

@@ -11,38 +11,26 @@ C {devices/opin.sym} -380 20 0 0 {name=p3 lab=Y}
 C {devices/iopin.sym} -400 60 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -400 100 0 0 {name=p5 lab=VSS}
 T {DOWN SHIFTER} -60 -160 0 0 0.3 0.3 {}
-T {hv NMOS on both polarities, gates on the full VDDIO swing. M3 and M4 are source followers from VDD, so each lv node is driven up and down directly and no edge waits for the PMOS pair to regenerate. M5 and M6 only hold the nodes while A and AB are both low.} -60 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {hv NMOS pull-downs only, one on each polarity, gates on the full VDDIO swing. The lv PMOS pair M5 and M6 pulls the other node up and holds both while A and AB are both low.} -60 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {W 1.5u: X low within 40 ps of the input crossing at ss_hot, wins over M3 while A and AB overlap} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M2 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W 5u: wins against M5 with room to spare, 0.35 ns at ss_hot; wider buys little and loads the combiner} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M2 l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=AB}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {equal to M1} 240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l9 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=AB}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l11 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {W 1u: two thirds of M1, so X stays low while A and AB overlap, 33 ps split at ff_hot with 300 ps overlap} 540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 920 30 0 1 {name=l15 sig_type=std_logic lab=XB}
-C {devices/lab_pin.sym} 920 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {equal to M3} 840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l18 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l19 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {W 0.5u: holds X and XB, a third of M1 in drive} -60 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 160 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 2u: pulls the released node up once the other falls; 2.5u loses the overlap fight at ss_hot} -60 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 160 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 160 0 0 {name=l22 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 320 190 0 1 {name=l23 sig_type=std_logic lab=XB}

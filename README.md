@@ -2,7 +2,7 @@
 
 DRICO is a duty-restored differential reference-clock receiver on IHP SG13G2. It takes a low-swing differential clock on the 2.5 to 3.6 V I/O supply (VDDIO) and delivers a 1.2 V core clock whose duty cycle stays within 50 ± 3% over process, supply, temperature, input common mode and mismatch.
 
-A rail-to-rail receiver usually makes its rising edge with one device type and its falling edge with the other, so its duty cycle moves with every corner. DRICO uses two identical complementary self-biased stages, the second with its inputs swapped, so every output edge is made once by each stage. A weak cross-coupled inverter pair merges the two stage outputs where they cross, before squaring. The level shifter then carries both polarities to the core supply with hv NMOS devices only and waits for both before it moves CLK_OUT.
+A rail-to-rail receiver usually makes its rising edge with one device type and its falling edge with the other, so its duty cycle moves with every corner. DRICO uses two identical complementary self-biased stages, the second with its inputs swapped, so every output edge is made once by each stage. A weak cross-coupled inverter pair merges the two stage outputs where they cross, before squaring. The level shifter then carries both polarities to the core supply through hv NMOS pull-downs only and waits for both before it moves CLK_OUT.
 
 ```
             VDDIO domain (sg13_hv)                                  VDD domain
@@ -87,7 +87,7 @@ CI runs `.ci/run`, which installs what the checks use and runs `make check`. `ma
 | drico_term | INP INN TERM_EN ACC_EN VDDIO VSS | xschem | 100 Ω rppd termination switched by TERM_EN, with the switch PMOS in its own well on the centre node. rhigh divider to VDDIO/2, switched by ACC_EN, feeding each pin through its own resistor. Both low leave the input high-impedance. |
 | drico_stage | INP INN OUT VDDIO VSS NBIAS NTAIL PBIAS PTAIL | xschem | Complementary stage. Both input pairs sum into rail-referenced mirrors on one output. Each tail is set by its own Vgs/R reference. Each reference loop is broken between NBIAS and NTAIL (PBIAS and PTAIL), and drico_core joins them. |
 | drico_combiner | A B Y YB VDDIO VSS | xschem | Current-starved cross-coupled inverters on A and B, then matched squaring inverters. Y follows A. |
-| drico_lsdrv | A AB Y VDD VSS | xschem | hv NMOS pull-downs and source followers into an lv keeper pair, a C-element that waits for both polarities, and the CLK_OUT driver. |
+| drico_lsdrv | A AB Y VDD VSS | xschem | hv NMOS pull-downs on both polarities into an lv cross-coupled PMOS load, a C-element that waits for both polarities, and the CLK_OUT driver. |
 | drico_core | INP INN Y YB VDDIO VSS | SPICE, spice/drico_core.spice | Stage A on (INP, INN), stage B on (INN, INP), combiner. |
 | drico | INP INN TERM_EN ACC_EN CLK_OUT VDDIO VDD VSS | SPICE, spice/drico.spice | Top level. CLK_OUT is high when INP is above INN. |
 
