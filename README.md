@@ -19,28 +19,28 @@ INN --+---| CM divider|   +---------+     | matched    |     |  lv merge,   |
 
 ## Results
 
-Every figure below comes from the CI run of commit 05db807 on 2026-12-25 (`bash .ci/run` in a fresh clone, 8 cores), which ran `signoff run signoff/drico.toml` whole. Every figure is from the schematic, with estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification holds on the extracted core are shown on the schematic only. The clock bench runs at 100 MHz with 100 mVppd at the pins unless noted.
+Every figure below comes from the CI run of commit 6dd5f5b on 2026-12-25 (`bash .ci/run` in a fresh clone, 8 cores), which ran `signoff run signoff/drico.toml` whole. Every figure is from the schematic, with estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification holds on the extracted core are shown on the schematic only. The clock bench runs at 100 MHz with 100 mVppd at the pins unless noted.
 
 | Row | Limit | Worst figure (schematic) | Where | Status |
 |---|---|---|---|---|
 | function_tt, bad cycles at tt | 0 | 0 | tt, cmpos 0, 0.5 and 1 | met |
 | toggle, bad cycles | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | met |
-| duty | 47 to 53% | 50.05 to 50.38% | worst at ff_hot, cmpos 0 | met on the schematic |
-| duty_mismatch, 30 samples | 47 to 53% | 46.47 to 55.98% | tt, cmpos 1 | missed, 10 of 90 samples outside |
-| delay | 1.5 ns | 1.10 to 2.08 ns | worst at ss_hot, cmpos 0 | missed at 10 of 15 points |
-| offset sigma, 30 samples | 8 mV | 4.69 mV | tt, cmpos 1 | met |
-| current at 1.65 V common mode | 1.2 mA | 0.854 mA | tt, cmpos 0.5 | met |
-| current at the common-mode ends (stretch) | 1.2 mA | 0.50 to 0.57 mA | tt, cmpos 0 and 1 | reported |
+| duty | 47 to 53% | 49.94 to 50.08% | worst at ff_hot, cmpos 0 | met on the schematic |
+| duty_mismatch, 30 samples | 47 to 53% | 45.97 to 56.25% | tt, cmpos 1 | missed, 8 of 90 samples outside |
+| delay | 1.5 ns | 1.18 to 2.16 ns | worst at ss_hot, cmpos 0 | missed at 11 of 15 points |
+| offset sigma, 30 samples | 8 mV | 4.66 mV | tt, cmpos 1 | met |
+| current at 1.65 V common mode | 1.2 mA | 0.871 mA | tt, cmpos 0.5 | met |
+| current at the common-mode ends (stretch) | 1.2 mA | 0.52 to 0.59 mA | tt, cmpos 0 and 1 | reported |
 | startup, bad cycles from the third | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | met |
 | loop_margin | 60 deg | 69.4 deg | tt, cmpos 1 | met |
 | model_delay | 10% | none | | model not built |
 | jitter, estimate from .noise (stretch) | 1 ps | 0.161 ps | tt, cmpos 0.5 | met |
-| toggle_250, bad cycles (stretch) | 0 | 0 | every corner | met on the schematic |
+| toggle_250, bad cycles (stretch) | 0 | 0 to 20 | 20 at ss_hot, cmpos 0 and 1, where the delay passes half the period | missed at 2 of 15 points |
 | toggle_unterminated (project) | 0 | 0 | every corner, TERM_EN low, 200 mVppd at the pins | met |
 | toggle_ac_coupled (project) | 0 | 0 | every corner, TERM_EN low, ACC_EN high | met |
 | toggle_handover (project) | 0 | 0 | every corner, cmpos 0.1 and 0.85 | met |
-| duty_handover (project) | 47 to 53% | 50.04 to 50.22% | ff_hot, cmpos 0.1 | met |
-| delay_handover (project) | 1.5 ns | 1.37 to 2.05 ns | ss_hot, cmpos 0.1 | missed |
+| duty_handover (project) | 47 to 53% | 49.96 to 50.07% | ss_cold, cmpos 0.85 | met |
+| delay_handover (project) | 1.5 ns | 1.46 to 2.15 ns | ss_hot, cmpos 0.1 | missed at 8 of 10 points |
 | loop_margin_handover (project) | 60 deg | 68.7 deg | tt, cmpos 0.85 | met |
 
 Block budgets from the same run, as stretch rows at every corner:
@@ -48,19 +48,19 @@ Block budgets from the same run, as stretch rows at every corner:
 | Block figure | Budget | Range over the corners | Status |
 |---|---|---|---|
 | stage swing past the combiner threshold | 300 mV | 1020 to 1623 mV | met |
-| stage delay | 0.75 ns | 0.74 to 1.58 ns | missed |
-| stage own split | 100 ps | 9 to 142 ps | missed at fs_cold and ff_hot |
-| combiner delay | 0.2 ns | 0.10 to 0.24 ns | missed at ss_cold and ss_hot |
-| combiner split | 60 ps | 0.1 to 0.4 ps | met |
-| combiner hysteresis, referred to the pins through a stage model | 10 mV | 3.5 to 6.8 mV | met |
-| lsdrv delay | 0.3 ns | 0.14 to 0.30 ns | met |
-| lsdrv split, complementary / 300 ps overlap / 300 ps underlap | 40 ps | 8 / 33 / 10 ps at worst | met |
-| CLK_OUT 20-80% edge | 150 ps | 55 to 100 ps | met |
+| stage delay | 0.75 ns | 0.73 to 1.57 ns | missed |
+| stage own split | 100 ps | 7 to 139 ps | missed at fs_cold and ff_hot |
+| combiner delay | 0.2 ns | 0.13 to 0.29 ns | missed at ss_cold, ss_hot and fs_cold |
+| combiner split | 60 ps | 0.8 to 2 ps | met |
+| combiner hysteresis, referred to the pins through a stage model | 10 mV | 3.6 to 6.9 mV | met |
+| lsdrv delay | 0.3 ns | 0.17 to 0.35 ns | missed at ss_cold and ss_hot |
+| lsdrv split, complementary / 300 ps overlap / 300 ps underlap | 40 ps | 7 / 10.5 / 10.7 ps at worst | met |
+| CLK_OUT 20-80% edge | 150 ps | 55 to 99 ps | met |
 | termination over the common-mode range | 80 to 120 ohm | 86.3 to 113.3 ohm | met |
 | AC-coupling bias against VDDIO/2 | ±5% | -0.04 to +0.32% | met |
 | AC-coupling divider current | 40 uA | 10.7 to 35.5 uA | met |
 
-The duty cycle stays within 0.4% of 50% at every corner and common mode because each CLK_OUT edge is made by one stage's pull-up and the other stage's pull-down. The receiver is still too slow, and its slow, partly steered stages turn mismatch into duty error. Both are listed in signoff/pending with their figures and described in doc/notes/stage-delay.md and doc/notes/stage-duty-mismatch.md.
+The duty cycle stays within 0.1% of 50% at every corner and common mode because each CLK_OUT edge is made by one stage's pull-up and the other stage's pull-down. The receiver is still too slow, and its slow, partly steered stages turn mismatch into duty error. Both are listed in signoff/pending with their figures and described in doc/notes/stage-delay.md and doc/notes/stage-duty-mismatch.md.
 
 ## Running it
 
@@ -110,9 +110,9 @@ The clk bench takes two more parameters for the project's own rows: termination 
 
 ## Status
 
-The whole CI run of commit 05db807 took 17 min 38 s of wall time on 8 cores and 133.7 CPU-minutes (7,967 s user and 52 s system, from `/usr/bin/time -v bash .ci/run`), under the 150 CPU-minutes allowed. On 2 cores it would take about 70 minutes. The 90 mismatch runs of the clock bench take more than half of it. One clock run takes about 49 s of CPU at tt, over the 30 s planned for it; the ramp (4 s), loop (3 s), noise (2 s) and start-up (11 s) runs are inside their caps (one `signoff sim` run each at tt, cmpos 0.5).
+The whole CI run of commit 6dd5f5b took 17 min 58 s of wall time on 8 cores and 136.7 CPU-minutes (8,150 s user and 51 s system, from `/usr/bin/time -v bash .ci/run`), under the 150 CPU-minutes allowed. On 2 cores it would take about 70 minutes. The 90 mismatch runs of the clock bench take more than half of it. One clock run takes about 49 s of CPU at tt, over the 30 s planned for it; the ramp (4 s), loop (3 s), noise (2 s) and start-up (11 s) runs are inside their caps (one `signoff sim` run each at tt, cmpos 0.5).
 
-In two runs, the clock bench at ss_cold and cmpos 0.5 and one termination bench run, ngspice found the operating point only through its transient fallback. signoff notes this. The clock bench does not judge its first four cycles, and those runs toggled correctly.
+In some runs of the clock and termination benches ngspice found the operating point only through its transient fallback. signoff notes this. The clock bench does not judge its first four cycles, and those runs toggled correctly.
 
 These parts are not built yet and are listed in signoff/pending:
 
