@@ -134,10 +134,14 @@ def judge_cycles(t, vin, vout, vdd, period, skip, count=None):
         if fall and len(up) == 1 and len(down) == 1 and up[0] < down[0]:
             rise_delay = up[0] - start
             fall_delay = down[0] - fall[0]
+            # A stretch between two samples holds no sample of its own, so judge the levels
+            # on whatever samples the low stretches have.
             high = extreme(t, vout, up[0], down[0], max)
-            low = min(extreme(t, vout, start, up[0], min), extreme(t, vout, down[0], stop, min))
+            lows = [extreme(t, vout, start, up[0], min), extreme(t, vout, down[0], stop, min)]
+            lows = [value for value in lows if value is not None]
+            low = min(lows) if lows else None
             if (0 <= rise_delay <= period / 2 and 0 <= fall_delay <= period / 2
-                    and high >= top and low <= bottom):
+                    and high is not None and low is not None and high >= top and low <= bottom):
                 cycle.update(good=True, up=up[0], down=down[0], fall=fall[0],
                              rise_delay=rise_delay, fall_delay=fall_delay,
                              duty=100.0 * (down[0] - up[0]) / period)

@@ -51,7 +51,7 @@ The plan was reviewed twice against the specification and the locked limits, by 
      - fs at -40 C with VDDIO 3.6 V and VDD 1.08 V, and sf at -40 C with VDDIO 2.5 V and VDD 1.32 V. Neither is a corner.
      - moderate
      - Both join the once-per-block crossing runs outside CI.
-     - lsdrv bench at both crossings, run once and recorded in doc/notes
+     - lsdrv bench at both crossings, run once and recorded in doc/notes on the earlier level shifter with source followers; not yet run again on the pull-down-only version
    * - DR9 modes never run
      - TERM_EN low and ACC_EN high are never simulated, and nothing prints the termination, the divider or the output edges.
      - moderate

@@ -148,6 +148,12 @@ def test_merge_skips_bad_cycles_and_still_counts_them():
     assert figures["merge_fall_ps"] == pytest.approx(450.0, abs=3)
 
 
+def test_clock_edge_right_after_the_input_crossing_does_not_crash():
+    figures = measure.clk_figures(clock_table(rise_delay=1e-12, out_transition=2e-12), 1.2, 100.0)
+    assert figures["bad_cycles"] == 0
+    assert figures["delay_rise_ns"] == pytest.approx(0.001, abs=0.003)
+
+
 # WORST PICK
 
 @pytest.mark.parametrize("values, expected", [
