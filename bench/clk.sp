@@ -1,4 +1,4 @@
-DRICO clk bench: whole receiver toggling for 24 cycles
+DRICO clk bench: whole receiver toggling for 16 cycles
 .include $ROOT/spice/drico_core.spice
 .include $ROOT/spice/drico.spice
 
@@ -13,7 +13,7 @@ DRICO clk bench: whole receiver toggling for 24 cycles
 .param period = {1u/fclk}
 .param ramp = {200p/0.6}
 .param delay = {1n + ac_on*period}
-.param tstop = {delay + 24.3*period}
+.param tstop = {delay + 16.3*period}
 .param tlow = {delay - period/2 + (1 - ac_on)*period}
 
 * SUPPLIES

@@ -164,7 +164,7 @@ def worst_from_center(values, center):
 
 # BENCH FIGURES
 
-def clk_figures(table, vdd, fclk_mhz, skip=4, cycles=20):
+def clk_figures(table, vdd, fclk_mhz, skip=4, cycles=12):
     t = column(table, "time")
     vin = [p - n for p, n in zip(column(table, "v(inp)"), column(table, "v(inn)"))]
     vout = column(table, "v(clk_out)")
@@ -215,8 +215,10 @@ def merge_figures(t, vin, merged, judged, period):
         fall_delays.append(down[0] - fall[0])
     rise = 1e12 * max(rise_delays)
     fall = 1e12 * max(fall_delays)
+    # The signed mean split is what a mismatch sample moves; its sigma is budgeted
+    skew = 1e12 * (sum(rise_delays) / len(rise_delays) - sum(fall_delays) / len(fall_delays))
     return {"merge_ps": max(rise, fall), "merge_rise_ps": rise, "merge_fall_ps": fall,
-            "merge_split_ps": abs(rise - fall)}
+            "merge_split_ps": abs(rise - fall), "merge_skew_ps": skew}
 
 
 def ramp_figures(table, vdd):

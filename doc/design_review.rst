@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice against the specification and the locked limits, by people with no part in it. The first review (DR1 to DR11) worked its failing cases by hand from the kit's model cards and Liberty files. The second (DR12 to DR15) worked four more cases by reading only, and each was then run as the shortest simulation that shows it. The table keeps the failing case, its severity, the fix, and the test or run that covers it now. "Not yet" names the part that will cover it.
+The plan was read three times against the specification and the locked limits by reviewers with no part in it. Each round worked on paper only, and ran no simulation. The first round (DR1 to DR11) worked its failing cases from the kit's model cards and Liberty files. The second (DR12 to DR15) read the plan and the first netlists for four more cases. The third (DR16 to DR20) read the stage's split into a preamplifier and a gain stage against the first cut's netlists and measured results. Each case was then covered by the shortest bench or row that shows it, named in the last column. "Not yet" names the part that will cover it.
 
 .. list-table::
    :header-rows: 1

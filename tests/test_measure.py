@@ -31,7 +31,7 @@ def trapezoid(times, edges, low, high, transition):
     return values
 
 
-def clock_table(cycles=24, rise_delay=0.8e-9, fall_delay=0.5e-9, vdd=1.2, drop=(), glitch=(),
+def clock_table(cycles=16, rise_delay=0.8e-9, fall_delay=0.5e-9, vdd=1.2, drop=(), glitch=(),
                 inverted=False, iddio=0.5e-3, idd=0.2e-3, out_transition=100e-12):
     stop = (cycles + 0.5) * PERIOD
     times = [i * STEP for i in range(int(stop / STEP))]
@@ -88,7 +88,7 @@ def test_clock_ignores_the_first_four_cycles():
 
 def test_clock_inverted_output_is_bad_everywhere():
     figures = measure.clk_figures(clock_table(inverted=True), 1.2, 100.0)
-    assert figures["bad_cycles"] == 20
+    assert figures["bad_cycles"] == 12
     assert "delay_ns" not in figures
 
 
@@ -96,17 +96,24 @@ def test_clock_low_swing_is_bad():
     table = clock_table()
     table["v(clk_out)"] = [0.2 + 0.8 * v for v in table["v(clk_out)"]]
     figures = measure.clk_figures(table, 1.2, 100.0)
-    assert figures["bad_cycles"] == 20
+    assert figures["bad_cycles"] == 12
 
 
 def test_clock_delay_past_half_period_is_bad():
     figures = measure.clk_figures(clock_table(rise_delay=5.5e-9, fall_delay=5.5e-9), 1.2, 100.0)
-    assert figures["bad_cycles"] == 20
+    assert figures["bad_cycles"] == 12
 
 
 def test_clock_short_run_fails():
     with pytest.raises(measure.MeasureError):
         measure.clk_figures(clock_table(cycles=10), 1.2, 100.0)
+
+
+def test_clock_judges_twelve_cycles_after_four():
+    figures = measure.clk_figures(clock_table(cycles=16, drop=(16,)), 1.2, 100.0)
+    assert figures["bad_cycles"] == 0
+    figures = measure.clk_figures(clock_table(cycles=16, drop=(15,)), 1.2, 100.0)
+    assert figures["bad_cycles"] == 1
 
 
 def test_clock_missing_column_fails():
@@ -120,7 +127,7 @@ def test_merge_figures_known_answer():
     table = clock_table()
     times = table["time"]
     edges = []
-    for k in range(25):
+    for k in range(17):
         edges += [k * PERIOD + 1e-9 + 0.3e-9, k * PERIOD + 1e-9 + PERIOD / 2 + 0.45e-9]
     a = trapezoid(times, edges, 0.0, 3.3, 300e-12)
     table["va"] = a
@@ -130,13 +137,28 @@ def test_merge_figures_known_answer():
     assert figures["merge_fall_ps"] == pytest.approx(450.0, abs=3)
     assert figures["merge_ps"] == pytest.approx(450.0, abs=3)
     assert figures["merge_split_ps"] == pytest.approx(150.0, abs=5)
+    assert figures["merge_skew_ps"] == pytest.approx(-150.0, abs=5)
+
+
+def test_merge_skew_keeps_its_sign_when_the_edges_swap():
+    table = clock_table()
+    times = table["time"]
+    edges = []
+    for k in range(17):
+        edges += [k * PERIOD + 1e-9 + 0.45e-9, k * PERIOD + 1e-9 + PERIOD / 2 + 0.3e-9]
+    a = trapezoid(times, edges, 0.0, 3.3, 300e-12)
+    table["va"] = a
+    table["vb"] = [3.3 - v for v in a]
+    figures = measure.clk_figures(table, 1.2, 100.0)
+    assert figures["merge_skew_ps"] == pytest.approx(150.0, abs=5)
+    assert figures["merge_ps"] == pytest.approx(450.0, abs=3)
 
 
 def test_merge_skips_bad_cycles_and_still_counts_them():
     table = clock_table(drop=(8,))
     times = table["time"]
     edges = []
-    for k in range(25):
+    for k in range(17):
         if k == 8:
             continue
         edges += [k * PERIOD + 1e-9 + 0.3e-9, k * PERIOD + 1e-9 + PERIOD / 2 + 0.45e-9]
@@ -169,7 +191,7 @@ def test_clock_duty_picks_worst_cycle_in_both_orders():
         table = clock_table()
         times = table["time"]
         edges = []
-        for k in range(25):
+        for k in range(17):
             fall_delay = 0.5e-9
             if k == late_cycle:
                 fall_delay = 0.1e-9
