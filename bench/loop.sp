@@ -1,12 +1,11 @@
 DRICO loop bench: loop gain of each self-bias loop at the trip point
 .include $ROOT/spice/drico_core.spice
-.include $ROOT/spice/drico.spice
 
 * CONDITIONS
-* Four copies of the core, each with one self-bias loop opened by a test source between
-* its bias node and the gate that it drives (a follower gate of a few fF inside the
-* stage), so voltage injection alone gives the loop gain. Each copy drives its level shifter, which loads
-* the clock output with one buffer input and its wire.
+* Four copies of the core, each with one self-bias loop opened at the core's break ports by a
+* test source between the bias node and the gate that it drives (a follower gate of a few fF
+* inside the stage), so voltage injection alone gives the loop gain. Each copy drives its
+* level shifter, which loads the clock output with one buffer input and its wire.
 .param cmfrac = {cmpos}
 .param vcm = {0.3 + cmfrac*(vddio - 0.6)}
 
@@ -19,44 +18,41 @@ rsrcn srcn inn 50
 rterm inp inn 100
 
 * LOOP AN OPEN
-xstage_a1 inp inn a1 vddio 0 nb_a1 nt_a1 pb_a1 pb_a1 drico_stage
-xstage_b1 inn inp b1 vddio 0 nb_b1 nb_b1 pb_b1 pb_b1 drico_stage
-xcombiner1 a1 b1 y1 yb1 vddio 0 drico_combiner
-cwire_a1 a1 0 3f
-cwire_b1 b1 0 3f
+xcore1 inp inn y1 yb1 vddio 0 nb_a1 nt_a1 pb_a1 pb_a1
++ nb_b1 nb_b1 pb_b1 pb_b1 drico_core
 xlsdrv1 y1 yb1 clk1 vdd 0 drico_lsdrv
+cwire_y1 y1 0 10f
+cwire_yb1 yb1 0 10f
 cload_clk1 clk1 0 27f
 vtest1 nt_a1 nb_a1 dc 0 ac 1
 
 * LOOP AP OPEN
-xstage_a2 inp inn a2 vddio 0 nb_a2 nb_a2 pb_a2 pt_a2 drico_stage
-xstage_b2 inn inp b2 vddio 0 nb_b2 nb_b2 pb_b2 pb_b2 drico_stage
-xcombiner2 a2 b2 y2 yb2 vddio 0 drico_combiner
-cwire_a2 a2 0 3f
-cwire_b2 b2 0 3f
+xcore2 inp inn y2 yb2 vddio 0 nb_a2 nb_a2 pb_a2 pt_a2
++ nb_b2 nb_b2 pb_b2 pb_b2 drico_core
 xlsdrv2 y2 yb2 clk2 vdd 0 drico_lsdrv
+cwire_y2 y2 0 10f
+cwire_yb2 yb2 0 10f
 cload_clk2 clk2 0 27f
 vtest2 pt_a2 pb_a2 dc 0 ac 1
 
 * LOOP BN OPEN
-xstage_a3 inp inn a3 vddio 0 nb_a3 nb_a3 pb_a3 pb_a3 drico_stage
-xstage_b3 inn inp b3 vddio 0 nb_b3 nt_b3 pb_b3 pb_b3 drico_stage
-xcombiner3 a3 b3 y3 yb3 vddio 0 drico_combiner
-cwire_a3 a3 0 3f
-cwire_b3 b3 0 3f
+xcore3 inp inn y3 yb3 vddio 0 nb_a3 nb_a3 pb_a3 pb_a3
++ nb_b3 nt_b3 pb_b3 pb_b3 drico_core
 xlsdrv3 y3 yb3 clk3 vdd 0 drico_lsdrv
+cwire_y3 y3 0 10f
+cwire_yb3 yb3 0 10f
 cload_clk3 clk3 0 27f
 vtest3 nt_b3 nb_b3 dc 0 ac 1
 
 * LOOP BP OPEN
-xstage_a4 inp inn a4 vddio 0 nb_a4 nb_a4 pb_a4 pb_a4 drico_stage
-xstage_b4 inn inp b4 vddio 0 nb_b4 nb_b4 pb_b4 pt_b4 drico_stage
-xcombiner4 a4 b4 y4 yb4 vddio 0 drico_combiner
-cwire_a4 a4 0 3f
-cwire_b4 b4 0 3f
+xcore4 inp inn y4 yb4 vddio 0 nb_a4 nb_a4 pb_a4 pb_a4
++ nb_b4 nb_b4 pb_b4 pt_b4 drico_core
 xlsdrv4 y4 yb4 clk4 vdd 0 drico_lsdrv
+cwire_y4 y4 0 10f
+cwire_yb4 yb4 0 10f
 cload_clk4 clk4 0 27f
 vtest4 pt_b4 pb_b4 dc 0 ac 1
+
 .control
 set num_threads=1
 set wr_singlescale
