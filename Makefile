@@ -5,10 +5,12 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNERS := tt ss_cold ss_hot ff_hot fs_cold
 SWEEP_CMPOS := 0,0.05,0.1,0.15,0.2,0.25,0.3,0.4,0.5,0.6,0.7,0.75,0.8,0.85,0.9,0.95,1
 
-.PHONY: all netlist test signoff check clk sweep-cmpos stage-schematic clean
+.PHONY: all netlist test signoff check clk sweep-cmpos stage-schematic layout clean
 
 all: netlist
 
@@ -44,6 +46,11 @@ sweep-cmpos: netlist
 	  signoff sim signoff/drico.toml loop --corner $$corner --at cmpos=$(SWEEP_CMPOS) \
 	    --samples 0 --out build/sweep > doc/sweeps/loop_$$corner.txt 2>&1; \
 	done
+
+# Drawn combiner GDS and its picture in build/layout, with sizes from the xschem netlist
+layout: build/netlist/drico_combiner.spice
+	PDK_ROOT=$(PDK_ROOT) PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/drico_core.tcl </dev/null
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/drico_combiner.gds build/layout/drico_combiner.png
 
 clean:
 	rm -rf build
