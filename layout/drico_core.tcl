@@ -17,7 +17,7 @@ random seed 20261225
 units microns
 drc off
 
-# Generator settings for every MOS: one finger, no guard ring, vias, labels or gate contacts
+# Generator settings for every MOS, with one finger and no guard ring, vias, labels or gate contacts
 set mos_base {nf 1 m 1 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0}
 
 # Gate edge to source or drain contact centre, and gate edge to poly contact centre,
@@ -181,14 +181,14 @@ proc poly_contact {x y} {
 
 # TIES
 
-# Substrate tie strip (hv P+) with its metal 1 rail; the rail is wider than the strip
+# Substrate tie strip (hv P+) under a metal 1 rail wider than the strip
 proc substrate_tie {x1 x2 y {rail 0.6}} {
     rect hvpsd [expr {$x1 - 0.07}] [expr {$y - 0.22}] [expr {$x2 + 0.07}] [expr {$y + 0.22}]
     rect hvpsc $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     rect m1 [expr {$x1 - 0.07}] [expr {$y - $rail / 2.0}] [expr {$x2 + 0.07}] [expr {$y + $rail / 2.0}]
 }
 
-# N-well tie strip (hv N+); the well itself is painted by the caller
+# N-well tie strip (hv N+) under its rail. The caller paints the well.
 proc well_tie {x1 x2 y {rail 0.6}} {
     rect hvnsd [expr {$x1 - 0.07}] [expr {$y - 0.22}] [expr {$x2 + 0.07}] [expr {$y + 0.22}]
     rect hvnsc $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
@@ -226,7 +226,7 @@ proc contact_x {x l side} {
 # PMOS gate is joined to the NMOS gate below it by poly across the channel.
 
 proc draw_combiner {sizes} {
-    global poly_contact_offset
+    global contact_offset poly_contact_offset
     foreach name {M1 M2 M3 M4 M9 M10} {
         lassign [list [dict get $sizes $name w] [dict get $sizes $name l]] w($name) l($name)
     }
@@ -243,14 +243,14 @@ proc draw_combiner {sizes} {
 
     # Columns of the left half, as distances from the axis
     set inverter_x 1.0
-    set inverter_reach [expr {max($l(M10), $l(M9)) / 2.0 + 0.19}]
-    set latch_reach [expr {max($l(M1), $l(M3)) / 2.0 + 0.19}]
+    set inverter_reach [expr {max($l(M10), $l(M9)) / 2.0 + $contact_offset}]
+    set latch_reach [expr {max($l(M1), $l(M3)) / 2.0 + $contact_offset}]
     set latch_x [expr {$inverter_x + $inverter_reach + 0.26 + $node_spacing + $latch_reach}]
-    set starve_n_x [expr {[contact_x $latch_x $l(M1) 1] + $l(M2) / 2.0 + 0.19}]
-    set starve_p_x [expr {[contact_x $latch_x $l(M3) 1] + $l(M4) / 2.0 + 0.19}]
+    set starve_n_x [expr {[contact_x $latch_x $l(M1) 1] + $l(M2) / 2.0 + $contact_offset}]
+    set starve_p_x [expr {[contact_x $latch_x $l(M3) 1] + $l(M4) / 2.0 + $contact_offset}]
     set edge [expr {max([contact_x $starve_n_x $l(M2) 1], [contact_x $starve_p_x $l(M4) 1]) + 0.6}]
 
-    # Squaring inverters: YB from A on the left, Y from B on the right
+    # Squaring inverters, YB from A on the left and Y from B on the right
     pair {M10 M12} sg13_hv_nmos 0 $inverter_x [expr {-$w(M10) / 2.0}] w $w(M10) l $l(M10)
     pair {M9 M11} sg13_hv_pmos 0 $inverter_x [expr {$channel + $w(M9) / 2.0}] w $w(M9) l $l(M9)
 
@@ -287,7 +287,7 @@ proc draw_combiner {sizes} {
         rect m1 [expr {min($drain_n, $drain_p) - 0.145}] [expr {-$w(M10) / 2.0}] \
             [expr {max($drain_n, $drain_p) + 0.145}] [expr {$channel + $w(M9) / 2.0}]
 
-        # Latch output; it drives this side's inverter gate and the other latch's gate
+        # Latch output, which drives this side's inverter gate and the other latch's gate
         set drain_n [contact_x $lat $l(M1) $inner]
         set drain_p [contact_x $lat $l(M3) $inner]
         set node_x [expr {($drain_n + $drain_p) / 2.0}]
@@ -322,7 +322,7 @@ proc draw_combiner {sizes} {
         set stack [contact_x $lat $l(M3) $side]
         rect m1 [expr {$stack - 0.3}] [expr {$p_y - 0.08}] [expr {$stack + 0.3}] [expr {$p_y + 0.08}]
 
-        # Starving gates: NMOS to VDDIO and PMOS to VSS, on metal 3 over the rows
+        # Starving gates, NMOS to VDDIO and PMOS to VSS, on metal 3 over the rows
         set riser_y 0.6
         strap m1 $sn $poly_contact_offset $sn $riser_y 0.4
         via $sn $riser_y 1 3
@@ -335,7 +335,7 @@ proc draw_combiner {sizes} {
         via $sp $vss_y 1 3
     }
 
-    # Tracks: each runs from its own edge to the far latch gate, so A and B carry equal metal
+    # Each track runs from its own edge to the far latch gate, so A and B carry equal metal
     set reach [expr {$latch_x + 0.75 + 0.2}]
     strap m2 -$edge $track_a $reach $track_a
     strap m2 -$reach $track_b $edge $track_b
@@ -425,7 +425,7 @@ proc nmos_pair {prefix x y w l pattern} {
     return [list $left $right]
 }
 
-# PMOS current mirror: reference and output side by side, two fingers each with the drain in
+# PMOS current mirror with reference and output side by side, two fingers each with the drain in
 # the middle and sources outside, gates on a common bus above. The reference drain joins the
 # bus through a neck between its two gate contacts. Sources and the output drain leave on
 # metal 3 tracks. Returns the x range of the contacts.
@@ -464,7 +464,7 @@ proc draw_primitives {} {
     pin GB m1 0 [expr {-$w / 2.0 - $poly_contact_offset}]
     pin VSS m1 -4 -2.725
 
-    # PMOS mirror, 2/1 um fingers, in its well; sources reach the well tie on metal 1 beside it
+    # PMOS mirror of 2/1 um fingers in its well. Its sources reach the well tie on metal 1 beside it.
     set y 6
     lassign [pmos_mirror XM 0 $y $w 1] left right
     set tie_y 9.5

@@ -44,7 +44,7 @@ All figures are from `signoff run signoff/drico_combiner_layout.toml` after `mak
 | Cell size | 38.17 × 10.19 µm (388.95 µm²) |
 | DRC, kit deck (FEOL, BEOL and maximal rule set) | 0 errors |
 | LVS | circuits match uniquely, 12 devices |
-| Extracted wiring | 19.55 fF in all; A 5.01 fF, B 5.05 fF, Y 1.00 fF, YB 1.00 fF |
+| Extracted wiring | 19.55 fF in all, with A 5.01 fF, B 5.05 fF, Y 1.00 fF and YB 1.00 fF |
 | Trip point against VDDIO/2, extracted | −0.051 V (ss_cold), +0.005 V (tt), +0.068 V (ff_hot) |
 
 The trip points equal the schematic's (1.199, 1.655 and 1.868 V). The primitives test cell passed DRC and LVS through signoff with a configuration of its own outside the repository. It holds an ABBA pair of 8 fingers of 2/0.45 µm with a shorted dummy at each end, a PMOS mirror of two fingers of 2/1 µm on each side, and an rppd of 0.5 × 160 µm (the stage's NMOS reference) drawn as a snake of five segments, which Magic extracts as 160.32 µm.
