@@ -1,6 +1,5 @@
 # SETTINGS
-# Run from the project root after make netlist. LAYOUT_CELLS picks the cells to draw
-# (default drico_combiner) and LAYOUT_DIR the output folder.
+# Run from the project root after make netlist. LAYOUT_DIR sets the output folder.
 
 set script_dir [file dirname [file normalize [info script]]]
 set python python3
@@ -8,8 +7,7 @@ if {[info exists env(PYTHON_EXE)]} {set python $env(PYTHON_EXE)}
 set out_dir build/layout
 if {[info exists env(LAYOUT_DIR)]} {set out_dir $env(LAYOUT_DIR)}
 set netlist_dir build/netlist
-set cells {drico_combiner}
-if {[info exists env(LAYOUT_CELLS)]} {set cells $env(LAYOUT_CELLS)}
+set stage_netlist spice/drico_stage.spice
 file mkdir $out_dir
 
 # Fixed seed for repeatable GDS writes, as the kit's magicrc advises
@@ -24,6 +22,10 @@ set mos_base {nf 1 m 1 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc
 # as the generator draws them
 set contact_offset 0.19
 set poly_contact_offset 0.22
+
+# Labels are drawn in the top cell only. A subcell placed twice would carry the same label
+# on two nets of the flattened layout.
+set labelled 1
 
 # GEOMETRY
 
@@ -58,10 +60,14 @@ proc via {x y {from 1} {to 2}} {
     }
 }
 
+# A port label, on a small piece of its metal so that it stays on that layer where the metal
+# below belongs to a subcell
 proc pin {name layer x y} {
-    global port_index
+    global port_index labelled
+    if {!$labelled} return
     set x [on_grid $x]
     set y [on_grid $y]
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
     port make [incr port_index]
@@ -80,8 +86,8 @@ proc box_centre {box} {
 }
 
 # One generator cell for each distinct parameter set. Returns the cell, the centre of its gate
-# or resistor body in the cell's own coordinates, and for a resistor its two end contacts
-# relative to that centre (an odd number of snake segments puts one end in each half).
+# or resistor body in the cell's own coordinates, a resistor's end contacts relative to that
+# centre (searched in each segment's lower and upper half), and the cell's outline.
 proc generated_cell {type params} {
     global generated drawing
     set key [list $type $params]
@@ -101,24 +107,33 @@ proc generated_cell {type params} {
         *pmos {select area hvpfet}
         rppd {select area pres}
     }
-    lassign [box_centre [select bbox]] cx cy
+    lassign [select bbox] bx1 by1 bx2 by2
+    lassign [box_centre [list $bx1 $by1 $bx2 $by2]] cx cy
     set ends {}
     if {$type eq "rppd"} {
         set half_width [expr {[dict get $params w] / 2.0}]
-        foreach {low high} [list $y1 $cy $cy $y2] {
-            box values ${x1}um ${low}um ${x2}um ${high}um
-            select area pc
-            lassign [select bbox] px1 py1 px2 py2
-            set ex [expr {($px1 + $px2) / 2.0}]
-            set ey [expr {($py1 + $py2) / 2.0}]
-            lappend ends [list [expr {$ex - $cx}] [expr {$ey - $cy}]]
-            mend_snake_end $ex $py1 $py2 $half_width $y1 $y2
+        set columns [dict get $params nx]
+        set pitch [expr {$columns > 1 ? ($bx2 - $bx1 - 2 * $half_width) / ($columns - 1) : 0}]
+        for {set column 0} {$column < $columns} {incr column} {
+            set x [expr {$bx1 + $half_width + $column * $pitch}]
+            foreach {low high} [list $y1 $cy $cy $y2] {
+                box values [expr {$x - $half_width}]um ${low}um [expr {$x + $half_width}]um ${high}um
+                select clear
+                select area pc
+                lassign [select bbox] px1 py1 px2 py2
+                if {$px2 - $px1 < 0.1} continue
+                set ex [expr {($px1 + $px2) / 2.0}]
+                set ey [expr {($py1 + $py2) / 2.0}]
+                lappend ends [list [expr {$ex - $cx}] [expr {$ey - $cy}]]
+                mend_snake_end $ex $py1 $py2 $half_width $y1 $y2
+            }
         }
     }
     select clear
     load $drawing
 
-    set generated($key) [list $cell [list $cx $cy] $ends]
+    set generated($key) [list $cell [list $cx $cy] $ends \
+        [list [expr {$x1 - $cx}] [expr {$y1 - $cy}] [expr {$x2 - $cx}] [expr {$y2 - $cy}]]]
     return $generated($key)
 }
 
@@ -139,26 +154,15 @@ proc mend_snake_end {x contact_bottom contact_top half_width y1 y2} {
     }
 }
 
-# Places a generated device with its gate (or body) centre at x, y. Returns the resistor's end
-# contacts, lower end first, as points in the drawing.
+# Places a generated MOS with its gate centre at x, y
 proc device {name type x y args} {
     global mos_base
-    if {$type eq "rppd"} {
-        set params $args
-    } else {
-        set params [dict merge $mos_base $args]
-    }
-    lassign [generated_cell $type $params] cell centre ends
+    lassign [generated_cell $type [dict merge $mos_base $args]] cell centre
     lassign $centre cx cy
     box values 0 0 0 0
     getcell $cell child ${cx}um ${cy}um parent [on_grid $x]um [on_grid $y]um
     identify $name
     select clear
-    set points {}
-    foreach end $ends {
-        lappend points [list [expr {$x + [lindex $end 0]}] [expr {$y + [lindex $end 1]}]]
-    }
-    return $points
 }
 
 # Two equal devices mirrored about x = axis, each gate centre a distance 'offset' from it
@@ -195,6 +199,8 @@ proc well_tie {x1 x2 y {rail 0.6}} {
     rect m1 [expr {$x1 - 0.07}] [expr {$y - $rail / 2.0}] [expr {$x2 + 0.07}] [expr {$y + $rail / 2.0}]
 }
 
+# NETLISTS
+
 # Device sizes from the netlist that xschem writes, so that the drawing follows the schematic
 proc netlist_sizes {path} {
     set sizes [dict create]
@@ -212,13 +218,1076 @@ proc netlist_sizes {path} {
     return $sizes
 }
 
+# Nodes, model and sizes of every device of a hand-written subcircuit, by name without the X
+proc netlist_devices {path} {
+    set devices [dict create]
+    set file [open $path]
+    foreach line [split [read $file] "\n"] {
+        set line [lindex [split $line ";"] 0]
+        if {![regexp -nocase {^X(\S+)\s+(.*)$} $line -> name rest]} continue
+        set nodes {}
+        set entry [dict create ng 1]
+        foreach word [regexp -all -inline {\S+} $rest] {
+            if {[regexp {^(\w+)=([0-9.eE+-]+)(u?)$} $word -> key value unit]} {
+                if {$unit eq "" && $key in {w l}} {set value [expr {$value * 1e6}]}
+                dict set entry $key $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        dict set entry model [lindex $nodes end]
+        dict set entry nodes [lrange $nodes 0 end-1]
+        dict set devices $name $entry
+    }
+    close $file
+    return $devices
+}
+
+proc part {name key} {
+    global devices
+    if {![dict exists $devices $name]} {error "$name is not in the stage netlist"}
+    return [dict get $devices $name $key]
+}
+
+proc finger_width {name} {
+    return [expr {[part $name w] / [part $name ng]}]
+}
+
+proc fingers {name} {
+    return [part $name ng]
+}
+
+# ROWS
+# A row lists contacts and fingers from left to right. A single word is the net of a source or
+# drain contact, {DEVICE t} or {DEVICE b} is one finger of DEVICE with its gate contacted on top
+# or at the bottom, {dummy t L} is a dummy finger sized like its neighbour with its gate tied to
+# the contact on its left (L) or right (R), and |GAP breaks the diffusion for GAP um between
+# contact centres. Every finger is checked against the nodes of its device in the netlist.
+
+proc row {id x y spec} {
+    global contact_offset poly_contact_offset rows drawn
+
+    # Dummies take the size of the finger beside them
+    set items {}
+    foreach item $spec {
+        if {[string index $item 0] eq "|"} {
+            set gap [string range $item 1 end]
+            lappend items [list gap [expr {$gap eq "" ? 1.0 : $gap}]]
+        } elseif {[llength $item] == 1} {
+            lappend items [list contact $item]
+        } else {
+            lappend items [list finger {*}$item]
+        }
+    }
+    set model ""
+    foreach item $items {
+        if {[lindex $item 0] eq "finger" && [lindex $item 1] ne "dummy"} {
+            set model [part [lindex $item 1] model]
+            break
+        }
+    }
+    set count [llength $items]
+    for {set index 0} {$index < $count} {incr index} {
+        set item [lindex $items $index]
+        if {[lindex $item 0] ne "finger" || [lindex $item 1] ne "dummy"} continue
+        foreach other [list [expr {$index + 2}] [expr {$index - 2}]] {
+            set near [lindex $items $other]
+            if {[lindex $near 0] eq "finger" && [lindex $near 1] ne "dummy"} {
+                lset items $index [list dummy [lindex $item 2] [lindex $item 3] \
+                    [finger_width [lindex $near 1]] [part [lindex $near 1] l]]
+                break
+            }
+        }
+    }
+
+    # Fingers and contacts
+    set cx $x
+    set contacts {}
+    set placed {}
+    set number 0
+    foreach item $items {
+        switch [lindex $item 0] {
+            gap {set cx [expr {$cx + [lindex $item 1]}]}
+            contact {lappend contacts [list $cx [lindex $item 1] 0]}
+            finger - dummy {
+                if {[lindex $item 0] eq "dummy"} {
+                    lassign $item - side tie w l
+                    set name dummy
+                    set gate ""
+                } else {
+                    lassign $item - name side
+                    set w [finger_width $name]
+                    set l [part $name l]
+                    set gate [lindex [part $name nodes] 1]
+                    set tie ""
+                    if {[part $name model] ne $model} {error "row $id mixes $model and $name"}
+                    dict incr drawn $name
+                }
+                set gx [expr {$cx + $l / 2.0 + $contact_offset}]
+                set contact [expr {$side eq "t" ? "topc" : "botc"}]
+                device ${id}_${name}_$number $model $gx $y w $w l $l $contact 1 viasrc 100 viadrn 100
+                incr number
+                lappend placed [dict create name $name gx $gx w $w l $l side $side gate $gate tie $tie \
+                    left [expr {[llength $contacts] - 1}]]
+                set cx [expr {$gx + $l / 2.0 + $contact_offset}]
+            }
+        }
+    }
+
+    # Each finger between two contacts of its own drain and source
+    set checked {}
+    foreach finger $placed {
+        set left [dict get $finger left]
+        set right [expr {$left + 1}]
+        set left_contact [lindex $contacts $left]
+        set right_contact [lindex $contacts $right]
+        set name [dict get $finger name]
+        if {$left < 0 || $right_contact eq ""
+            || abs([lindex $right_contact 0] - [lindex $left_contact 0] - [dict get $finger l] - 2 * $contact_offset) > 0.001} {
+            error "row $id: finger $name has no contact on both sides"
+        }
+        set nets [lsort [list [lindex $left_contact 1] [lindex $right_contact 1]]]
+        if {$name eq "dummy"} {
+            if {[lindex $nets 0] ne [lindex $nets 1]} {error "row $id: a dummy sits between [join $nets { and }]"}
+            dict set finger gate [lindex $nets 0]
+            dict set finger tie [expr {[dict get $finger tie] eq "L" ? $left : $right}]
+        } else {
+            lassign [part $name nodes] drain - source
+            if {$nets ne [lsort [list $drain $source]]} {error "row $id: $name sits between [join $nets { and }]"}
+        }
+        foreach index [list $left $right] {
+            lset contacts $index 2 [expr {max([lindex $contacts $index 2], [dict get $finger w])}]
+        }
+        lappend checked $finger
+    }
+
+    # Gate buses, one for each side, net and finger width, exactly as tall as the generator's
+    # contact metal. Buses of one net at two widths are joined in the diffusion break between them.
+    set groups [dict create]
+    foreach finger $checked {
+        if {[dict get $finger name] eq "dummy"} continue
+        dict lappend groups [list [dict get $finger side] [dict get $finger gate] [dict get $finger w]] $finger
+    }
+    set buses [dict create]
+    dict for {key members} $groups {
+        lassign $key side gate w
+        set gxs {}
+        set reach 10
+        foreach finger $members {
+            lappend gxs [dict get $finger gx]
+            set reach [expr {min($reach, [dict get $finger l] / 2.0 - 0.02)}]
+        }
+        set direction [expr {$side eq "t" ? 1 : -1}]
+        set bus_y [expr {$y + $direction * ($w / 2.0 + $poly_contact_offset)}]
+        set x1 [expr {[tcl::mathfunc::min {*}$gxs] - $reach}]
+        set x2 [expr {[tcl::mathfunc::max {*}$gxs] + $reach}]
+        dict lappend buses [list $side $gate] [dict create gxs [lsort -real $gxs] y $bus_y x1 $x1 x2 $x2 \
+            direction $direction w $w]
+    }
+    dict for {key parts} $buses {
+        lassign $key side gate
+        set parts [lsort -real -command {apply {{a b} {expr {[dict get $a x1] < [dict get $b x1] ? -1 : 1}}}} $parts]
+        dict set buses $key $parts
+        set x1 [dict get [lindex $parts 0] x1]
+        set x2 [dict get [lindex $parts end] x2]
+        foreach finger $checked {
+            if {[dict get $finger side] eq $side && [dict get $finger gate] ne $gate
+                && [dict get $finger gx] > $x1 && [dict get $finger gx] < $x2} {
+                error "row $id: gate bus $gate on side $side crosses a gate of [dict get $finger gate]"
+            }
+        }
+        set previous ""
+        foreach bus $parts {
+            set bx1 [dict get $bus x1]
+            set bx2 [dict get $bus x2]
+            if {$previous ne ""} {
+                set link [expr {([dict get $previous x2] + $bx1) / 2.0}]
+                gate_bus [dict get $previous x2] [expr {$link + 0.08}] [dict get $previous y]
+                gate_bus [expr {$link - 0.08}] $bx1 [dict get $bus y]
+                rect m1 [expr {$link - 0.08}] [dict get $previous y] [expr {$link + 0.08}] [dict get $bus y]
+            }
+            gate_bus $bx1 $bx2 [dict get $bus y]
+            set previous $bus
+        }
+    }
+
+    # Dummy gates to their outer contact
+    foreach finger $checked {
+        if {[dict get $finger name] ne "dummy"} continue
+        set direction [expr {[dict get $finger side] eq "t" ? 1 : -1}]
+        set w [dict get $finger w]
+        set bus_y [expr {$y + $direction * ($w / 2.0 + $poly_contact_offset)}]
+        set gx [dict get $finger gx]
+        set cx [lindex $contacts [dict get $finger tie] 0]
+        gate_bus [expr {min($gx, $cx) - 0.13}] [expr {max($gx, $cx) + 0.13}] $bus_y
+        rect m1 [expr {$cx - 0.13}] $bus_y [expr {$cx + 0.13}] [expr {$y + $direction * ($w / 2.0 - 0.1)}]
+    }
+
+    # Contacts of fingers under 0.45 um are widened to the metal 1 minimum area
+    foreach contact $contacts {
+        lassign $contact cx net w
+        if {$w < 0.45} {rect m1 [expr {$cx - 0.22}] [expr {$y - 0.105}] [expr {$cx + 0.22}] [expr {$y + 0.105}]}
+    }
+
+    set rows($id) [dict create y $y contacts $contacts buses $buses \
+        x1 [expr {[lindex $contacts 0 0] - 0.15}] x2 [expr {[lindex $contacts end 0] + 0.15}]]
+    return $rows($id)
+}
+
+# Gate bus on the row of generator poly contacts. It is exactly as tall as their metal, because
+# a taller bus comes within 0.18 um of the source and drain via metal.
+proc gate_bus {x1 x2 y} {
+    rect m1 $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+}
+
+proc row_extent {id} {
+    global rows
+    return [list [dict get $rows($id) x1] [dict get $rows($id) x2]]
+}
+
+# Contact centres of a net in a row, left to right
+proc contacts_of {id net} {
+    global rows
+    set xs {}
+    foreach contact [dict get $rows($id) contacts] {
+        if {[lindex $contact 1] eq $net} {lappend xs [lindex $contact 0]}
+    }
+    if {$xs eq ""} {error "row $id has no contact on $net"}
+    return $xs
+}
+
+proc bus_parts {id side net} {
+    global rows
+    set key [list $side $net]
+    if {![dict exists $rows($id) buses $key]} {error "row $id has no gate bus $net on side $side"}
+    return [dict get $rows($id) buses $key]
+}
+
+# The part of a gate bus nearest to x
+proc bus_at {id side net x} {
+    set best ""
+    foreach bus [bus_parts $id $side $net] {
+        set distance [expr {max([dict get $bus x1] - $x, $x - [dict get $bus x2], 0)}]
+        if {$best eq "" || $distance < $best_distance} {
+            set best $bus
+            set best_distance $distance
+        }
+    }
+    return $best
+}
+
+# TRACKS
+# Metal 2 and metal 4 run vertically (risers and spines), metal 3 and metal 5 horizontally
+# (tracks and buses). Metal 1 is left to the devices, gate buses and rails.
+
+proc reset_lines {} {
+    global lines rail_nets
+    set lines [dict create]
+    array unset rail_nets
+}
+
+proc line_point {layer net y x} {
+    global lines
+    dict lappend lines [list $layer $net [on_grid $y]] $x
+}
+
+# Tracks on one layer closer than 0.6 um in y must keep 0.6 um apart in x. Via pads on a track
+# closer than a pad and a half are joined at full pad height, because the narrower track between
+# them leaves a notch under 0.21 um.
+proc draw_lines {} {
+    global lines
+    set spans [dict create]
+    dict for {key xs} $lines {
+        dict set spans $key [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    dict for {key span} $spans {
+        lassign $key layer net y
+        lassign $span x1 x2
+        dict for {other other_span} $spans {
+            lassign $other other_layer other_net other_y
+            if {$other_layer ne $layer || $other_net eq $net || abs($other_y - $y) > 0.599} continue
+            lassign $other_span ox1 ox2
+            if {$ox1 < $x2 + 0.6 && $ox2 > $x1 - 0.6} {
+                error "$layer track $net at $y meets $other_net at $other_y between [format %.2f [expr {max($x1, $ox1)}]] and [format %.2f [expr {min($x2, $ox2)}]]"
+            }
+        }
+        if {$x2 > $x1} {strap $layer $x1 $y $x2 $y}
+        set xs [lsort -real -unique [dict get $lines $key]]
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a < 0.62} {rect $layer $a [expr {$y - 0.2}] $b [expr {$y + 0.2}]}
+        }
+    }
+}
+
+proc rail {net y} {
+    global rail_nets
+    set rail_nets([on_grid $y]) $net
+}
+
+# Vertical metal 2 between two via pads. A riser shorter than a pad and a half is as wide as
+# the pads, because a narrower one leaves a notch under 0.21 um between them.
+proc riser {x y1 y2} {
+    if {abs($y2 - $y1) < 0.001} return
+    strap m2 $x $y1 $x $y2 [expr {abs($y2 - $y1) < 0.62 ? 0.4 : 0.3}]
+}
+
+# Joins a point on metal 2 to a track (metal 3) or a rail (metal 1) at y
+proc land {net x y} {
+    global rail_nets
+    if {[info exists rail_nets([on_grid $y])]} {
+        if {$rail_nets([on_grid $y]) ne $net} {error "$net lands on the $rail_nets([on_grid $y]) rail"}
+        via $x $y 1 2
+    } else {
+        via $x $y 2 3
+        line_point m3 $net $y $x
+    }
+}
+
+# Every contact of a net in a row to its track or rail at y
+proc connect {id net y} {
+    global rows
+    set row_y [dict get $rows($id) y]
+    foreach x [contacts_of $id $net] {
+        riser $x $row_y $y
+        land $net $x $y
+    }
+}
+
+# A gate bus to its track or rail at y, through a riser that leaves the bus away from the
+# diffusion. 'which' picks the gate by its index among the bus's gates, or L or R takes the bus
+# past its last contact on that side, to the middle of a 1.2 um diffusion break, where no
+# contact riser runs beside it.
+proc gate_exit {id side net which y} {
+    set parts [bus_parts $id $side $net]
+    switch $which {
+        L {
+            set bus [lindex $parts 0]
+            set x [expr {[dict get $bus x1] - 0.81}]
+            gate_bus $x [dict get $bus x1] [dict get $bus y]
+        }
+        R {
+            set bus [lindex $parts end]
+            set x [expr {[dict get $bus x2] + 0.81}]
+            gate_bus [dict get $bus x2] $x [dict get $bus y]
+        }
+        default {
+            set gxs {}
+            foreach bus $parts {lappend gxs {*}[dict get $bus gxs]}
+            if {$which eq "mid"} {set which [expr {[llength $gxs] / 2}]}
+            set x [lindex $gxs $which]
+            set bus [bus_at $id $side $net $x]
+        }
+    }
+    set via_y [expr {[dict get $bus y] + [dict get $bus direction] * 0.2}]
+    if {([dict get $bus direction] > 0 && $y < $via_y) || ([dict get $bus direction] < 0 && $y > $via_y)} {
+        error "row $id: gate $net leaves away from its track"
+    }
+    via $x $via_y 1 2
+    riser $x $via_y $y
+    land $net $x $y
+    return $x
+}
+
+# A diode's drain joins its own gate bus through a metal 1 neck from the contact
+proc neck {id side net} {
+    global rows
+    set y [dict get $rows($id) y]
+    foreach contact [dict get $rows($id) contacts] {
+        lassign $contact x contact_net w
+        if {$contact_net ne $net} continue
+        set bus [bus_at $id $side $net $x]
+        set direction [dict get $bus direction]
+        set bus_y [dict get $bus y]
+        gate_bus [expr {min($x - 0.13, [dict get $bus x1])}] [expr {max($x + 0.13, [dict get $bus x2])}] $bus_y
+        rect m1 [expr {$x - 0.13}] $bus_y [expr {$x + 0.13}] [expr {$y + $direction * ($w / 2.0 - 0.1)}]
+    }
+}
+
+# Vertical metal 4 through the points given as {kind y}: t a metal 3 track, b a metal 5 bus,
+# r a metal 1 rail
+proc spine {net x points} {
+    set ys {}
+    foreach {kind y} $points {
+        lappend ys $y
+        switch $kind {
+            t {via $x $y 3 4; line_point m3 $net $y $x}
+            b {via $x $y 4 5; line_point m5 $net $y $x}
+            r {via $x $y 1 4}
+            default {error "spine $net: unknown point kind $kind"}
+        }
+    }
+    set ys [lsort -real -unique $ys]
+    if {[llength $ys] > 1} {strap m4 $x [lindex $ys 0] $x [lindex $ys end]}
+    foreach a [lrange $ys 0 end-1] b [lrange $ys 1 end] {
+        if {$b - $a < 0.62} {rect m4 [expr {$x - 0.2}] $a [expr {$x + 0.2}] $b}
+    }
+}
+
+# STAGE HELPERS
+
+# x of 'count' spines at the spine pitch from x
+proc gutter {x count} {
+    set xs {}
+    for {set index 0} {$index < $count} {incr index} {lappend xs [expr {$x + 0.8 * $index}]}
+    return $xs
+}
+
+proc rows_right {ids} {
+    set right -1e9
+    foreach id $ids {set right [expr {max($right, [lindex [row_extent $id] 1])}]}
+    return $right
+}
+
+proc rows_left {ids} {
+    set left 1e9
+    foreach id $ids {set left [expr {min($left, [lindex [row_extent $id] 0])}]}
+    return $left
+}
+
+# A supply spine from a section's tracks to both rails of its half, drawn once the outer
+# rails are placed
+proc power_spine {net x ys} {
+    global stage
+    dict lappend stage power [list $net $x $ys]
+}
+
+proc bus_y {net} {
+    global stage
+    return [dict get $stage bus $net]
+}
+
+# Distance from the first to the last contact of a row sequence
+proc row_span {spec} {
+    global contact_offset
+    set span 0
+    foreach item $spec {
+        if {[string index $item 0] eq "|"} {
+            set gap [string range $item 1 end]
+            set span [expr {$span + ($gap eq "" ? 1.0 : $gap)}]
+        } elseif {[llength $item] > 1 && [lindex $item 0] ne "dummy"} {
+            set span [expr {$span + [part [lindex $item 0] l] + 2 * $contact_offset}]
+        } elseif {[llength $item] > 1} {
+            error "row_span does not size dummies"
+        }
+    }
+    return $span
+}
+
+# Every device of the netlist drawn with all its fingers, and nothing else
+proc check_drawn {} {
+    global devices drawn
+    dict for {name entry} $devices {
+        set wanted [expr {[dict get $entry model] eq "rppd" ? 1 : [dict get $entry ng]}]
+        set found [expr {[dict exists $drawn $name] ? [dict get $drawn $name] : 0}]
+        if {$found != $wanted} {error "$name has $wanted fingers in the netlist and $found in the drawing"}
+    }
+    dict for {name count} $drawn {
+        if {![dict exists $devices $name]} {error "$name is drawn but not in the netlist"}
+    }
+}
+
+# FINGER SEQUENCES
+
+# Fingers of one device alternating between two contact nets, starting on 'first'
+proc alternate {device side count first second} {
+    set spec [list $first]
+    for {set index 0} {$index < $count} {incr index} {
+        lappend spec [list $device $side] [expr {$index % 2 ? $first : $second}]
+    }
+    return $spec
+}
+
+# Joins sequences that end and start on the same contact
+proc chain {args} {
+    set spec [lindex $args 0]
+    foreach next [lrange $args 1 end] {
+        if {[lindex $spec end] ne [lindex $next 0]} {
+            error "cannot chain a sequence ending on [lindex $spec end] to one starting on [lindex $next 0]"
+        }
+        set spec [concat $spec [lrange $next 1 end]]
+    }
+    return $spec
+}
+
+# Two devices on a common source, interleaved by pairs of fingers that share their drain, in
+# the order ABBA repeated. With dummies, a shorted dummy closes each end.
+proc interleaved {a side_a b side_b source {dummy_side ""}} {
+    if {[fingers $a] != [fingers $b] || [fingers $a] % 2} {
+        error "$a and $b need the same even number of fingers"
+    }
+    set letters [expr {[fingers $a] / 2}]
+    set pattern [string range [string repeat ABBA [expr {($letters + 1) / 2}]] 0 [expr {2 * $letters - 1}]]
+    set spec [list $source]
+    if {$dummy_side ne ""} {lappend spec [list dummy $dummy_side L] $source}
+    foreach letter [split $pattern ""] {
+        if {$letter eq "A"} {
+            set finger [list $a $side_a]
+            set drain [lindex [part $a nodes] 0]
+        } else {
+            set finger [list $b $side_b]
+            set drain [lindex [part $b nodes] 0]
+        }
+        lappend spec $finger $drain $finger $source
+    }
+    if {$dummy_side ne ""} {lappend spec [list dummy $dummy_side R] $source}
+    return $spec
+}
+
+# A tail of many unit fingers split over rows. Returns one sequence for each row, each starting
+# on the source.
+proc tail_rows {device side rows source} {
+    set drain [lindex [part $device nodes] 0]
+    set total [fingers $device]
+    set specs {}
+    for {set index 0} {$index < $rows} {incr index} {
+        set count [expr {($total * ($index + 1)) / $rows - ($total * $index) / $rows}]
+        lappend specs [alternate $device $side $count $source $drain]
+    }
+    return $specs
+}
+
+# A sequence turned round if needed, so that it ends on the given contact
+proc ending_on {net spec} {
+    if {[lindex $spec end] eq $net} {return $spec}
+    if {[lindex $spec 0] eq $net} {return [lreverse $spec]}
+    error "sequence has no end on $net"
+}
+
+proc drain {device} {
+    return [lindex [part $device nodes] 0]
+}
+
+# A diode and its output device on a common source, diode drain first. Fingers of different
+# widths get a diffusion break between them, where their gate buses are joined.
+proc mirror {diode output side source} {
+    if {[fingers $diode] == 1 && [fingers $output] == 1} {
+        set left [list [drain $diode] [list $diode $side] $source]
+        set right [list $source [list $output $side] [drain $output]]
+        if {[finger_width $diode] == [finger_width $output]} {return [chain $left $right]}
+        return [concat $left |1.2 $right]
+    }
+    return [interleaved $diode $side $output $side $source]
+}
+
+# Two devices on a common source with their drains outside, or interleaved when they have two
+# fingers each
+proc source_pair {a side_a b side_b source} {
+    if {[fingers $a] == 1 && [fingers $b] == 1} {
+        return [list [drain $a] [list $a $side_a] $source [list $b $side_b] [drain $b]]
+    }
+    return [interleaved $a $side_a $b $side_b $source]
+}
+
+# RESISTORS
+# A stage rppd is a snake of vertical segments in the generator's substrate ring. Magic extracts
+# a snake as its segments plus 0.48 um for each bend and 0.4 um for its two heads, so the
+# segment length is chosen to give the netlist's length.
+
+proc resistor_params {name segments} {
+    set l [part $name l]
+    set segment [on_grid [expr {($l - 0.4 - ($segments - 1) * 0.48) / $segments}]]
+    return [list w [part $name w] l $segment nx $segments snake [expr {$segments > 1}] bar 0 guard 1 \
+        vias 1 doports 0]
+}
+
+# Outline of the ring as {left bottom right top} for a body centred at 0, 0
+proc resistor_extent {name segments} {
+    return [lindex [generated_cell rppd [resistor_params $name $segments]] 3]
+}
+
+# Places the resistor with the lower left corner of its ring at x, y, mirrored left to right if
+# asked. Returns its end contacts, and registers a metal 1 strap from its ring down to the outer
+# VSS rail.
+proc resistor {name segments x y {mirrored 0}} {
+    global stage drawn
+    dict incr drawn $name
+    set params [resistor_params $name $segments]
+    lassign [generated_cell rppd $params] cell centre ends extent
+    lassign $centre cx cy
+    lassign $extent left bottom right top
+    set sign [expr {$mirrored ? -1 : 1}]
+    set body_x [expr {$mirrored ? $x + $right : $x - $left}]
+    set body_y [expr {$y - $bottom}]
+    box values 0 0 0 0
+    if {$mirrored} {
+        getcell $cell h child ${cx}um ${cy}um parent [on_grid $body_x]um [on_grid $body_y]um
+    } else {
+        getcell $cell child ${cx}um ${cy}um parent [on_grid $body_x]um [on_grid $body_y]um
+    }
+    identify $name
+    select clear
+    set points {}
+    foreach end $ends {
+        lappend points [list [expr {$body_x + $sign * [lindex $end 0]}] [expr {$body_y + [lindex $end 1]}]]
+    }
+    dict lappend stage ring_ties [list [expr {$body_x - 0.5}] [expr {$body_x + 0.5}] [expr {$y + 0.1}]]
+    return [lsort -real -index 1 $points]
+}
+
+# STAGE: REFERENCES AND START-UPS
+# RN and RP stand at the outer edge. Every net that leaves the section runs on its own track
+# to a spine in the right gutter.
+
+proc draw_references {x0} {
+    global stage
+    set vss_y [dict get $stage vss_y]
+    set vddio_y [dict get $stage vddio_y]
+    set segments 10
+
+    # RESISTORS
+    set ring_top [expr {$vss_y - 1.2}]
+    set x [expr {$x0 + 0.6}]
+    set ends {}
+    foreach name {RN RP} {
+        lassign [resistor_extent $name $segments] left bottom right top
+        set ring_y [expr {$ring_top - ($top - $bottom)}]
+        dict set ends $name [resistor $name $segments $x $ring_y]
+        dict set stage nmos_bottom $name $ring_y
+        set x [expr {$x + $right - $left + 0.6}]
+    }
+    set x [expr {$x + 0.6}]
+
+    # VSS ROW
+    set w [finger_width MS3]
+    set upper_y [expr {$vss_y - 1.6 - $w / 2.0}]
+    set mirror [list PBIAS {MN4 b} VSS]
+    for {set index 0} {$index < [fingers MN3]} {incr index} {
+        lappend mirror {MN3 b} [expr {$index % 2 ? "VSS" : "pn"}]
+    }
+    row ref_n1 $x $upper_y [concat $mirror |1.2 [list ps {MS6 b} VSS {MS3 t} ns] |1.2 \
+        [list NBIAS {MN1 t} VSS] |1.2 [list np {MS1 t} VSS {MS4 t} PBIAS]]
+    neck ref_n1 b pn
+    connect ref_n1 VSS $vss_y
+    set tracks [dict create ps 1.2 ns 0.6 NBIAS 0 np -0.6 PBIAS -1.2]
+    dict for {net offset} $tracks {
+        dict set tracks $net [expr {$upper_y + $offset}]
+        connect ref_n1 $net [dict get $tracks $net]
+    }
+    gate_exit ref_n1 t ns 0 [dict get $tracks ns]
+    gate_exit ref_n1 t ps 0 [dict get $tracks ps]
+    set nb_top [expr {$vss_y - 0.6}]
+    gate_exit ref_n1 t nb R $nb_top
+
+    # Channel under the VSS row
+    set pn_y [expr {$upper_y - $w / 2.0 - 0.9}]
+    set nbias_y [expr {$pn_y - 0.6}]
+    set ntail_y [expr {$nbias_y - 0.6}]
+    connect ref_n1 pn $pn_y
+
+    # MN2, CN AND MP2
+    set w [expr {max([finger_width MN2], [finger_width CN])}]
+    set lower_y [expr {$ntail_y - 1.0 - $w / 2.0}]
+    row ref_n2 $x $lower_y [list [drain MN2] {MN2 t} nb |1.2 VSS {CN t} VSS]
+    gate_exit ref_n2 t NBIAS 0 $nbias_y
+    set ntail_x [gate_exit ref_n2 t NTAIL 0 $ntail_y]
+    dict set tracks np_lower [expr {$lower_y + 1.2}]
+    dict set tracks nb_lower [expr {$lower_y + 0.6}]
+    dict set tracks vss_lower [expr {$lower_y - 0.6}]
+    connect ref_n2 np [dict get $tracks np_lower]
+    connect ref_n2 nb [dict get $tracks nb_lower]
+    connect ref_n2 VSS [dict get $tracks vss_lower]
+    dict set stage nmos_bottom references [expr {$lower_y - $w / 2.0}]
+
+    # MP2 in its own well, tied to pb
+    set w [finger_width MP2]
+    set mp2_x [expr {[rows_right ref_n2] + 2.2}]
+    row ref_mp2 $mp2_x $lower_y [list pn {MP2 b} pb]
+    connect ref_mp2 pn $pn_y
+    dict set tracks pb_lower [expr {$lower_y - 1.2}]
+    connect ref_mp2 pb [dict get $tracks pb_lower]
+    set ptail_y [expr {$lower_y - $w / 2.0 - 1.0}]
+    set ptail_x [gate_exit ref_mp2 b PTAIL 0 $ptail_y]
+    set tie_x [expr {[lindex [contacts_of ref_mp2 pb] 0] + 1.0}]
+    rect hvnsd [expr {$tie_x - 0.22}] [expr {$lower_y - $w / 2.0}] [expr {$tie_x + 0.22}] [expr {$lower_y + $w / 2.0}]
+    rect hvnsc [expr {$tie_x - 0.08}] [expr {$lower_y - $w / 2.0 + 0.15}] [expr {$tie_x + 0.08}] [expr {$lower_y + $w / 2.0 - 0.15}]
+    rect m1 [expr {$tie_x - 0.15}] [expr {$lower_y - $w / 2.0 + 0.1}] [expr {$tie_x + 0.15}] [expr {$lower_y + $w / 2.0 - 0.1}]
+    rect m1 [lindex [contacts_of ref_mp2 pb] 0] [expr {$lower_y - 0.3}] $tie_x [expr {$lower_y + 0.3}]
+    set well_left [expr {[lindex [row_extent ref_mp2] 0] - 0.8}]
+    set well_right [expr {$tie_x + 1.0}]
+    rect nwell $well_left [expr {$lower_y - $w / 2.0 - 0.8}] $well_right [expr {$lower_y + $w / 2.0 + 0.8}]
+
+    # PMOS ROW
+    # Long start-up pull-ups over the resistors
+    set w [expr {max([finger_width MP1], [finger_width MP3])}]
+    set p1_y [expr {$vddio_y + 1.6 + $w / 2.0}]
+    set mirror [list NBIAS {MP4 t} VDDIO]
+    for {set index 0} {$index < [fingers MP3]} {incr index} {
+        lappend mirror {MP3 t} [expr {$index % 2 ? "VDDIO" : "np"}]
+    }
+    row ref_p1 [expr {$x0 + 0.6}] $p1_y [concat [list ns {MS2 b} VDDIO {MS5 b} ps] |1.2 $mirror |1.2 \
+        [list PBIAS {MP1 t} VDDIO]]
+    neck ref_p1 t np
+    connect ref_p1 VDDIO $vddio_y
+    set vss_gate_y [expr {$vddio_y + 0.6}]
+    gate_exit ref_p1 b VSS 0 $vss_gate_y
+    foreach net {ns NBIAS ps} offset {-0.6 0 0.6} {
+        dict set tracks ${net}_upper [expr {$p1_y + $offset}]
+        connect ref_p1 $net [expr {$p1_y + $offset}]
+    }
+    set np_upper [expr {$p1_y + $w / 2.0 + 1.0}]
+    set pb_upper [expr {$np_upper + 0.6}]
+    set pbias_upper [expr {$pb_upper + 0.6}]
+    connect ref_p1 np $np_upper
+    connect ref_p1 PBIAS $pbias_upper
+    gate_exit ref_p1 t pb R $pb_upper
+
+    # CP
+    set w [finger_width CP]
+    set p2_y [expr {$pbias_upper + 1.0 + $w / 2.0}]
+    row ref_p2 [expr {[lindex [row_extent ref_p1] 1] - [part CP l] - 0.53}] $p2_y [list VDDIO {CP b} VDDIO]
+    gate_exit ref_p2 b PBIAS 0 $pbias_upper
+    set vddio_upper [expr {$p2_y}]
+    connect ref_p2 VDDIO $vddio_upper
+    dict set stage pmos_top references [expr {$p2_y + $w / 2.0}]
+
+    # RESISTOR ENDS
+    # Both ends of an even snake lie at its foot
+    lassign [dict get $ends RN] rn_nb rn_vss
+    lassign [dict get $ends RP] rp_vddio rp_pb
+    lassign $rn_nb end_x end_y
+    land nb $end_x $end_y
+    spine nb $end_x [list t $end_y b [bus_y nb]]
+    lassign $rn_vss end_x end_y
+    dict lappend stage drops [list VSS $end_x $end_y]
+    lassign $rp_vddio end_x end_y
+    land VDDIO $end_x $end_y
+    spine VDDIO $end_x [list t $end_y r $vddio_y]
+    lassign $rp_pb end_x end_y
+    land pb $end_x $end_y
+    spine pb $end_x [list t $end_y b [bus_y pb]]
+
+    # GUTTER
+    set right [expr {max([rows_right {ref_n1 ref_n2 ref_p1 ref_p2}], $well_right)}]
+    lassign [gutter [expr {$right + 0.8}] 9] nb_x nbias_x np_x ns_x ps_x pbias_x pb_x vss_x vddio_x
+    spine nb $nb_x [list t [dict get $tracks nb_lower] t $nb_top b [bus_y nb]]
+    spine NBIAS $nbias_x [list t $nbias_y t [dict get $tracks NBIAS] t [dict get $tracks NBIAS_upper]]
+    spine np $np_x [list t [dict get $tracks np_lower] t [dict get $tracks np] t $np_upper]
+    spine ns $ns_x [list t [dict get $tracks ns] t [dict get $tracks ns_upper]]
+    spine ps $ps_x [list t [dict get $tracks ps] t [dict get $tracks ps_upper]]
+    spine PBIAS $pbias_x [list t [dict get $tracks PBIAS] t $pbias_upper]
+    spine pb $pb_x [list t [dict get $tracks pb_lower] b [bus_y pb] t $pb_upper]
+    power_spine VSS $vss_x [list [dict get $tracks vss_lower] $vss_gate_y]
+    power_spine VDDIO $vddio_x [list $vddio_upper]
+
+    # Break ports for the core's labels
+    dict set stage breaks [dict create NBIAS [list m3 $nbias_x $nbias_y] NTAIL [list m3 $ntail_x $ntail_y] \
+        PBIAS [list m3 $pbias_x $pbias_upper] PTAIL [list m3 $ptail_x $ptail_y]]
+    return [expr {$vddio_x + 0.6}]
+}
+
+# STAGE: INPUT PAIRS, TAILS AND CURRENT SWITCHES
+# Each pair row lies next to its middle rail with the two tail rows beyond it. The switch level
+# devices close the rows: MZ and MY the pair rows, MYS and MZS the inner tail rows.
+
+proc draw_inputs {x0} {
+    global stage
+    set vss_y [dict get $stage vss_y]
+    set vddio_y [dict get $stage vddio_y]
+    set x [expr {$x0 + 4.8}]
+
+    # NMOS PAIR ROW
+    set w [finger_width M1]
+    set n_pair [expr {$vss_y - 1.6 - $w / 2.0}]
+    set inp_n [expr {$n_pair + $w / 2.0 + 1.0}]
+    set inn_n [expr {$n_pair - $w / 2.0 - 1.0}]
+    row in_n $x $n_pair [concat [interleaved M1 t M2 b csn b] |1.2 [interleaved MSN1 t MSN2 t csn] \
+        |1.2 [list VSS {MZ b} vsn]]
+    neck in_n b vsn
+    connect in_n dp [expr {$n_pair + 0.9}]
+    connect in_n csn $n_pair
+    connect in_n dpb [expr {$n_pair - 0.9}]
+    connect in_n VSS $vss_y
+    connect in_n vsn $inp_n
+    gate_exit in_n t INP mid $inp_n
+    gate_exit in_n b INN mid $inn_n
+    gate_exit in_n t vsn mid $inp_n
+
+    # NMOS TAIL ROWS
+    lassign [tail_rows MTN b 2 VSS] upper lower
+    set w [finger_width MTN]
+    set n_upper [expr {$inn_n - 0.7 - $w / 2.0}]
+    set nb_y [expr {$n_upper - $w / 2.0 - 1.0}]
+    set n_lower [expr {$nb_y - 1.0 - $w / 2.0}]
+    row tail_n2 $x $n_upper [chain [ending_on VSS $upper] [list VSS {MYS b} vsp {MYS b} VSS]]
+    row tail_n1 $x $n_lower [string map {{MTN b} {MTN t}} $lower]
+    foreach id {tail_n1 tail_n2} y [list $n_lower $n_upper] {
+        connect $id csn [expr {$y + 0.6}]
+        connect $id VSS [expr {$y - 0.6}]
+    }
+    connect tail_n2 vsp $n_upper
+    gate_exit tail_n2 b nb 2 $nb_y
+    gate_exit tail_n1 t nb 2 $nb_y
+    dict set stage nmos_bottom inputs [expr {$n_lower - $w / 2.0}]
+
+    # PMOS PAIR ROW
+    set w [finger_width M3]
+    set p_pair [expr {$vddio_y + 1.6 + $w / 2.0}]
+    set inp_p [expr {$p_pair - $w / 2.0 - 1.0}]
+    set inn_p [expr {$p_pair + $w / 2.0 + 1.0}]
+    row in_p $x $p_pair [concat [interleaved M3 b M4 t csp t] |1.2 [interleaved MSP1 t MSP2 t csp] \
+        |1.2 [list VDDIO {MY b} vsp]]
+    neck in_p b vsp
+    connect in_p dn [expr {$p_pair + 0.9}]
+    connect in_p csp $p_pair
+    connect in_p dnb [expr {$p_pair - 0.9}]
+    connect in_p VDDIO $vddio_y
+    connect in_p vsp $inn_p
+    gate_exit in_p b INP mid $inp_p
+    gate_exit in_p t INN mid $inn_p
+    gate_exit in_p t vsp mid $inn_p
+
+    # PMOS TAIL ROWS
+    lassign [tail_rows MTP t 2 VDDIO] lower upper
+    set w [finger_width MTP]
+    set p_lower [expr {$inn_p + 0.7 + $w / 2.0}]
+    set pb_y [expr {$p_lower + $w / 2.0 + 1.0}]
+    set p_upper [expr {$pb_y + 1.0 + $w / 2.0}]
+    row tail_p2 $x $p_lower [chain [ending_on VDDIO $lower] [list VDDIO {MZS t} vsn {MZS t} VDDIO]]
+    row tail_p1 $x $p_upper [string map {{MTP t} {MTP b}} $upper]
+    foreach id {tail_p1 tail_p2} y [list $p_upper $p_lower] {
+        connect $id csp [expr {$y - 0.6}]
+        connect $id VDDIO [expr {$y + 0.6}]
+    }
+    connect tail_p2 vsn $p_lower
+    gate_exit tail_p2 t pb 2 $pb_y
+    gate_exit tail_p1 b pb 2 $pb_y
+    dict set stage pmos_top inputs [expr {$p_upper + $w / 2.0}]
+
+    # LEFT GUTTER
+    lassign [gutter [expr {$x0 + 0.6}] 5] inp_x inn_x tail_x bias_x power_x
+    spine INP $inp_x [list t $inp_n t $inp_p]
+    spine INN $inn_x [list t $inn_n t $inn_p]
+    dict set stage inputs [dict create INP [list $inp_x $inp_n] INN [list $inn_x $inn_n]]
+    spine csn $tail_x [list t $n_pair t [expr {$n_upper + 0.6}] t [expr {$n_lower + 0.6}]]
+    spine csp $tail_x [list t $p_pair t [expr {$p_upper - 0.6}] t [expr {$p_lower - 0.6}]]
+    spine nb $bias_x [list t $nb_y b [bus_y nb]]
+    spine pb $bias_x [list t $pb_y b [bus_y pb]]
+    power_spine VSS $power_x [list [expr {$n_upper - 0.6}] [expr {$n_lower - 0.6}]]
+    power_spine VDDIO $power_x [list [expr {$p_upper + 0.6}] [expr {$p_lower + 0.6}]]
+
+    # RIGHT GUTTER
+    set right [rows_right {in_n tail_n1 tail_n2 in_p tail_p1 tail_p2}]
+    lassign [gutter [expr {$right + 0.8}] 4] vsp_x vsn_x drain_x drain_bar_x
+    spine vsp $vsp_x [list t $n_upper t $inn_p]
+    spine vsn $vsn_x [list t $inp_n t $p_lower]
+    foreach net {dp dpb dn dnb} y [list [expr {$n_pair + 0.9}] [expr {$n_pair - 0.9}] \
+                                        [expr {$p_pair + 0.9}] [expr {$p_pair - 0.9}]] \
+            spine_x [list $drain_x $drain_bar_x $drain_x $drain_bar_x] {
+        spine $net $spine_x [list t $y b [bus_y $net]]
+    }
+    return [expr {$drain_bar_x + 0.6}]
+}
+
+# STAGE: MIRRORS INTO S AND SB
+# The left mirror ends on S and the right one starts on SB, with the NMOS and PMOS rows aligned
+# on that contact, so that S and SB each cross the band on one short spine.
+
+proc draw_mirror {side x0} {
+    global stage
+    set vss_y [dict get $stage vss_y]
+    set vddio_y [dict get $stage vddio_y]
+    if {$side eq "left"} {
+        lassign {s dn dp} out n_in p_in
+        set n_spec [mirror MLN1 MLN2 b VSS]
+        set p_spec [mirror MLP1 MLP2 t VDDIO]
+        set gutter_x [list [expr {$x0 + 0.6}] [expr {$x0 + 1.4}]]
+        set out_x [expr {$x0 + 2.4 + max([row_span $n_spec], [row_span $p_spec])}]
+        set n_x [expr {$out_x - [row_span $n_spec]}]
+        set p_x [expr {$out_x - [row_span $p_spec]}]
+    } else {
+        lassign {sb dnb dpb} out n_in p_in
+        set n_spec [lreverse [mirror MLN3 MLN4 b VSS]]
+        set p_spec [lreverse [mirror MLP3 MLP4 t VDDIO]]
+        set out_x [expr {$x0 + 1.05}]
+        set n_x $out_x
+        set p_x $out_x
+        set right [expr {$out_x + max([row_span $n_spec], [row_span $p_spec])}]
+        set gutter_x [list [expr {$right + 1.0}] [expr {$right + 1.8}]]
+    }
+
+    set w [expr {max([finger_width [lindex $n_spec 1 0]], [finger_width [lindex $n_spec 3 0]])}]
+    set n_y [expr {$vss_y - 1.6 - $w / 2.0}]
+    row mirror_n_$side $n_x $n_y $n_spec
+    neck mirror_n_$side b $n_in
+    connect mirror_n_$side VSS $vss_y
+    connect mirror_n_$side $n_in [expr {$n_y + 0.6}]
+    connect mirror_n_$side $out [expr {$vss_y - 0.6}]
+    dict set stage nmos_bottom mirror_$side [expr {$n_y - $w / 2.0 - 0.6}]
+
+    set w [expr {max([finger_width [lindex $p_spec 1 0]], [finger_width [lindex $p_spec end-1 0]])}]
+    set p_y [expr {$vddio_y + 1.6 + $w / 2.0}]
+    row mirror_p_$side $p_x $p_y $p_spec
+    neck mirror_p_$side t $p_in
+    connect mirror_p_$side VDDIO $vddio_y
+    connect mirror_p_$side $p_in [expr {$p_y - 0.6}]
+    connect mirror_p_$side $out [expr {$vddio_y + 0.6}]
+    dict set stage pmos_top mirror_$side [expr {$p_y + $w / 2.0 + 0.6}]
+
+    spine $out $out_x [list t [expr {$vss_y - 0.6}] t [expr {$vddio_y + 0.6}]]
+    dict set stage node $out $out_x
+    dict set stage row_bottom mirror_$side [expr {$n_y - $w / 2.0}]
+    dict set stage row_centre mirror_$side $n_y
+    lassign $gutter_x n_spine p_spine
+    spine $n_in $n_spine [list t [expr {$n_y + 0.6}] b [bus_y $n_in]]
+    spine $p_in $p_spine [list t [expr {$p_y - 0.6}] b [bus_y $p_in]]
+    return [expr {max([rows_right [list mirror_n_$side mirror_p_$side]], $p_spine) + 0.6}]
+}
+
+# STAGE: LOADS
+# MIB stands above the gain tail. RS and RSB lie under the mirrors as mirror images, each with
+# its upper end right under the S or SB contact of the NMOS mirror.
+
+proc draw_load_source {x0} {
+    global stage
+    set vddio_y [dict get $stage vddio_y]
+    lassign [gutter [expr {$x0 + 0.6}] 4] pb_x vddio_x x_x
+    set x [expr {$x0 + 3.8}]
+    lassign [tail_rows MIB t 2 VDDIO] lower upper
+    set w [finger_width MIB]
+    set lower_y [expr {$vddio_y + 1.6 + $w / 2.0}]
+    set pb_y [expr {$lower_y + $w / 2.0 + 1.0}]
+    set upper_y [expr {$pb_y + 1.0 + $w / 2.0}]
+    row load_p1 $x $lower_y $lower
+    row load_p2 $x $upper_y [string map {{MIB t} {MIB b}} $upper]
+    connect load_p1 VDDIO $vddio_y
+    connect load_p1 x [expr {$lower_y + 0.6}]
+    connect load_p2 x [expr {$upper_y - 0.6}]
+    connect load_p2 VDDIO [expr {$upper_y + 0.6}]
+    gate_exit load_p1 t pb 1 $pb_y
+    gate_exit load_p2 b pb 1 $pb_y
+    dict set stage pmos_top loads [expr {$upper_y + $w / 2.0}]
+    spine pb $pb_x [list t $pb_y b [bus_y pb]]
+    spine x $x_x [list t [expr {$lower_y + 0.6}] t [expr {$upper_y - 0.6}] b [bus_y x]]
+    power_spine VDDIO $vddio_x [list [expr {$upper_y + 0.6}]]
+    return [expr {[rows_right {load_p1 load_p2}] + 0.6}]
+}
+
+proc draw_load_resistors {} {
+    global stage
+    set segments 3
+    set top [expr {min([dict get $stage row_bottom mirror_left], [dict get $stage row_bottom gain], \
+        [dict get $stage row_bottom mirror_right]) - 1.2}]
+    lassign [resistor_extent RS $segments] left bottom right ring_top
+    set ring_y [expr {$top - ($ring_top - $bottom)}]
+
+    # Upper ends to S and SB on metal 2
+    lassign [generated_cell rppd [resistor_params RS $segments]] - - ends
+    lassign [lindex [lsort -real -index 1 $ends] end] upper_dx
+    set s_x [dict get $stage node s]
+    set sb_x [dict get $stage node sb]
+    set rs_ends [resistor RS $segments [expr {$s_x - $upper_dx + $left}] $ring_y]
+    set rsb_ends [resistor RSB $segments [expr {$sb_x + $upper_dx - $right}] $ring_y 1]
+    dict set stage nmos_bottom loads $ring_y
+    foreach ends [list $rs_ends $rsb_ends] side {left right} {
+        lassign [lindex $ends end] x y
+        riser $x $y [dict get $stage row_centre mirror_$side]
+    }
+
+    # x and MX
+    lassign [lindex $rs_ends 0] x_left x_y
+    lassign [lindex $rsb_ends 0] x_right
+    set w [finger_width MX]
+    set spec [alternate MX t [fingers MX] x VSS]
+    set mx_x [expr {($x_left + $x_right - [row_span $spec]) / 2.0}]
+    set mx_y [expr {$ring_y - 1.6 - $w / 2.0}]
+    row load_x $mx_x $mx_y $spec
+    neck load_x t x
+    foreach x [list $x_left $x_right] {land x $x $x_y}
+    connect load_x x $x_y
+    foreach vss_x [contacts_of load_x VSS] {dict lappend stage drops [list VSS $vss_x $mx_y]}
+    dict set stage nmos_bottom loads [expr {$mx_y - $w / 2.0}]
+    set spine_x [expr {($x_left + $x_right) / 2.0}]
+    spine x $spine_x [list t $x_y b [bus_y x]]
+}
+
+# STAGE: GAIN STAGE
+# MGT hangs in four rows beside the references. The pair sits between the two mirrors with its
+# gates on the S and SB slots, and OUT and gd cross the band between the inner ends of their
+# contacts, because OUT is the node whose delay grows most with wiring.
+
+proc draw_gain_tail {x0} {
+    global stage
+    set vss_y [dict get $stage vss_y]
+    lassign [gutter [expr {$x0 + 0.6}] 4] nb_x t_x - vss_x
+    set x [expr {$x0 + 3.8}]
+    set w [finger_width MGT]
+    set rows [tail_rows MGT b 4 VSS]
+    set y [expr {$vss_y - 1.6 - $w / 2.0}]
+    set nb_tracks {}
+    set t_tracks {}
+    set vss_tracks {}
+    for {set index 0} {$index < 4} {incr index} {
+        set side [expr {$index % 2 ? "t" : "b"}]
+        set spec [lindex $rows $index]
+        if {$side eq "t"} {set spec [string map {{MGT b} {MGT t}} $spec]}
+        row gain_tail$index $x $y $spec
+        connect gain_tail$index t [expr {$y + 0.6}]
+        connect gain_tail$index VSS [expr {$y - 0.6}]
+        lappend t_tracks t [expr {$y + 0.6}]
+        lappend vss_tracks [expr {$y - 0.6}]
+        if {$side eq "b"} {
+            set nb_y [expr {$y - $w / 2.0 - 1.0}]
+            lappend nb_tracks t $nb_y
+            gate_exit gain_tail$index b nb 1 $nb_y
+            set y [expr {$nb_y - 1.0 - $w / 2.0}]
+        } else {
+            gate_exit gain_tail$index t nb 1 $nb_y
+            set bottom [expr {$y - $w / 2.0}]
+            set y [expr {$y - $w - 1.0}]
+        }
+    }
+    dict set stage nmos_bottom gain_tail $bottom
+    spine nb $nb_x [concat $nb_tracks [list b [bus_y nb]]]
+    spine t $t_x [concat $t_tracks [list b [bus_y t]]]
+    power_spine VSS $vss_x $vss_tracks
+    return [expr {[rows_right {gain_tail0 gain_tail1 gain_tail2 gain_tail3}] + 0.6}]
+}
+
+proc draw_gain_pair {x0} {
+    global stage
+    set vss_y [dict get $stage vss_y]
+    set vddio_y [dict get $stage vddio_y]
+    set x [expr {$x0 + 1.05}]
+
+    set w [expr {max([finger_width MG1], [finger_width MG2])}]
+    set n_y [expr {$vss_y - 1.6 - $w / 2.0}]
+    set n_inner [expr {$n_y + $w / 2.0 - 0.3}]
+    row gain_n $x $n_y [source_pair MG1 t MG2 t t]
+    connect gain_n gd $n_inner
+    connect gain_n t [expr {$n_y - 0.6}]
+    connect gain_n OUT $n_inner
+    gate_exit gain_n t s 0 [expr {$vss_y - 0.6}]
+    gate_exit gain_n t sb 0 [expr {$vss_y - 0.6}]
+    dict set stage nmos_bottom gain [expr {$n_y - $w / 2.0 - 0.6}]
+    dict set stage row_bottom gain [expr {$n_y - $w / 2.0}]
+
+    set w [expr {max([finger_width MGL1], [finger_width MGL2])}]
+    set p_y [expr {$vddio_y + 1.6 + $w / 2.0}]
+    set p_inner [expr {$p_y - $w / 2.0 + 0.3}]
+    row gain_p $x $p_y [mirror MGL1 MGL2 t VDDIO]
+    neck gain_p t gd
+    connect gain_p VDDIO $vddio_y
+    connect gain_p gd $p_inner
+    connect gain_p OUT $p_inner
+    dict set stage pmos_top gain [expr {$p_y + $w / 2.0 + 0.6}]
+
+    set gd_x [lindex [contacts_of gain_n gd] 0]
+    spine gd $gd_x [list t $n_inner t $p_inner]
+    set t_x [lindex [contacts_of gain_n t] 0]
+    spine t $t_x [list t [expr {$n_y - 0.6}] b [bus_y t]]
+    set out_x [lindex [contacts_of gain_n OUT] 0]
+    spine OUT $out_x [list t $n_inner t $p_inner b [dict get $stage out_y]]
+    dict set stage out_x $out_x
+    return [expr {[rows_right {gain_n gain_p}] + 0.6}]
+}
+# COMBINER
+
 # Source or drain contact centre of a device with its gate at x, on the given side (-1 or 1)
 proc contact_x {x l side} {
     global contact_offset
     return [expr {$x + $side * ($l / 2.0 + $contact_offset)}]
 }
 
-# COMBINER
 # Stage A's side is drawn at x < 0 and stage B's as its mirror image. Rows from the bottom:
 # VSS rail on the substrate tie, NMOS with their diffusion tops at y = 0 and gates contacted
 # above, a channel with the A and B tracks in metal 2, PMOS with their diffusion bottoms at
@@ -353,173 +1422,223 @@ proc draw_combiner {sizes} {
     pin B m2 $edge $track_b
     pin VDDIO m1 0 [expr {$vddio_y + 0.225}]
     pin VSS m1 0 [expr {$vss_y - 0.225}]
+    return [dict create vss_y $vss_y vddio_y $vddio_y track_a $track_a track_b $track_b edge $edge \
+        out_x $out_x out_y [expr {$channel / 2.0}] well_bottom [expr {$channel - 0.62}] well_top [expr {$vddio_y + 0.9}]]
 }
 
-# PRIMITIVES FOR THE STAGES
-# Not part of drico_core yet. They are drawn on their own test cell (LAYOUT_CELLS=drico_primitives).
 
-# Gate bus on the row of generator poly contacts. It is exactly as tall as their metal, because
-# a taller bus comes within 0.18 um of the source and drain via metal.
-proc gate_bus {x1 x2 y} {
-    rect m1 $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
-}
+# STAGE
+# drico_stage is drawn with its output side at the right. NMOS rows hang from the middle VSS
+# rail, which lies on the combiner's, and PMOS rows stand on the middle VDDIO rail 3 um above.
+# The band between them is kept narrow, because S, SB, OUT and the pair drains cross it.
 
-# Metal 3 tracks over a row of fingers, one via stack on each contact of the track's net
-proc contact_tracks {start pitch nets tracks} {
-    set index 0
-    foreach net $nets {
-        if {[dict exists $tracks $net]} {
-            via [expr {$start + $index * $pitch}] [dict get $tracks $net] 2 3
+proc draw_stage {combiner} {
+    global stage drawn
+    set drawn [dict create]
+    set vss_y [dict get $combiner vss_y]
+    set vddio_y [expr {$vss_y + 3.0}]
+    set stage [dict create vss_y $vss_y vddio_y $vddio_y \
+        out_y [expr {([dict get $combiner track_a] + [dict get $combiner track_b]) / 2.0}] \
+        nmos_bottom {} pmos_top {} power {} bus {} ring_ties {} drops {} pins {} breaks {}]
+    reset_lines
+    rail VSS $vss_y
+    rail VDDIO $vddio_y
+
+    # Metal 5 buses between sections
+    foreach side {-1 1} nets {{nb t dp dpb x} {pb dn dnb}} {
+        set y [expr {$side < 0 ? $vss_y - 2.3 : $vddio_y + 2.3}]
+        foreach net $nets {
+            dict set stage bus $net $y
+            set y [expr {$y + $side * 0.8}]
         }
-        incr index
     }
-    set last [expr {$start + ([llength $nets] - 1) * $pitch}]
-    dict for {net y} $tracks {strap m3 $start $y $last $y}
+
+    set x [draw_references 0]
+    set x [expr {max([draw_gain_tail $x], [draw_load_source $x])}]
+    set x [draw_inputs $x]
+    set x [draw_mirror left $x]
+    set x [draw_gain_pair $x]
+    set x [draw_mirror right $x]
+    draw_load_resistors
+    check_drawn
+    set width [on_grid $x]
+
+    # RAILS AND WELL
+    set bottom [on_grid [expr {[tcl::mathfunc::min {*}[dict values [dict get $stage nmos_bottom]]] - 1.2}]]
+    set top [on_grid [expr {[tcl::mathfunc::max {*}[dict values [dict get $stage pmos_top]]] + 1.2}]]
+    rail VSS $bottom
+    rail VDDIO $top
+    foreach y [list $bottom $vss_y] {substrate_tie 0.1 [expr {$width - 0.1}] $y}
+    foreach y [list $vddio_y $top] {well_tie 0.1 [expr {$width - 0.1}] $y}
+    rect nwell -0.6 [expr {$vddio_y - 1.0}] [expr {$width + 0.6}] [expr {$top + 1.0}]
+
+    # Resistor rings
+    foreach tie [dict get $stage ring_ties] {
+        lassign $tie x1 x2 y
+        rect m1 $x1 $bottom $x2 $y
+    }
+
+    # VSS drops to the outer rail
+    foreach drop [dict get $stage drops] {
+        lassign $drop net x y
+        strap m2 $x $y $x $bottom
+        via $x $bottom 1 2
+    }
+
+    # SUPPLY SPINES
+    foreach entry [dict get $stage power] {
+        lassign $entry net x ys
+        set points {}
+        foreach y $ys {lappend points t $y}
+        if {$net eq "VSS"} {
+            spine $net $x [concat [list r $bottom r $vss_y] $points]
+        } else {
+            spine $net $x [concat [list r $vddio_y r $top] $points]
+        }
+    }
+
+    # PINS
+    # INP and INN below the outer VSS rail, OUT at the right edge
+    set pin_y [expr {$bottom - 1.0}]
+    dict for {net point} [dict get $stage inputs] {
+        lassign $point x y
+        spine $net $x [list t $y t $pin_y]
+        dict set stage pins $net [list $x $pin_y]
+    }
+    set out_y [dict get $stage out_y]
+    line_point m5 OUT $out_y $width
+    dict set stage pins OUT [list $width $out_y]
+
+    draw_lines
+    dict set stage width $width
+    dict set stage bottom [expr {$pin_y - 0.2}]
+    dict set stage top [expr {$top + 1.0}]
+    return $stage
 }
 
-# Interdigitated hv NMOS pair. Each letter of 'pattern' is two fingers that share their drain,
-# with sources between letters and at both ends. A dummy at each end has its gate and outer
-# contact on the source, so it is shorted. Gates of A are contacted above and those of B below.
-# Returns the x range of the contacts.
-proc nmos_pair {prefix x y w l pattern} {
-    global contact_offset poly_contact_offset
-    set pitch [expr {$l + 2 * $contact_offset}]
-    set fingers [expr {2 * [string length $pattern] + 2}]
-    set start [expr {$x - ($fingers - 1) * $pitch / 2.0}]
-    set names [list D]
-    set nets [list S S]
-    foreach letter [split $pattern ""] {
-        lappend names $letter $letter
-        lappend nets $letter S
-    }
-    lappend names D
-    lappend nets S
+# CORE
+# Stage A is placed left of the combiner and stage B right of it as the mirror image. INP and
+# INN run below the stages, stage B taking them the other way round.
 
-    set index 0
-    foreach name $names {
-        set gx [expr {$start + $index * $pitch}]
-        set contact [expr {$name eq "A" ? "topc" : "botc"}]
-        device ${prefix}$name$index sg13_hv_nmos $gx $y w $w l $l $contact 1 viasrc 100 viadrn 100
-        incr index
-    }
-
-    set gate_y [expr {$w / 2.0 + $poly_contact_offset}]
-    set pc_reach [expr {$l / 2.0 - 0.02}]
-    set a_first [expr {$start + $pitch}]
-    set a_last [expr {$start + ($fingers - 2) * $pitch}]
-    gate_bus [expr {$a_first - $pc_reach}] [expr {$a_last + $pc_reach}] [expr {$y + $gate_y}]
-    set b_fingers [lsearch -all $names B]
-    set b_first [expr {$start + [lindex $b_fingers 0] * $pitch}]
-    set b_last [expr {$start + [lindex $b_fingers end] * $pitch}]
-    gate_bus [expr {$b_first - $pc_reach}] [expr {$b_last + $pc_reach}] [expr {$y - $gate_y}]
-
-    set left [expr {$start - $pitch / 2.0}]
-    set right [expr {$left + $fingers * $pitch}]
-    contact_tracks $left $pitch $nets [dict create S [expr {$y - 0.6}] A $y B [expr {$y + 0.6}]]
-
-    # Dummy gates to the outer contacts
-    foreach {gx cx} [list $start $left [expr {$start + ($fingers - 1) * $pitch}] $right] {
-        gate_bus [expr {min($gx, $cx) - 0.13}] [expr {max($gx, $cx) + 0.13}] [expr {$y - $gate_y}]
-        rect m1 [expr {$cx - 0.13}] [expr {$y - $gate_y}] [expr {$cx + 0.13}] [expr {$y - $w / 2.0 + 0.1}]
-    }
-    return [list $left $right]
+proc start_cell {name} {
+    global drawing port_index
+    set drawing $name
+    set port_index 0
+    cellname create $name
+    load $name
 }
 
-# PMOS current mirror with reference and output side by side, two fingers each with the drain in
-# the middle and sources outside, gates on a common bus above. The reference drain joins the
-# bus through a neck between its two gate contacts. Sources and the output drain leave on
-# metal 3 tracks. Returns the x range of the contacts.
-proc pmos_mirror {prefix x y w l} {
-    global contact_offset poly_contact_offset
-    set pitch [expr {$l + 2 * $contact_offset}]
-    set start [expr {$x - 1.5 * $pitch}]
-    foreach index {0 1 2 3} name {R R O O} {
-        device $prefix$name$index sg13_hv_pmos [expr {$start + $index * $pitch}] $y w $w l $l topc 1 \
-            viasrc 100 viadrn 100
+proc draw_core {} {
+    global labelled netlist_dir stage_netlist devices
+    set devices [netlist_devices $stage_netlist]
+
+    set labelled 0
+    start_cell drico_combiner
+    set combiner [draw_combiner [netlist_sizes $netlist_dir/drico_combiner.spice]]
+    start_cell drico_stage
+    set stage [draw_stage $combiner]
+
+    set labelled 1
+    start_cell drico_core
+    reset_lines
+    set width [dict get $stage width]
+    set edge [dict get $combiner edge]
+    set offset [expr {$edge + 1.0}]
+    box values 0 0 0 0
+    getcell drico_combiner child 0 0 parent 0 0
+    select clear
+    box values 0 0 0 0
+    getcell drico_stage child ${width}um 0 parent -${offset}um 0
+    select clear
+    box values 0 0 0 0
+    getcell drico_stage h child ${width}um 0 parent ${offset}um 0
+    select clear
+
+    # Stage x to core x, A plain and B mirrored
+    set to_core [dict create A [list 1 [expr {-$width - $offset}]] B [list -1 [expr {$width + $offset}]]]
+
+    # RAILS BETWEEN STAGES AND COMBINER
+    # Metal only, because tie contacts may not overlap those of the cells
+    set vss_y [dict get $combiner vss_y]
+    set vddio_y [dict get $combiner vddio_y]
+    set stage_vddio [dict get $stage vddio_y]
+    foreach side {-1 1} {
+        set outer [expr {$side * ($offset + 0.2)}]
+        set inner [expr {$side * ($edge - 0.2)}]
+        set riser [expr {$side * ($edge + 0.3)}]
+        rect m1 [expr {min($outer, $inner)}] [expr {$vss_y - 0.3}] [expr {max($outer, $inner)}] [expr {$vss_y + 0.3}]
+        rect m1 [expr {min($outer, $riser)}] [expr {$stage_vddio - 0.3}] [expr {max($outer, $riser)}] [expr {$stage_vddio + 0.3}]
+        rect m1 [expr {$riser - 0.3}] [expr {$stage_vddio - 0.3}] [expr {$riser + 0.3}] [expr {$vddio_y + 0.3}]
+        rect m1 [expr {min($riser, $inner)}] [expr {$vddio_y - 0.3}] [expr {max($riser, $inner)}] [expr {$vddio_y + 0.3}]
     }
 
-    set gate_y [expr {$y + $w / 2.0 + $poly_contact_offset}]
-    set pc_reach [expr {$l / 2.0 - 0.02}]
-    gate_bus [expr {$start - $pc_reach}] [expr {$start + 3 * $pitch + $pc_reach}] $gate_y
-    set reference_drain [expr {$start + $pitch / 2.0}]
-    rect m1 [expr {$reference_drain - 0.13}] [expr {$y + $w / 2.0 - 0.1}] [expr {$reference_drain + 0.13}] $gate_y
+    # STAGE OUTPUTS TO THE COMBINER INPUTS
+    lassign [dict get $stage pins OUT] - out_y
+    foreach side {-1 1} track [list [dict get $combiner track_a] [dict get $combiner track_b]] {
+        set start [expr {$side * $offset}]
+        set jog [expr {$side * ($edge + 0.75)}]
+        via $start $out_y 2 5
+        strap m2 $start $out_y $jog $out_y
+        strap m2 $jog $out_y $jog $track
+        strap m2 $jog $track [expr {$side * $edge}] $track
+    }
 
-    set left [expr {$start - $pitch / 2.0}]
-    contact_tracks $left $pitch {S R S O S} [dict create S [expr {$y - 0.6}] O $y]
-    return [list $left [expr {$left + 4 * $pitch}]]
-}
+    # INPUTS
+    lassign [dict get $stage pins INP] - pin_y
+    set bus_y [dict create INP [expr {$pin_y - 0.8}] INN [expr {$pin_y - 1.6}]]
+    foreach copy {A B} {
+        lassign [dict get $to_core $copy] sign shift
+        foreach pin {INP INN} {
+            set net [expr {$copy eq "A" ? $pin : ($pin eq "INP" ? "INN" : "INP")}]
+            set x [expr {$shift + $sign * [lindex [dict get $stage pins $pin] 0]}]
+            strap m4 $x $pin_y $x [dict get $bus_y $net]
+            via $x [dict get $bus_y $net] 3 4
+            line_point m3 $net [dict get $bus_y $net] $x
+        }
+    }
+    draw_lines
 
-proc draw_primitives {} {
-    global poly_contact_offset
-
-    # NMOS pair, 2/0.45 um fingers, on a substrate tie
-    set w 2
-    lassign [nmos_pair XP 0 0 $w 0.45 ABBA] left right
-    substrate_tie -5 5 -2.5
-    set pin_x [expr {$right - 0.4}]
-    pin DA m3 $pin_x 0
-    pin DB m3 $pin_x 0.6
-    pin S m3 $pin_x -0.6
-    pin GA m1 0 [expr {$w / 2.0 + $poly_contact_offset}]
-    pin GB m1 0 [expr {-$w / 2.0 - $poly_contact_offset}]
-    pin VSS m1 -4 -2.725
-
-    # PMOS mirror of 2/1 um fingers in its well. Its sources reach the well tie on metal 1 beside it.
-    set y 6
-    lassign [pmos_mirror XM 0 $y $w 1] left right
-    set tie_y 9.5
-    well_tie -4 4 $tie_y
-    rect nwell -4.7 4.2 4.7 10.4
-    set source_x [expr {$left - 0.8}]
-    set source_y [expr {$y - 0.6}]
-    strap m3 $left $source_y $source_x $source_y
-    via $source_x $source_y 1 3
-    strap m1 $source_x $source_y $source_x $tie_y
-    pin NR m1 0 [expr {$y + $w / 2.0 + $poly_contact_offset}]
-    pin NO m3 [expr {$right - 0.6}] $y
-    pin VDDIO m1 -3.5 [expr {$tie_y + 0.225}]
-
-    # rppd of 0.5 x 160 um, the size of the stage's NMOS reference, as a snake of five segments
-    # of 31.6 um joined by 0.5 um bends in the generator's substrate ring. The ring's metal is
-    # closed, so the ends leave on metal 2 from the generator's end vias.
-    lassign [device R1 rppd 10 4 w 0.5 l 31.6 nx 5 snake 1 bar 0 guard 1 vias 1 doports 0] lower upper
-    lassign $lower x y
-    strap m2 $x $y $x [expr {$y - 1.5}]
-    pin RM m2 $x [expr {$y - 1.5}]
-    lassign $upper x y
-    strap m2 $x $y $x [expr {$y + 1.5}]
-    pin RP m2 $x [expr {$y + 1.5}]
+    # PORTS
+    # Order of spice/drico_core.spice
+    pin INP m3 0 [dict get $bus_y INP]
+    pin INN m3 0 [dict get $bus_y INN]
+    pin Y m1 [dict get $combiner out_x] [dict get $combiner out_y]
+    pin YB m1 -[dict get $combiner out_x] [dict get $combiner out_y]
+    pin VDDIO m1 0 $vddio_y
+    pin VSS m1 0 $vss_y
+    foreach copy {A B} {
+        lassign [dict get $to_core $copy] sign shift
+        foreach net {NBIAS NTAIL PBIAS PTAIL} {
+            lassign [dict get $stage breaks $net] layer x y
+            pin ${net}_$copy $layer [expr {$shift + $sign * $x}] $y
+        }
+    }
+    return [dict create stage $stage combiner $combiner]
 }
 
 # RUN
 
-proc draw_cell {top_cell out_dir} {
-    global port_index python script_dir netlist_dir drawing
-    set port_index 0
-    set drawing $top_cell
-    cellname create $top_cell
-    load $top_cell
-    switch $top_cell {
-        drico_combiner {draw_combiner [netlist_sizes $netlist_dir/drico_combiner.spice]}
-        drico_primitives {draw_primitives}
-        default {error "no drawing for cell $top_cell"}
-    }
+proc write_core {out_dir} {
+    global python script_dir
+    set geometry [draw_core]
 
     # Written before Magic's DRC, because gds write after a DRC check of the cell leaves out
     # the pSD over rppd
-    set gds $out_dir/$top_cell.gds
+    set gds $out_dir/drico_core.gds
     gds write $gds
     # Magic leaves EXTBlock off its poly resistors, so it is added to the written GDS
     puts [exec $python $script_dir/add_extblock.py $gds]
 
     select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts [format "drico_core: %.2f x %.2f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
     drc on
     drc style drc(full)
     drc check
     drc catchup
     set errors [drc list count total]
     drc off
-    puts "DRC $top_cell: $errors Magic errors"
+    puts "DRC drico_core: $errors Magic errors"
     foreach {why boxes} [drc listall why] {
         puts "  $why: [llength $boxes], first at [lrange [lindex $boxes 0] 0 3]"
     }
@@ -527,14 +1646,9 @@ proc draw_cell {top_cell out_dir} {
 }
 
 # Magic carries on after a script error and exits 0, so failures leave through exit 1
-set failed 0
-foreach top_cell $cells {
-    if {[catch {draw_cell $top_cell $out_dir} errors]} {
-        puts stderr "layout: $top_cell: $errors"
-        set failed 1
-    } elseif {$errors > 0} {
-        set failed 1
-    }
+if {[catch {write_core $out_dir} errors]} {
+    puts stderr "layout: $errors"
+    exit 1
 }
-if {$failed} {exit 1}
+if {$errors > 0} {exit 1}
 quit -noprompt

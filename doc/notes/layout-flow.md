@@ -1,67 +1,75 @@
-# Layout flow: drico_combiner in Magic
+# Layout flow: drico_core in Magic
 
-drico_core will be drawn by one Magic Tcl script, layout/drico_core.tcl, with Magic's own IHP device generators and plain paint. For now it draws drico_combiner, the block whose topology is settled, so that the stages can later be placed on both sides of it. The script reads the device sizes from build/netlist/drico_combiner.spice, so a size change in the schematic needs no edit of the layout.
+drico_core is drawn by one Magic Tcl script, layout/drico_core.tcl, with Magic's own IHP device generators and plain paint. It draws drico_stage once and places it twice, stage A left of drico_combiner and stage B right of it as the mirror image, so that A and B, and Y and YB, see the same devices and wiring. Device sizes come from spice/drico_stage.spice and from the combiner's xschem netlist (build/netlist/drico_combiner.spice). The script checks that every device of the stage netlist is drawn with all its fingers and that every finger sits between its own drain and source.
 
 ## Flow
 
-`make layout` runs Magic in batch on the script. It writes build/layout/drico_combiner.gds, runs Magic's full DRC on the cell and stops with exit 1 on any Magic error. layout/plot_layout.py then draws build/layout/drico_combiner.png with the kit's layer colours through the klayout module of $PYTHON_EXE.
+`make layout` runs Magic in batch on the script. It writes build/layout/drico_core.gds, adds EXTBlock over the rppd bodies (layout/add_extblock.py), runs Magic's full DRC and stops with exit 1 on any Magic error. layout/plot_layout.py then draws doc/drico_core_layout.png. The same target writes the LVS schematic build/netlist/drico_core_lvs.spice, which is spice/drico_core.spice without its plain wire-load capacitors, together with the stage and combiner netlists.
 
-The script is built from small procs:
+signoff/drico_core.toml (kind analog) judges the drawn core with the corners tt, ss_hot and ff_hot of signoff/drico.limits.toml. Its one row, core_delay, holds the delay from the pin crossing to the Y/YB crossing under 1.5 ns (bench/core.sp: three clock cycles of 100 mVppd at VDDIO/2 through 50 Ω with 100 Ω across the pins, 10 fF on Y and YB, the third cycle judged). The planted fault tests/faults/core_missing_contact.patch leaves out the via stack that joins each stage's OUT to the combiner input.
 
-- `device` places one generator cell (one cell for each parameter set) with its gate centre at a given point, and `pair` places two equal devices mirrored about an axis.
-- `substrate_tie` and `well_tie` draw an hv tie strip with its metal 1 rail.
-- `strap` draws a straight wire, `via` a via stack, and `pin` a port label on metal in the top cell.
-- `nmos_pair`, `pmos_mirror` and an rppd call show the stage primitives. They are drawn on a test cell with `LAYOUT_CELLS=drico_primitives LAYOUT_DIR=<run folder>`, which is not committed.
-
-signoff/drico_combiner_layout.toml (kind analog) judges the drawn cell on its own, with the corners tt, ss_cold and ff_hot of signoff/drico.limits.toml. Its one row holds the squaring trip point within 0.1 V of VDDIO/2 with A and B tied (bench/combiner_trip.sp). `signoff extract signoff/drico_combiner_layout.toml` writes the extracted netlist to build/extracted/.
+The stage is drawn in rows of one-finger generator cells that share their contacts. A row is written as a list of contact nets and fingers, so a section is redrawn by changing its lists. Metal 2 and metal 4 run vertically (risers from contacts and gates, spines), metal 3 and metal 5 horizontally (tracks, buses between sections).
 
 ## Floorplan
 
-Stage A's side is drawn at x < 0 and stage B's side is its mirror image, so A and B, and Y and YB, see the same devices and wiring. The rows from the bottom are:
+The stage's middle VSS rail lies on the combiner's, so VSS runs straight through the core. NMOS rows hang below it and PMOS rows stand on the stage's middle VDDIO rail 3 µm above, which the core joins to the combiner's VDDIO rail beside it. The band between the middle rails is kept this narrow because S, SB, OUT and the pair drains cross it. From the outer edge inwards the stage holds:
 
-- the VSS rail on a substrate tie strip over the whole width,
-- the NMOS, with their diffusion tops aligned and the starving devices (M2, M6, 14 µm long) outside,
-- a channel with the A and B tracks in metal 2,
-- the PMOS in one n-well,
-- the VDDIO rail on an n-well tie strip over the whole width.
+- the references and start-ups, with RN and RP (snakes of ten segments) at the outer edge and MP2 in its own well tied to pb,
+- the gain tail MGT in four rows, with the load source MIB in two rows above it,
+- the input pairs M1/M2 and M3/M4, each interleaved ABBA with a shorted dummy at each end and its current switches beside it, and the tails MTN and MTP in two rows each,
+- the output block: the left mirror (MLN1/MLN2, MLP1/MLP2) ending on S, the gain pair MG1/MG2 with MGL1/MGL2, and the right mirror (MLN4/MLN3, MLP4/MLP3) starting on SB. RS and RSB lie under the mirrors as mirror images, each with its upper end right under the S or SB contact, and MX sits under them on x.
 
-The squaring inverters sit next to each other at the axis and the latch devices one column further out, each latch device sharing its source contact with its starving device. Every inverter and latch PMOS gate is joined to the NMOS gate below it by poly across the channel. Each track runs from its own edge (A at the left, B at the right) to the far latch gate, so both carry the same length of metal. The starving gates reach their rails on metal 3. Every N+ area outside the well is within 1.5 µm of the substrate tie (LU.b allows 20 µm).
+Substrate ties run along the outer and middle VSS rails over the whole width, and the rppd rings are ties too. N-well ties run along both VDDIO rails. INP and INN run on metal 3 below the stages, stage B taking them the other way round. Each stage's OUT leaves at its inner edge on metal 5 and reaches the combiner's A or B track through a metal 2 jog in the 1 µm gap.
 
 | Port | Layer | Place |
 |---|---|---|
-| A | Metal2 | left edge, on track A |
-| B | Metal2 | right edge, on track B |
-| YB, Y | Metal1 | output straps left and right of the axis |
-| VDDIO | Metal1 | top rail |
-| VSS | Metal1 | bottom rail |
+| INP, INN | Metal3 | buses below the stages, at the centre |
+| Y, YB | Metal1 | combiner output straps right and left of the axis |
+| VDDIO | Metal1 | combiner VDDIO rail |
+| VSS | Metal1 | combiner VSS rail |
+| NBIAS_A, PBIAS_A, NTAIL_A, PTAIL_A | Metal3 | tracks of stage A's references |
+| NBIAS_B, PBIAS_B, NTAIL_B, PTAIL_B | Metal3 | the mirrored tracks of stage B |
 
 ## Results
 
-All figures are from `signoff run signoff/drico_combiner_layout.toml` after `make netlist layout`, which ended in SIGNOFF PASS.
+All figures are from `make netlist layout` followed by `signoff run signoff/drico_core.toml`, which ended in SIGNOFF PASS, and `signoff extract signoff/drico_core.toml`.
 
 | Check | Result |
 |---|---|
-| Cell size | 38.17 × 10.19 µm (388.95 µm²) |
-| DRC, kit deck (FEOL, BEOL and maximal rule set) | 0 errors |
-| LVS | circuits match uniquely, 12 devices |
-| Extracted wiring | 19.55 fF in all, with A 5.01 fF, B 5.05 fF, Y 1.00 fF and YB 1.00 fF |
-| Trip point against VDDIO/2, extracted | −0.051 V (ss_cold), +0.005 V (tt), +0.068 V (ff_hot) |
+| Cell size | 277.91 × 46.08 µm (12,806 µm²) |
+| DRC, kit deck | 0 errors |
+| LVS | 110 devices and 14 ports match |
+| Extracted wiring | 832.5 fF in all |
+| core_delay, extracted (tt, ss_hot, ff_hot) | 0.958, 1.210, 1.064 ns |
+| core_delay, schematic (`signoff sim signoff/drico_core.toml core --schematic`) | 0.833, 1.055, 0.929 ns |
+| Y/YB split and swing, extracted | 3.2 to 6.0 ps, full swing at every corner |
+| Fault core_missing_contact | caught by LVS: 60 nets in the layout against 58, with a and b unmatched |
 
-The trip points equal the schematic's (1.199, 1.655 and 1.868 V). The primitives test cell passed DRC and LVS through signoff with a configuration of its own outside the repository. It holds an ABBA pair of 8 fingers of 2/0.45 µm with a shorted dummy at each end, a PMOS mirror of two fingers of 2/1 µm on each side, and an rppd of 0.5 × 160 µm (the stage's NMOS reference) drawn as a snake of five segments, which Magic extracts as 160.32 µm.
+Extracted wiring capacitance of the signal nets, summed over every capacitor on the net:
 
-The kit deck ran both the latch-up rule and the wide-line spacing rules on the cell, with `PreCheck DRC enabled: false`, which is the switch that would skip them. The FEOL pass logged `Executing rule LU.b`, and the BEOL pass logged `Executing rule M1.e` and `M1.f`, the same pair for Metal2 to Metal5, and `Executing rule TM2.bR`. The cell has no Metal4, Metal5 or TopMetal2 yet, so those rules had nothing to judge. The 0.6 µm rails are the only Metal1 lines wider than 0.3 µm with a parallel run over 1 µm, which is where M1.e applies.
+| Net | Stage A | Stage B |
+|---|---|---|
+| A, B (stage outputs, combiner included) | 8.71 fF | 8.75 fF |
+| S | 5.86 fF | 5.86 fF |
+| SB | 5.88 fF | 5.88 fF |
+| Y, YB | 1.00 fF | 1.00 fF |
+
+At ss_hot the schematic's delay grows by about 19 ps for each fF on A and B, 11 ps/fF on S and SB and 3 ps/fF on each pair drain, while 27 fF on the gain tail t changes nothing. The floorplan is set by these figures. About 5 fF of A is the combiner's own input track.
+
+The kit deck ran the latch-up rule and the wide-line spacing rules on the core, with `PreCheck DRC enabled: false`. The FEOL pass logged `Executing rule LU.b`, and the BEOL pass logged `Executing rule M1.e` and `M1.f`, the same pair for Metal2 to Metal5, and `Executing rule TM2.b` and `TM2.bR`. The core uses Metal1 to Metal5 and no TopMetal2.
 
 ## Traps
 
 - Magic has commands named `port`, `wire`, `snap` and `route`. A proc of the same name replaces the command and breaks the generators, so the procs are named `pin`, `strap` and `on_grid`.
 - Magic carries on after an error in a batch script and exits 0. The script catches errors and leaves through `exit 1`.
-- `magic::gencell` places an instance by its bounding box, and the generator centres a device's bounding box, so a device with a gate contact on one side only has its gate off the cell origin. `device` finds the gate in the generated cell and places it with `getcell ... child <gate centre> parent <x y>`.
-- Once Magic's DRC has checked a cell, `gds write` of that cell leaves out the pSD over rppd. The deck then does not see the resistor and Magic does not extract it (LVS reported 0 rppd in the layout). The GDS is written before Magic's DRC runs.
-- Magic writes rppd without EXTBlock (111/0), and without it Magic's GDS reader does not recognise the resistor either. layout/add_extblock.py adds EXTBlock 0.18 µm around the resistor poly (Rppd.d), and the script runs it after every GDS write.
-- Between the segments of a snake rppd the grown EXTBlock left gaps of 0.12 µm (EXTB.b wants 0.31 µm). add_extblock.py closes gaps under 0.32 µm.
-- The snake rppd generator (`snake 1`) leaves 0.13 µm of poly out between its last segment and that segment's end contact, so the resistor is open there and Magic's DRC reports Gat.b. The script paints poly over the gap in the generated cell.
-- The generator's poly contact metal is 0.16 µm tall and 0.21 µm from the source and drain via metal of a 2 µm wide finger. A 0.3 µm gate bus broke M1.b there, so the bus is exactly as tall as the contact metal.
-- A source strap that starts at the contact centre reaches 0.13 µm beyond it and came 0.16 µm from the gate contact metal of the long starving devices. These straps start 0.05 µm past the centre, away from the gate contact.
-- A painted `pc` area has no surround of its own. Its poly and metal 1 surround are painted with it (Cnd.d, M1.c1).
-- Via pads of 0.3 µm are under the metal 2 to 5 minimum area (0.144 µm²), so pads are 0.4 µm square. The shared stack contacts of the latch have no wire and are widened to the Metal1 minimum area.
-- A metal 1 strap narrower than the via pad it enters left a 0.15 µm notch against the gate contact above it. Such straps are as wide as the pad.
+- `magic::gencell` places an instance by its bounding box. `device` finds the gate in the generated cell and places it with `getcell ... child <gate centre> parent <x y>`.
+- Once Magic's DRC has checked a cell, `gds write` leaves out the pSD over rppd. The GDS is written before Magic's DRC runs.
+- Magic writes rppd without EXTBlock (111/0), and the snake generator leaves 0.13 µm of poly out before its last end contact. add_extblock.py adds EXTBlock and closes gaps under 0.32 µm, and the script paints the missing poly.
+- LVS reported RS as 19.3 µm against 19 µm. Magic extracts a snake as its segments plus 0.48 µm for each bend and 0.4 µm for its heads, and the segment length is now computed from that.
+- Two via pads closer than a pad and a half, joined by a 0.3 µm riser or track, leave a notch under 0.21 µm (M2.b, M3.b). Such joins are drawn as wide as the pads.
+- A gate exit beside a contact riser going the same way came 0.09 µm from it at L = 0.5 µm. Those exits leave past the last contact, in the middle of a 1.2 µm diffusion break.
+- The contacts of 0.3 µm fingers are under the Metal1 minimum area (M1.d). They are widened sideways, away from the gate buses.
+- A label in the top cell with no paint of its own is moved to space by Magic. Each port label has a small piece of its metal under it.
+- Tie contacts drawn in the top cell over those of the cells break Magic's rule on overlapping contacts. The rails between stages and combiner are joined on metal only.
+- A stage placed twice would carry the same subcell labels on two nets of the flattened layout (OUT on A and B). Only the top cell is labelled.
+- With the stage's band as tall as the combiner's rails (8.8 µm) and the mirrors, loads and gain stage in separate columns, S and SB carried 18 to 21 fF and the extracted delay at ss_hot was 1.62 ns. The output block and the 3 µm band brought it to 1.21 ns.
