@@ -1600,8 +1600,8 @@ proc draw_core {} {
 
     # PORTS
     # Order of spice/drico_core.spice
-    pin INP m3 0 [dict get $bus_y INP]
-    pin INN m3 0 [dict get $bus_y INN]
+    pin INP m3 -3 [dict get $bus_y INP]
+    pin INN m3 3 [dict get $bus_y INN]
     pin Y m1 [dict get $combiner out_x] [dict get $combiner out_y]
     pin YB m1 -[dict get $combiner out_x] [dict get $combiner out_y]
     pin VDDIO m1 0 $vddio_y

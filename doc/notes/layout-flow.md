@@ -23,7 +23,7 @@ Substrate ties run along the outer and middle VSS rails over the whole width, an
 
 | Port | Layer | Place |
 |---|---|---|
-| INP, INN | Metal3 | buses below the stages, at the centre |
+| INP, INN | Metal3 | buses below the stages, 3 µm left and right of the centre |
 | Y, YB | Metal1 | combiner output straps right and left of the axis |
 | VDDIO | Metal1 | combiner VDDIO rail |
 | VSS | Metal1 | combiner VSS rail |
