@@ -8,7 +8,7 @@ PYTHON ?= python3
 CORNERS := tt ss_cold ss_hot ff_hot fs_cold
 SWEEP_CMPOS := 0,0.05,0.1,0.15,0.2,0.25,0.3,0.4,0.5,0.6,0.7,0.75,0.8,0.85,0.9,0.95,1
 
-.PHONY: all netlist test signoff check clk sweep-cmpos crossings stage-schematic clean
+.PHONY: all netlist test signoff check clk sweep-cmpos crossings clean
 
 all: netlist
 
@@ -47,10 +47,6 @@ sweep-cmpos: netlist
 
 clean:
 	rm -rf build
-
-# drico_stage.sch and .sym are typed out from a device table
-stage-schematic:
-	$(PYTHON) xschem/generate/stage_schematic.py xschem/generate/stage_sizes.json xschem/drico_stage xschem/generate/stage_devices.py
 
 # Block benches once at the crossings of the ranges that are not corners (recorded, not in CI)
 crossings: netlist
