@@ -7,7 +7,7 @@ if {[info exists env(PYTHON_EXE)]} {set python $env(PYTHON_EXE)}
 set out_dir build/layout
 if {[info exists env(LAYOUT_DIR)]} {set out_dir $env(LAYOUT_DIR)}
 set netlist_dir build/netlist
-set stage_netlist spice/drico_stage.spice
+set stage_netlist $netlist_dir/drico_stage.spice
 file mkdir $out_dir
 
 # Fixed seed for repeatable GDS writes, as the kit's magicrc advises
@@ -1280,6 +1280,62 @@ proc draw_gain_pair {x0} {
     dict set stage out_x $out_x
     return [expr {[rows_right {gain_n gain_p}] + 0.6}]
 }
+
+# STAGE: OUTPUT CLAMP
+# MCN and MCP stand at the inner edge, where OUT leaves on metal 5, and RG hangs under MCN.
+# RG's upper end is OUT, right under the OUT contact, so that its long body and the cg spine
+# load cg and not OUT.
+
+proc draw_clamp {x0} {
+    global stage
+    set vss_y [dict get $stage vss_y]
+    set vddio_y [dict get $stage vddio_y]
+    set x [expr {$x0 + 1.05}]
+
+    set w [finger_width MCN]
+    set n_y [expr {$vss_y - 1.6 - $w / 2.0}]
+    set n_inner [expr {$n_y + $w / 2.0 - 0.3}]
+    row clamp_n $x $n_y [list OUT {MCN b} VSS]
+    connect clamp_n VSS $vss_y
+    connect clamp_n OUT $n_inner
+    set cg_low [expr {$n_y - $w / 2.0 - 1.0}]
+    gate_exit clamp_n b cg R $cg_low
+
+    set w [finger_width MCP]
+    set p_y [expr {$vddio_y + 1.6 + $w / 2.0}]
+    set p_inner [expr {$p_y - $w / 2.0 + 0.3}]
+    row clamp_p $x $p_y [list OUT {MCP t} VDDIO]
+    connect clamp_p VDDIO $vddio_y
+    connect clamp_p OUT $p_inner
+    set cg_high [expr {$p_y + $w / 2.0 + 1.0}]
+    gate_exit clamp_p t cg R $cg_high
+    dict set stage pmos_top clamp [expr {$cg_high + 0.6}]
+
+    set out_x [lindex [contacts_of clamp_n OUT] 0]
+    spine OUT $out_x [list t $n_inner t $p_inner b [dict get $stage out_y]]
+
+    # RG
+    set segments 9
+    lassign [resistor_extent RG $segments] left bottom right top
+    lassign [generated_cell rppd [resistor_params RG $segments]] - - ends
+    set ends [lsort -real -index 1 $ends]
+    lassign [lindex $ends end] upper_dx
+    set ring_y [expr {$cg_low - 1.0 - ($top - $bottom)}]
+    set mirrored [expr {$upper_dx > 0}]
+    set ring_x [expr {$mirrored ? $out_x + $upper_dx - $right : $out_x - $upper_dx + $left}]
+    set rg_ends [resistor RG $segments $ring_x $ring_y $mirrored]
+    dict set stage nmos_bottom clamp $ring_y
+    lassign [lindex $rg_ends end] end_x end_y
+    riser $end_x $end_y $n_y
+    lassign [lindex $rg_ends 0] cg_x cg_y
+    land cg $cg_x $cg_y
+
+    set right [expr {max([rows_right {clamp_n clamp_p}], $ring_x + $right - $left)}]
+    set spine_x [expr {$right + 0.8}]
+    spine cg $spine_x [list t $cg_low t $cg_high t $cg_y]
+    return [expr {$spine_x + 0.6}]
+}
+
 # COMBINER
 
 # Source or drain contact centre of a device with its gate at x, on the given side (-1 or 1)
@@ -1459,6 +1515,7 @@ proc draw_stage {combiner} {
     set x [draw_mirror left $x]
     set x [draw_gain_pair $x]
     set x [draw_mirror right $x]
+    set x [draw_clamp $x]
     draw_load_resistors
     check_drawn
     set width [on_grid $x]
