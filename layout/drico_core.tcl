@@ -656,20 +656,34 @@ proc bus_y {net} {
     return [dict get $stage bus $net]
 }
 
-# Distance from the first to the last contact of a row sequence
-proc row_span {spec} {
+# Distance from the first to the last contact of a row sequence, or to the first contact of
+# 'net'. A dummy is as long as the finger beside it, as row draws it.
+proc row_span {spec {net ""}} {
     global contact_offset
     set span 0
-    foreach item $spec {
+    set count [llength $spec]
+    for {set index 0} {$index < $count} {incr index} {
+        set item [lindex $spec $index]
         if {[string index $item 0] eq "|"} {
             set gap [string range $item 1 end]
             set span [expr {$span + ($gap eq "" ? 1.0 : $gap)}]
-        } elseif {[llength $item] > 1 && [lindex $item 0] ne "dummy"} {
-            set span [expr {$span + [part [lindex $item 0] l] + 2 * $contact_offset}]
-        } elseif {[llength $item] > 1} {
-            error "row_span does not size dummies"
+        } elseif {[llength $item] == 1} {
+            if {$item eq $net} {return $span}
+        } else {
+            set device [lindex $item 0]
+            if {$device eq "dummy"} {
+                foreach other [list [expr {$index + 2}] [expr {$index - 2}]] {
+                    set near [lindex $spec $other]
+                    if {[llength $near] > 1 && [lindex $near 0] ne "dummy"} {
+                        set device [lindex $near 0]
+                        break
+                    }
+                }
+            }
+            set span [expr {$span + [part $device l] + 2 * $contact_offset}]
         }
     }
+    if {$net ne ""} {error "sequence has no contact on $net"}
     return $span
 }
 
@@ -753,29 +767,55 @@ proc ending_on {net spec} {
     error "sequence has no end on $net"
 }
 
+# Widest finger of a sequence
+proc row_width {spec} {
+    set w 0
+    foreach item $spec {
+        if {[llength $item] > 1 && [lindex $item 0] ne "dummy"} {
+            set w [expr {max($w, [finger_width [lindex $item 0]])}]
+        }
+    }
+    return $w
+}
+
 proc drain {device} {
     return [lindex [part $device nodes] 0]
 }
 
-# A diode and its output device on a common source, diode drain first. Fingers of different
-# widths get a diffusion break between them, where their gate buses are joined.
-proc mirror {diode output side source} {
-    if {[fingers $diode] == 1 && [fingers $output] == 1} {
-        set left [list [drain $diode] [list $diode $side] $source]
-        set right [list $source [list $output $side] [drain $output]]
-        if {[finger_width $diode] == [finger_width $output]} {return [chain $left $right]}
-        return [concat $left |1.2 $right]
-    }
-    return [interleaved $diode $side $output $side $source]
+# Two one-finger devices with their drains facing across a diffusion break and a shorted dummy
+# outside each source, so that each finger has the same neighbours. The dummies sit on the
+# source net, which keeps them off the signal nodes.
+proc facing {a side_a b side_b source} {
+    return [list $source [list dummy $side_a L] $source [list $a $side_a] [drain $a] |1.2 \
+        [drain $b] [list $b $side_b] $source [list dummy $side_b R] $source]
 }
 
-# Two devices on a common source with their drains outside, or interleaved when they have two
-# fingers each
+# A diode and its output device, diode first
+proc mirror {diode output side source} {
+    if {[fingers $diode] == 1 && [fingers $output] == 1} {
+        return [facing $diode $side $output $side $source]
+    }
+    return [interleaved $diode $side $output $side $source $side]
+}
+
+# Two devices on a common source
 proc source_pair {a side_a b side_b source} {
     if {[fingers $a] == 1 && [fingers $b] == 1} {
-        return [list [drain $a] [list $a $side_a] $source [list $b $side_b] [drain $b]]
+        return [facing $a $side_a $b $side_b $source]
     }
-    return [interleaved $a $side_a $b $side_b $source]
+    return [interleaved $a $side_a $b $side_b $source $side_a]
+}
+
+# A sequence read from right to left, its dummies still tied to the same contacts
+proc reversed {spec} {
+    set result {}
+    foreach item [lreverse $spec] {
+        if {[lindex $item 0] eq "dummy"} {
+            set item [list dummy [lindex $item 1] [expr {[lindex $item 2] eq "L" ? "R" : "L"}]]
+        }
+        lappend result $item
+    }
+    return $result
 }
 
 # RESISTORS
@@ -990,7 +1030,7 @@ proc draw_inputs {x0} {
     set n_pair [expr {$vss_y - 1.6 - $w / 2.0}]
     set inp_n [expr {$n_pair + $w / 2.0 + 1.0}]
     set inn_n [expr {$n_pair - $w / 2.0 - 1.0}]
-    row in_n $x $n_pair [concat [interleaved M1 t M2 b csn b] |1.2 [interleaved MSN1 t MSN2 t csn] \
+    row in_n $x $n_pair [concat [interleaved M1 t M2 b csn b] |1.2 [interleaved MSN1 t MSN2 t csn t] \
         |1.2 [list VSS {MZ b} vsn]]
     neck in_n b vsn
     connect in_n dp [expr {$n_pair + 0.9}]
@@ -1024,7 +1064,7 @@ proc draw_inputs {x0} {
     set p_pair [expr {$vddio_y + 1.6 + $w / 2.0}]
     set inp_p [expr {$p_pair - $w / 2.0 - 1.0}]
     set inn_p [expr {$p_pair + $w / 2.0 + 1.0}]
-    row in_p $x $p_pair [concat [interleaved M3 b M4 t csp t] |1.2 [interleaved MSP1 t MSP2 t csp] \
+    row in_p $x $p_pair [concat [interleaved M3 b M4 t csp t] |1.2 [interleaved MSP1 t MSP2 t csp t] \
         |1.2 [list VDDIO {MY b} vsp]]
     neck in_p b vsp
     connect in_p dn [expr {$p_pair + 0.9}]
@@ -1091,21 +1131,21 @@ proc draw_mirror {side x0} {
         set n_spec [mirror MLN1 MLN2 b VSS]
         set p_spec [mirror MLP1 MLP2 t VDDIO]
         set gutter_x [list [expr {$x0 + 0.6}] [expr {$x0 + 1.4}]]
-        set out_x [expr {$x0 + 2.4 + max([row_span $n_spec], [row_span $p_spec])}]
-        set n_x [expr {$out_x - [row_span $n_spec]}]
-        set p_x [expr {$out_x - [row_span $p_spec]}]
+        set out_x [expr {$x0 + 2.4 + max([row_span $n_spec $out], [row_span $p_spec $out])}]
+        set n_x [expr {$out_x - [row_span $n_spec $out]}]
+        set p_x [expr {$out_x - [row_span $p_spec $out]}]
     } else {
         lassign {sb dnb dpb} out n_in p_in
-        set n_spec [lreverse [mirror MLN3 MLN4 b VSS]]
-        set p_spec [lreverse [mirror MLP3 MLP4 t VDDIO]]
-        set out_x [expr {$x0 + 1.05}]
-        set n_x $out_x
-        set p_x $out_x
-        set right [expr {$out_x + max([row_span $n_spec], [row_span $p_spec])}]
+        set n_spec [reversed [mirror MLN3 MLN4 b VSS]]
+        set p_spec [reversed [mirror MLP3 MLP4 t VDDIO]]
+        set out_x [expr {$x0 + 1.05 + max([row_span $n_spec $out], [row_span $p_spec $out])}]
+        set n_x [expr {$out_x - [row_span $n_spec $out]}]
+        set p_x [expr {$out_x - [row_span $p_spec $out]}]
+        set right [expr {max($n_x + [row_span $n_spec], $p_x + [row_span $p_spec])}]
         set gutter_x [list [expr {$right + 1.0}] [expr {$right + 1.8}]]
     }
 
-    set w [expr {max([finger_width [lindex $n_spec 1 0]], [finger_width [lindex $n_spec 3 0]])}]
+    set w [row_width $n_spec]
     set n_y [expr {$vss_y - 1.6 - $w / 2.0}]
     row mirror_n_$side $n_x $n_y $n_spec
     neck mirror_n_$side b $n_in
@@ -1114,7 +1154,7 @@ proc draw_mirror {side x0} {
     connect mirror_n_$side $out [expr {$vss_y - 0.6}]
     dict set stage nmos_bottom mirror_$side [expr {$n_y - $w / 2.0 - 0.6}]
 
-    set w [expr {max([finger_width [lindex $p_spec 1 0]], [finger_width [lindex $p_spec end-1 0]])}]
+    set w [row_width $p_spec]
     set p_y [expr {$vddio_y + 1.6 + $w / 2.0}]
     row mirror_p_$side $p_x $p_y $p_spec
     neck mirror_p_$side t $p_in
@@ -1247,12 +1287,14 @@ proc draw_gain_pair {x0} {
     global stage
     set vss_y [dict get $stage vss_y]
     set vddio_y [dict get $stage vddio_y]
-    set x [expr {$x0 + 1.05}]
+    set n_spec [source_pair MG1 t MG2 t t]
+    set p_spec [mirror MGL1 MGL2 t VDDIO]
+    set gd_x [expr {$x0 + 1.05 + max([row_span $n_spec gd], [row_span $p_spec gd])}]
 
-    set w [expr {max([finger_width MG1], [finger_width MG2])}]
+    set w [row_width $n_spec]
     set n_y [expr {$vss_y - 1.6 - $w / 2.0}]
     set n_inner [expr {$n_y + $w / 2.0 - 0.3}]
-    row gain_n $x $n_y [source_pair MG1 t MG2 t t]
+    row gain_n [expr {$gd_x - [row_span $n_spec gd]}] $n_y $n_spec
     connect gain_n gd $n_inner
     connect gain_n t [expr {$n_y - 0.6}]
     connect gain_n OUT $n_inner
@@ -1261,17 +1303,16 @@ proc draw_gain_pair {x0} {
     dict set stage nmos_bottom gain [expr {$n_y - $w / 2.0 - 0.6}]
     dict set stage row_bottom gain [expr {$n_y - $w / 2.0}]
 
-    set w [expr {max([finger_width MGL1], [finger_width MGL2])}]
+    set w [row_width $p_spec]
     set p_y [expr {$vddio_y + 1.6 + $w / 2.0}]
     set p_inner [expr {$p_y - $w / 2.0 + 0.3}]
-    row gain_p $x $p_y [mirror MGL1 MGL2 t VDDIO]
+    row gain_p [expr {$gd_x - [row_span $p_spec gd]}] $p_y $p_spec
     neck gain_p t gd
     connect gain_p VDDIO $vddio_y
     connect gain_p gd $p_inner
     connect gain_p OUT $p_inner
     dict set stage pmos_top gain [expr {$p_y + $w / 2.0 + 0.6}]
 
-    set gd_x [lindex [contacts_of gain_n gd] 0]
     spine gd $gd_x [list t $n_inner t $p_inner]
     set t_x [lindex [contacts_of gain_n t] 0]
     spine t $t_x [list t [expr {$n_y - 0.6}] b [bus_y t]]
