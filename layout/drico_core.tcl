@@ -1,5 +1,6 @@
 # SETTINGS
-# Run from the project root after make netlist. LAYOUT_DIR sets the output folder.
+# Run from the project root after make netlist. LAYOUT_DIR and NETLIST_DIR set the output and
+# netlist folders.
 
 set script_dir [file dirname [file normalize [info script]]]
 set python python3
@@ -7,6 +8,7 @@ if {[info exists env(PYTHON_EXE)]} {set python $env(PYTHON_EXE)}
 set out_dir build/layout
 if {[info exists env(LAYOUT_DIR)]} {set out_dir $env(LAYOUT_DIR)}
 set netlist_dir build/netlist
+if {[info exists env(NETLIST_DIR)]} {set netlist_dir $env(NETLIST_DIR)}
 set stage_netlist $netlist_dir/drico_stage.spice
 file mkdir $out_dir
 
@@ -201,24 +203,7 @@ proc well_tie {x1 x2 y {rail 0.6}} {
 
 # NETLISTS
 
-# Device sizes from the netlist that xschem writes, so that the drawing follows the schematic
-proc netlist_sizes {path} {
-    set sizes [dict create]
-    set file [open $path]
-    foreach line [split [read $file] "\n"] {
-        if {![regexp -nocase {^X(M\d+)\s} $line -> name]} continue
-        foreach key {w l ng} {
-            if {[regexp -nocase "\\s$key=(\[0-9.eE+-\]+)(u?)" $line -> value unit]} {
-                dict set sizes $name $key [expr {$unit eq "" && $key ne "ng" ? $value * 1e6 : $value}]
-            }
-        }
-        if {[dict get $sizes $name ng] != 1} {error "$name has ng > 1, which the drawing does not handle"}
-    }
-    close $file
-    return $sizes
-}
-
-# Nodes, model and sizes of every device of a hand-written subcircuit, by name without the X
+# Nodes, model and sizes of every device of a subcircuit netlist, by name without the X
 proc netlist_devices {path} {
     set devices [dict create]
     set file [open $path]
@@ -1385,40 +1370,181 @@ proc contact_x {x l side} {
     return [expr {$x + $side * ($l / 2.0 + $contact_offset)}]
 }
 
+# Squaring inverters of one side, from the latch node to an output port, as a list of
+# {nmos pmos input output}. Every inverter is found by its gate and its rail sources.
+proc inverter_chain {node ports} {
+    global devices
+    set chain {}
+    while {$node ni $ports} {
+        set found [dict create]
+        dict for {name entry} $devices {
+            lassign [dict get $entry nodes] drain gate source
+            set model [dict get $entry model]
+            if {$gate ne $node} continue
+            if {$model eq "sg13_hv_nmos" && $source eq "VSS"} {
+                dict lappend found nmos $name
+            } elseif {$model eq "sg13_hv_pmos" && $source eq "VDDIO"} {
+                dict lappend found pmos $name
+            } else {
+                continue
+            }
+            dict lappend found outputs $drain
+        }
+        if {![dict exists $found nmos] || ![dict exists $found pmos]} {
+            error "no complete inverter on $node"
+        }
+        if {[llength [dict get $found nmos]] != 1 || [llength [dict get $found pmos]] != 1} {
+            error "inverter on $node has parallel devices, which the drawing does not handle"
+        }
+        set output [lsort -unique [dict get $found outputs]]
+        if {[llength $output] != 1} {error "inverter on $node drives [join $output { and }]"}
+        lappend chain [list [dict get $found nmos] [dict get $found pmos] $node $output]
+        set node $output
+        if {[llength $chain] > 8} {error "inverter chain from [lindex $chain 0 2] does not end on a port"}
+    }
+    return $chain
+}
+
+# Contacts of an inverter half as {distance net} from its inner end. The outer end is always a
+# source, so that the gate contact can sit over it.
+proc inverter_contacts {device start} {
+    global contact_offset
+    set count [fingers $device]
+    set pitch [expr {[part $device l] + 2 * $contact_offset}]
+    set contacts {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend contacts [list [expr {$start + $index * $pitch}] [expr {($count - $index) % 2 ? "D" : "S"}]]
+    }
+    return $contacts
+}
+
+proc inverter_span {device} {
+    global contact_offset
+    return [expr {[fingers $device] * ([part $device l] + 2 * $contact_offset)}]
+}
+
+# One squaring inverter in one half, between inner and outer contacts at distances from the
+# axis. NMOS and PMOS fingers each stand on their own row and their gates meet on a poly bar
+# at the track height, so that the two halves may differ in finger count and length. Drains
+# join on metal 1 along the same height. Returns the gate contact and the drain columns.
+proc draw_inverter {side inner nmos pmos channel track vss_y vddio_y} {
+    global drawn
+    set outer [expr {$inner + max([inverter_span $nmos], [inverter_span $pmos])}]
+    set gates {}
+    set drains {}
+    foreach device [list $nmos $pmos] type {sg13_hv_nmos sg13_hv_pmos} {
+        set w [finger_width $device]
+        set l [part $device l]
+        if {$type eq "sg13_hv_nmos"} {
+            set y [expr {-$w / 2.0}]
+            set rail $vss_y
+            set stub [list 0.1 $track]
+        } else {
+            set y [expr {$channel + $w / 2.0}]
+            set rail $vddio_y
+            set stub [list $track [expr {$channel - 0.1}]]
+        }
+        set contacts [inverter_contacts $device [expr {$outer - [inverter_span $device]}]]
+        foreach contact [lrange $contacts 0 end-1] next [lrange $contacts 1 end] {
+            set gate [expr {([lindex $contact 0] + [lindex $next 0]) / 2.0}]
+            dict incr drawn $device
+            device ${device}_[dict get $drawn $device] $type [expr {$side * $gate}] $y w $w l $l
+            rect poly [expr {$side * $gate - $l / 2.0}] [lindex $stub 0] [expr {$side * $gate + $l / 2.0}] [lindex $stub 1]
+            lappend gates $gate
+        }
+        foreach contact $contacts {
+            lassign $contact distance net
+            set x [expr {$side * $distance}]
+            if {$net eq "S"} {
+                strap m1 $x $y $x $rail 0.26
+            } else {
+                rect m1 [expr {$x - 0.145}] [expr {min($y, $track - 0.15)}] [expr {$x + 0.145}] [expr {max($y, $track + 0.15)}]
+                lappend drains $distance
+            }
+        }
+    }
+
+    # Gate bar and its contact, over the outer sources
+    set gate_contact [expr {[tcl::mathfunc::max {*}$gates] + 0.25}]
+    set low [expr {[tcl::mathfunc::min {*}$gates] - 0.2}]
+    rect poly [expr {$side * $low}] [expr {$track - 0.15}] [expr {$side * $gate_contact}] [expr {$track + 0.15}]
+    poly_contact [expr {$side * $gate_contact}] $track
+    return [dict create inner $inner outer $outer gate $gate_contact drains [lsort -real $drains]]
+}
+
 # Stage A's side is drawn at x < 0 and stage B's as its mirror image. Rows from the bottom:
 # VSS rail on the substrate tie, NMOS with their diffusion tops at y = 0 and gates contacted
 # above, a channel with the A and B tracks in metal 2, PMOS with their diffusion bottoms at
-# y = channel and gates contacted below, VDDIO rail on the n-well tie. Each latch and inverter
-# PMOS gate is joined to the NMOS gate below it by poly across the channel.
+# y = channel and gates contacted below, VDDIO rail on the n-well tie. Each latch PMOS gate is
+# joined to the NMOS gate below it by poly across the channel. The squaring inverters come from
+# the netlist by their connections, so that wider ones or longer chains redraw themselves.
 
-proc draw_combiner {sizes} {
-    global contact_offset poly_contact_offset
-    foreach name {M1 M2 M3 M4 M9 M10} {
-        lassign [list [dict get $sizes $name w] [dict get $sizes $name l]] w($name) l($name)
+proc draw_combiner {} {
+    global contact_offset poly_contact_offset drawn
+    set drawn [dict create]
+    foreach name {M1 M2 M3 M4} {
+        if {[fingers $name] != 1} {error "$name has ng > 1, which the drawing does not handle"}
+        lassign [list [part $name w] [part $name l]] w($name) l($name)
     }
     if {$w(M1) != $w(M2) || $w(M3) != $w(M4)} {
         error "each latch device must be as wide as its starving device to share a contact"
     }
+    set chains [dict create A [inverter_chain A {Y YB}] B [inverter_chain B {Y YB}]]
+    set shape {}
+    foreach node {A B} {
+        set sizes {}
+        foreach stage [dict get $chains $node] {
+            foreach device [lrange $stage 0 1] {
+                lappend sizes [list [part $device w] [part $device l] [fingers $device]]
+            }
+        }
+        lappend shape $sizes
+    }
+    if {[lindex $shape 0] ne [lindex $shape 1]} {error "the squaring inverters of A and B differ"}
 
     set channel 3.2
     set track_a 1.95
     set track_b 1.25
     set node_spacing 0.9                 ;# inverter source to latch output, metal edge to edge
-    set vss_y [expr {-max($w(M10), $w(M1)) - 0.7}]
-    set vddio_y [expr {$channel + max($w(M9), $w(M3)) + 0.9}]
+    set n_width $w(M1)
+    set p_width $w(M3)
+    foreach stage [dict get $chains A] {
+        lassign $stage nmos pmos
+        set n_width [expr {max($n_width, [finger_width $nmos])}]
+        set p_width [expr {max($p_width, [finger_width $pmos])}]
+    }
+    set vss_y [expr {-$n_width - 0.7}]
+    set vddio_y [expr {$channel + $p_width + 0.9}]
+
+    # Squaring inverters from the axis outwards, the last of each chain innermost
+    set outputs [dict create]
+    foreach side {-1 1} node {A B} track [list $track_a $track_b] {
+        set inner 0.6
+        set placed {}
+        foreach stage [lreverse [dict get $chains $node]] {
+            lassign $stage nmos pmos
+            set inverter [draw_inverter $side $inner $nmos $pmos $channel $track $vss_y $vddio_y]
+            set placed [linsert $placed 0 $inverter]
+            set inner [expr {[dict get $inverter outer] + 1.2}]
+        }
+        # Each drain bar runs on to the gate contact of the next inverter
+        foreach inverter $placed next [lrange $placed 1 end] {
+            set drains [dict get $inverter drains]
+            set low [expr {$next eq "" ? [lindex $drains 0] : [dict get $next gate]}]
+            strap m1 [expr {$side * $low}] $track [expr {$side * [lindex $drains end]}] $track
+        }
+        set port [lindex [dict get $chains $node] end 3]
+        dict set outputs $port [list [expr {$side * [lindex [dict get [lindex $placed end] drains] 0]}] $track]
+        dict set first $node [dict get [lindex $placed 0] gate]
+        set inverter_outer [dict get [lindex $placed 0] outer]
+    }
 
     # Columns of the left half, as distances from the axis
-    set inverter_x 1.0
-    set inverter_reach [expr {max($l(M10), $l(M9)) / 2.0 + $contact_offset}]
     set latch_reach [expr {max($l(M1), $l(M3)) / 2.0 + $contact_offset}]
-    set latch_x [expr {$inverter_x + $inverter_reach + 0.26 + $node_spacing + $latch_reach}]
+    set latch_x [expr {$inverter_outer + 0.26 + $node_spacing + $latch_reach}]
     set starve_n_x [expr {[contact_x $latch_x $l(M1) 1] + $l(M2) / 2.0 + $contact_offset}]
     set starve_p_x [expr {[contact_x $latch_x $l(M3) 1] + $l(M4) / 2.0 + $contact_offset}]
     set edge [expr {max([contact_x $starve_n_x $l(M2) 1], [contact_x $starve_p_x $l(M4) 1]) + 0.6}]
-
-    # Squaring inverters, YB from A on the left and Y from B on the right
-    pair {M10 M12} sg13_hv_nmos 0 $inverter_x [expr {-$w(M10) / 2.0}] w $w(M10) l $l(M10)
-    pair {M9 M11} sg13_hv_pmos 0 $inverter_x [expr {$channel + $w(M9) / 2.0}] w $w(M9) l $l(M9)
 
     # Latch input devices, stacked on their starving devices through a shared contact
     set n_y [expr {-$w(M1) / 2.0}]
@@ -1427,10 +1553,10 @@ proc draw_combiner {sizes} {
     pair {M3 M7} sg13_hv_pmos 0 $latch_x $p_y w $w(M3) l $l(M3)
     pair {M2 M6} sg13_hv_nmos 0 $starve_n_x $n_y w $w(M2) l $l(M2) topc 1
     pair {M4 M8} sg13_hv_pmos 0 $starve_p_x $p_y w $w(M4) l $l(M4) botc 1
+    foreach name {M1 M2 M3 M4 M5 M6 M7 M8} {dict incr drawn $name}
 
-    foreach side {-1 1} {
+    foreach side {-1 1} node {A B} {
         set inner [expr {-$side}]
-        set inv [expr {$side * $inverter_x}]
         set lat [expr {$side * $latch_x}]
         set sn [expr {$side * $starve_n_x}]
         set sp [expr {$side * $starve_p_x}]
@@ -1444,23 +1570,14 @@ proc draw_combiner {sizes} {
         }
 
         # Shared gates across the channel
-        poly_bridge $inv 0.1 [expr {$channel - 0.1}] [expr {min($l(M10), $l(M9))}]
         poly_bridge $lat 0.1 [expr {$channel - 0.1}] [expr {min($l(M1), $l(M3))}]
 
-        # Inverter output, NMOS drain to PMOS drain
-        set drain_n [contact_x $inv $l(M10) $inner]
-        set drain_p [contact_x $inv $l(M9) $inner]
-        rect m1 [expr {min($drain_n, $drain_p) - 0.145}] [expr {-$w(M10) / 2.0}] \
-            [expr {max($drain_n, $drain_p) + 0.145}] [expr {$channel + $w(M9) / 2.0}]
-
-        # Latch output, which drives this side's inverter gate and the other latch's gate
+        # Latch output, which drives this side's first inverter and the other latch's gate
         set drain_n [contact_x $lat $l(M1) $inner]
         set drain_p [contact_x $lat $l(M3) $inner]
         set node_x [expr {($drain_n + $drain_p) / 2.0}]
         rect m1 [expr {min($drain_n, $drain_p) - 0.145}] $n_y [expr {max($drain_n, $drain_p) + 0.145}] $p_y
-        set gate_x [expr {$inv + $side * 0.25}]
-        poly_contact $gate_x $own_track
-        strap m1 $node_x $own_track $gate_x $own_track
+        strap m1 $node_x $own_track [expr {$side * [dict get $first $node]}] $own_track
         via $node_x $own_track
 
         # Latch gate from the other side's node
@@ -1470,11 +1587,6 @@ proc draw_combiner {sizes} {
         strap m1 $latch_gate_x $other_track $latch_via_x $other_track
         via $latch_via_x $other_track
 
-        # Sources to the rails
-        set source [contact_x $inv $l(M10) $side]
-        strap m1 $source [expr {-$w(M10) / 2.0}] $source $vss_y 0.26
-        set source [contact_x $inv $l(M9) $side]
-        strap m1 $source [expr {$channel + $w(M9) / 2.0}] $source $vddio_y 0.26
         # The starving sources leave away from their gate contacts, starting 0.05 um past the
         # contact centre so that the strap end keeps 0.18 um from the gate contact metal.
         set source [contact_x $sn $l(M2) $side]
@@ -1500,6 +1612,7 @@ proc draw_combiner {sizes} {
         strap m3 $sp $riser_y $sp $vss_y
         via $sp $vss_y 1 3
     }
+    check_drawn
 
     # Each track runs from its own edge to the far latch gate, so A and B carry equal metal
     set reach [expr {$latch_x + 0.75 + 0.2}]
@@ -1512,15 +1625,13 @@ proc draw_combiner {sizes} {
     rect nwell -[expr {$edge + 0.7}] [expr {$channel - 0.62}] [expr {$edge + 0.7}] [expr {$vddio_y + 0.9}]
 
     # Ports
-    set out_x [contact_x $inverter_x $l(M10) -1]
-    pin YB m1 -$out_x [expr {$channel / 2.0}]
-    pin Y m1 $out_x [expr {$channel / 2.0}]
+    dict for {port point} $outputs {pin $port m1 {*}$point}
     pin A m2 -$edge $track_a
     pin B m2 $edge $track_b
     pin VDDIO m1 0 [expr {$vddio_y + 0.225}]
     pin VSS m1 0 [expr {$vss_y - 0.225}]
     return [dict create vss_y $vss_y vddio_y $vddio_y track_a $track_a track_b $track_b edge $edge \
-        out_x $out_x out_y [expr {$channel / 2.0}] well_bottom [expr {$channel - 0.62}] well_top [expr {$vddio_y + 0.9}]]
+        outputs $outputs well_bottom [expr {$channel - 0.62}] well_top [expr {$vddio_y + 0.9}]]
 }
 
 
@@ -1628,11 +1739,12 @@ proc start_cell {name} {
 
 proc draw_core {} {
     global labelled netlist_dir stage_netlist devices
-    set devices [netlist_devices $stage_netlist]
 
     set labelled 0
+    set devices [netlist_devices $netlist_dir/drico_combiner.spice]
     start_cell drico_combiner
-    set combiner [draw_combiner [netlist_sizes $netlist_dir/drico_combiner.spice]]
+    set combiner [draw_combiner]
+    set devices [netlist_devices $stage_netlist]
     start_cell drico_stage
     set stage [draw_stage $combiner]
 
@@ -1700,8 +1812,7 @@ proc draw_core {} {
     # Order of spice/drico_core.spice
     pin INP m3 -3 [dict get $bus_y INP]
     pin INN m3 3 [dict get $bus_y INN]
-    pin Y m1 [dict get $combiner out_x] [dict get $combiner out_y]
-    pin YB m1 -[dict get $combiner out_x] [dict get $combiner out_y]
+    foreach port {Y YB} {pin $port m1 {*}[dict get $combiner outputs $port]}
     pin VDDIO m1 0 $vddio_y
     pin VSS m1 0 $vss_y
     foreach copy {A B} {
