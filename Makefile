@@ -25,23 +25,25 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist
+	signoff run signoff/drico_schematic.toml
 	signoff run signoff/drico.toml
 
 # Whole check: netlists from source, measurement tests, then the sign-off run
 check: netlist test signoff
 
-# Clock bench at typical, all three common modes
+# Clock bench on the schematic at typical, all three common modes
 clk: netlist
-	signoff sim signoff/drico.toml clk --corner tt --at cmpos=0,0.5,1 --at fclk_mhz=100 \
+	signoff sim signoff/drico_schematic.toml clk --corner tt --at cmpos=0,0.5,1 --at fclk_mhz=100 \
 	  --at termination=1 --at coupling=0 --samples 0
 
-# Fine common-mode sweep of the clock and loop benches at every corner (recorded, not in CI)
+# Fine common-mode sweep of the clock and loop benches on the schematic at every corner
+# (recorded, not in CI)
 sweep-cmpos: netlist
 	@mkdir -p doc/sweeps
 	for corner in $(CORNERS); do \
-	  signoff sim signoff/drico.toml clk --corner $$corner --at cmpos=$(SWEEP_CMPOS) --at fclk_mhz=100 \
+	  signoff sim signoff/drico_schematic.toml clk --corner $$corner --at cmpos=$(SWEEP_CMPOS) --at fclk_mhz=100 \
 	    --at termination=1 --at coupling=0 --samples 0 --out build/sweep > doc/sweeps/clk_$$corner.txt 2>&1; \
-	  signoff sim signoff/drico.toml loop --corner $$corner --at cmpos=$(SWEEP_CMPOS) \
+	  signoff sim signoff/drico_schematic.toml loop --corner $$corner --at cmpos=$(SWEEP_CMPOS) \
 	    --samples 0 --out build/sweep > doc/sweeps/loop_$$corner.txt 2>&1; \
 	done
 

@@ -1,5 +1,4 @@
 DRICO clk bench: whole receiver toggling for 16 cycles
-.include $ROOT/spice/drico_core.spice
 .include $ROOT/spice/drico.spice
 
 * CONDITIONS

@@ -36,7 +36,7 @@ let trip_v = trip_point
 print trip_v
 
 * CLOCK EDGES
-* A latch that holds A and B stops Y toggling. y_swing_pct shows it, and the edge
+* A latch that holds A and B stops Y toggling. y_crossings shows it, and the edge
 * measures below then fail and keep these starting values, which give a negative delay
 * and a split of about 1 s, so neither can pass.
 let tclk = start_c + clocks_c*period_c
@@ -53,6 +53,18 @@ let y_swing_pct = 100*(ymax - ymin)/vddio_c
 meas tran iavg avg i(vvddcomb) from=$&tfrom to=$&tto
 let supply_ua = 1e6*iavg
 print y_swing_pct supply_ua
+
+* Y CROSSINGS
+* Every crossing of VDDIO/2 by Y in the judged cycles, 4 for two clock cycles.
+let ysamples = length(v(y))
+let yhalf = vddio_c/2
+let yup = v(y) gt yhalf
+let ynext = yup[1,ysamples-1]
+let yprev = yup[0,ysamples-2]
+let ywindow = (time[1,ysamples-1] gt tfrom) * (time[1,ysamples-1] le tto)
+let ychange = abs(ynext - yprev)*ywindow
+let y_crossings = mean(ychange)*length(ychange)
+print y_crossings
 let dab = v(a) - v(b)
 let dy = v(y) - v(yb)
 meas tran tabr when dab=0 rise=2

@@ -1,5 +1,4 @@
 DRICO loop bench: loop gain of each self-bias loop at the trip point
-.include $ROOT/spice/drico_core.spice
 
 * CONDITIONS
 * Four copies of the core, each with one self-bias loop opened at the core's break ports by a

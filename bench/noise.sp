@@ -1,5 +1,4 @@
 DRICO noise bench: output noise of the core at the trip point, for the jitter estimate
-.include $ROOT/spice/drico_core.spice
 .include $ROOT/spice/drico.spice
 
 * CONDITIONS

@@ -1,5 +1,4 @@
 DRICO ramp bench: slow differential ramp for offset and hysteresis
-.include $ROOT/spice/drico_core.spice
 .include $ROOT/spice/drico.spice
 
 * CONDITIONS

@@ -1,5 +1,4 @@
 DRICO startup bench: supplies ramp with the input idle, then the input toggles
-.include $ROOT/spice/drico_core.spice
 .include $ROOT/spice/drico.spice
 
 * CONDITIONS

@@ -24,7 +24,7 @@ T {The NMOS pair feeds PMOS mirrors and the PMOS
 pair feeds NMOS mirrors, all 1:1 on equal tails.} 3560 -960 0 0 0.2 0.2 {}
 T {GAIN STAGE} 4150 -1000 0 0 0.3 0.3 {}
 T {OUTPUT CLAMP} 4620 -1000 0 0 0.3 0.3 {}
-T {A diode-connected inverter in the ratio of the combiner's
+T {A diode-connected inverter in about the ratio of the combiner's
 squaring inverters holds OUT at their trip point. RG delays
 its gate by about 100 ps, so OUT slews through the trip on
 the gain current and the clamp current together.} 4620 -960 0 0 0.2 0.2 {}
@@ -444,12 +444,12 @@ N 4840 -380 5100 -380 {lab=OUT}
 C {devices/opin.sym} 5100 -380 0 0 {name=p9 lab=OUT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4820 -660 0 1 {name=MCP l=0.4u w=1.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4800 -660 0 0 {name=l88 sig_type=std_logic lab=VDDIO}
-T {0.6 of the squaring PMOS} 4790 -615 0 1 0.12 0.12 {}
+T {0.4 of the squaring PMOS} 4790 -615 0 1 0.12 0.12 {}
 N 4800 -800 4800 -690 {lab=VDDIO}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4820 -520 0 1 {name=MCN l=0.45u w=0.66u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4800 -520 0 0 {name=l89 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4800 -450 0 0 {name=l90 sig_type=std_logic lab=VSS}
-T {0.66 of the squaring NMOS} 4790 -475 0 1 0.12 0.12 {}
+T {0.44 of the squaring NMOS} 4790 -475 0 1 0.12 0.12 {}
 N 4800 -490 4800 -450 {lab=VSS}
 N 4800 -630 4800 -590 {lab=OUT}
 N 4800 -590 4800 -550 {lab=OUT}
