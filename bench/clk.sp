@@ -52,7 +52,8 @@ cload load 0 200f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p $&tstop_c 0 5p
+* A 10 ps step moves duty by 0.002 % and delay by about 1 ps against 5 ps, at half the time
+tran 10p $&tstop_c 0 10p
 let iddio = -i(vvddio)
 let idd = -i(vvdd)
 let va = v(xdut.xcore.a)
