@@ -49,8 +49,7 @@ sweep-cmpos: netlist
 	    --samples 0 --out build/sweep > doc/sweeps/loop_$$corner.txt 2>&1; \
 	done
 
-# Drawn core GDS, its picture and its LVS schematic; device sizes come from the stage's and the
-# combiner's xschem netlists
+# Drawn core GDS, its picture and its LVS schematic, sized from the stage and combiner netlists
 layout: build/netlist/drico_stage.spice build/netlist/drico_combiner.spice build/netlist/drico_core_lvs.spice
 	PDK_ROOT=$(PDK_ROOT) PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/drico_core.tcl </dev/null
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/drico_core.gds doc/drico_core_layout.png

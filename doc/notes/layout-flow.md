@@ -1,12 +1,12 @@
 # Layout flow: drico_core in Magic
 
-drico_core is drawn by one Magic Tcl script, layout/drico_core.tcl, with Magic's own IHP device generators and plain paint. It draws drico_stage once and places it twice, stage A left of drico_combiner and stage B right of it as the mirror image, so that A and B, and Y and YB, see the same devices and wiring. Device sizes come from spice/drico_stage.spice and from the combiner's xschem netlist (build/netlist/drico_combiner.spice). The script checks that every device of the stage netlist is drawn with all its fingers and that every finger sits between its own drain and source.
+drico_core is drawn by one Magic Tcl script, layout/drico_core.tcl, with Magic's own IHP device generators and plain paint. It draws drico_stage once and places it twice, stage A left of drico_combiner and stage B right of it as the mirror image, so that A and B, and Y and YB, see the same devices and wiring. Device sizes come from the xschem netlists build/netlist/drico_stage.spice and build/netlist/drico_combiner.spice. The script checks that every device of both netlists is drawn with all its fingers and that every finger sits between its own drain and source.
 
 ## Flow
 
-`make layout` runs Magic in batch on the script. It writes build/layout/drico_core.gds, adds EXTBlock over the rppd bodies (layout/add_extblock.py), runs Magic's full DRC and stops with exit 1 on any Magic error. layout/plot_layout.py then draws doc/drico_core_layout.png. The same target writes the LVS schematic build/netlist/drico_core_lvs.spice, which is spice/drico_core.spice without its plain wire-load capacitors, together with the stage and combiner netlists.
+`make layout` writes the stage and combiner netlists if they are stale and runs Magic in batch on the script. It writes build/layout/drico_core.gds, adds EXTBlock over the rppd bodies (layout/add_extblock.py), runs Magic's full DRC and stops with exit 1 on any Magic error. layout/plot_layout.py then draws doc/drico_core_layout.png. The same target writes the LVS schematic build/netlist/drico_core_lvs.spice, which is spice/drico_core.spice without its plain wire-load capacitors, together with the stage and combiner netlists. LAYOUT_DIR and NETLIST_DIR move the script's output and input folders, which is how a trial netlist is drawn without touching build/.
 
-signoff/drico_core.toml (kind analog) judges the drawn core with the corners tt, ss_hot and ff_hot of signoff/drico.limits.toml. Its one row, core_delay, holds the delay from the pin crossing to the Y/YB crossing under 1.5 ns (bench/core.sp: three clock cycles of 100 mVppd at VDDIO/2 through 50 Ω with 100 Ω across the pins, 10 fF on Y and YB, the third cycle judged). The planted fault tests/faults/core_missing_contact.patch leaves out the via stack that joins each stage's OUT to the combiner input.
+signoff/drico_core.toml (kind analog) judges the drawn core with the corners tt, ss_hot and ff_hot of signoff/drico.limits.toml. Its one row, core_delay, holds the delay from the pin crossing to the Y/YB crossing under 1.5 ns (bench/core.sp: three clock cycles of 100 mVppd at VDDIO/2 through 50 Ω with 100 Ω across the pins, 10 fF on Y and YB, the third cycle judged). The planted fault tests/faults/core_missing_contact.patch leaves out the via stack that joins each stage's OUT to the combiner input. signoff/drico.toml uses the same GDS and LVS schematic for the whole receiver.
 
 The stage is drawn in rows of one-finger generator cells that share their contacts. A row is written as a list of contact nets and fingers, so a section is redrawn by changing its lists. Metal 2 and metal 4 run vertically (risers from contacts and gates, spines), metal 3 and metal 5 horizontally (tracks, buses between sections).
 
@@ -16,15 +16,20 @@ The stage's middle VSS rail lies on the combiner's, so VSS runs straight through
 
 - the references and start-ups, with RN and RP (snakes of ten segments) at the outer edge and MP2 in its own well tied to pb,
 - the gain tail MGT in four rows, with the load source MIB in two rows above it,
-- the input pairs M1/M2 and M3/M4, each interleaved ABBA with a shorted dummy at each end and its current switches beside it, and the tails MTN and MTP in two rows each,
-- the output block: the left mirror (MLN1/MLN2, MLP1/MLP2) ending on S, the gain pair MG1/MG2 with MGL1/MGL2, and the right mirror (MLN4/MLN3, MLP4/MLP3) starting on SB. RS and RSB lie under the mirrors as mirror images, each with its upper end right under the S or SB contact, and MX sits under them on x.
+- the input pairs M1/M2 and M3/M4, each interleaved ABBA with a shorted dummy at each end, their current switches MSN1/MSN2 and MSP1/MSP2 interleaved beside them with their own end dummies, and the tails MTN and MTP in two rows each,
+- the output block: the left mirror (MLN1/MLN2, MLP1/MLP2) around S, the gain pair MG1/MG2 with its load MGL1/MGL2, and the right mirror (MLN4/MLN3, MLP4/MLP3) around SB. RS and RSB lie under the mirrors as mirror images, each with its upper end right under the S or SB contact, and MX sits under them on x,
+- the output clamp at the inner edge, where OUT leaves. MCN and MCP share a column with OUT, and RG (a snake of nine segments) hangs under MCN with its OUT end at the top, so that its body and the cg spine load cg rather than OUT.
+
+The mirrors and the gain pair have one finger per device, so they cannot be interdigitated. Each of these pairs is drawn with its two drains facing across a 1.2 µm diffusion break and a shorted dummy outside each source, so that both fingers have the same neighbours and the dummies add nothing to S, SB, OUT or gd. The gain pair's dummies sit on the tail node t.
 
 Substrate ties run along the outer and middle VSS rails over the whole width, and the rppd rings are ties too. N-well ties run along both VDDIO rails. INP and INN run on metal 3 below the stages, stage B taking them the other way round. Each stage's OUT leaves at its inner edge on metal 5 and reaches the combiner's A or B track through a metal 2 jog in the 1 µm gap.
+
+The combiner's latch devices M1 to M8 are placed by name. Its squaring inverters are found in build/netlist/drico_combiner.spice by their connections, as a chain from A or B to Y or YB of NMOS to VSS and PMOS to VDDIO sharing gate and drain. Each inverter is drawn with the finger count of its netlist, NMOS and PMOS fingers on their own rows, gates joined by a poly bar at the side's track height and drains by a metal 1 bar that runs on to the next inverter's gate. The last inverter of each chain is nearest the axis. Both chains must have the same sizes, or the script stops.
 
 | Port | Layer | Place |
 |---|---|---|
 | INP, INN | Metal3 | buses below the stages, 3 µm left and right of the centre |
-| Y, YB | Metal1 | combiner output straps right and left of the axis |
+| Y, YB | Metal1 | inner drain bar of the last squaring inverter, right and left of the axis |
 | VDDIO | Metal1 | combiner VDDIO rail |
 | VSS | Metal1 | combiner VSS rail |
 | NBIAS_A, PBIAS_A, NTAIL_A, PTAIL_A | Metal3 | tracks of stage A's references |
@@ -32,31 +37,53 @@ Substrate ties run along the outer and middle VSS rails over the whole width, an
 
 ## Results
 
-All figures are from `make netlist layout` followed by `signoff run signoff/drico_core.toml`, which ended in SIGNOFF PASS, and `signoff extract signoff/drico_core.toml`.
+The figures below are from main at f971ffa merged into the layout branch. The check figures come from `make netlist layout` followed by `signoff run signoff/drico_core.toml -j 2`, which ended in SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
-| Cell size | 277.91 × 46.08 µm (12,806 µm²) |
-| DRC, kit deck | 0 errors |
-| LVS | 110 devices and 14 ports match |
-| Extracted wiring | 832.5 fF in all |
-| core_delay, extracted (tt, ss_hot, ff_hot) | 0.958, 1.210, 1.064 ns |
-| core_delay, schematic (`signoff sim signoff/drico_core.toml core --schematic`) | 0.833, 1.055, 0.929 ns |
-| Y/YB split and swing, extracted | 3.2 to 6.0 ps, full swing at every corner |
-| Fault core_missing_contact | caught by LVS: 60 nets in the layout against 58, with a and b unmatched |
+| Cell size | 313.42 × 48.70 µm (15,264 µm²) |
+| Devices drawn | 440: 390 MOS fingers, 40 shorted dummies and 10 rppd |
+| DRC, kit deck | 0 errors in the FEOL, BEOL and maximal passes |
+| LVS | 116 devices and 14 ports match (52 per stage and 12 in the combiner, dummies dropped) |
+| Extracted wiring | 852.7 fF in all |
+| Fault core_missing_contact | caught by LVS, with a and b unmatched |
 
-Extracted wiring capacitance of the signal nets, summed over every capacitor on the net:
+| core_delay | tt | ss_hot | ff_hot |
+|---|---|---|---|
+| extracted (`signoff run signoff/drico_core.toml`) | 0.518 ns | 0.793 ns | 0.535 ns |
+| schematic of bench/core.sp (`signoff sim signoff/drico_core.toml core --schematic`) | 0.469 ns | 0.683 ns | 0.480 ns |
+| Y/YB split, extracted | 0.45 ps | 0.29 ps | 0.07 ps |
+| Y swing, extracted | 99.9% | 100.0% | 96.0% |
 
-| Net | Stage A | Stage B |
-|---|---|---|
-| A, B (stage outputs, combiner included) | 8.71 fF | 8.75 fF |
-| S | 5.86 fF | 5.86 fF |
-| SB | 5.88 fF | 5.88 fF |
-| Y, YB | 1.00 fF | 1.00 fF |
+Extraction adds 49 ps at tt and 110 ps at ss_hot. The earlier stage drawn here took 0.958 and 1.210 ns extracted at tt and ss_hot.
 
-At ss_hot the schematic's delay grows by about 19 ps for each fF on A and B, 11 ps/fF on S and SB and 3 ps/fF on each pair drain, while 27 fF on the gain tail t changes nothing. The floorplan is set by these figures. About 5 fF of A is the combiner's own input track.
+Extracted wiring capacitance of the matched nets, summed over every capacitor on the net, comes from `signoff extract signoff/drico_core.toml` and then `python3 layout/net_caps.py build/extracted/drico_core.spice`:
 
-The kit deck ran the latch-up rule and the wide-line spacing rules on the core, with `PreCheck DRC enabled: false`. The FEOL pass logged `Executing rule LU.b`, and the BEOL pass logged `Executing rule M1.e` and `M1.f`, the same pair for Metal2 to Metal5, and `Executing rule TM2.b` and `TM2.bR`. The core uses Metal1 to Metal5 and no TopMetal2.
+| Nets | First | Second | Mismatch |
+|---|---|---|---|
+| A, B (stage outputs, combiner included) | 14.26 fF | 14.29 fF | 0.03 fF |
+| S, SB of stage A | 4.52 fF | 4.72 fF | 0.20 fF |
+| S, SB of stage B | 4.52 fF | 4.72 fF | 0.20 fF |
+| S of stage A and of stage B | 4.52 fF | 4.52 fF | 0.00 fF |
+| Y, YB | 1.24 fF | 1.24 fF | 0.00 fF |
+| dp, dpb of stage A | 12.63 fF | 14.96 fF | 2.33 fF |
+| dn, dnb of stage A | 18.61 fF | 19.68 fF | 1.07 fF |
+
+A and B match because the stages are one cell placed twice. SB carries 0.58 fF of coupling to OUT, whose metal 5 run to the clamp crosses the right mirror, where S has 0.17 fF to gd, and that makes most of their 0.2 fF difference. The pair drains differ more, because dpb and dnb reach the right mirror's outer gutter on metal 5 past the whole output block, and dpb runs beside the x bus (1.42 fF between them). These differences are the same in both stages and act on both edges alike, and the extracted Y/YB split stays under 0.5 ps. A grew from 8.7 fF on the earlier stage, where OUT ended at the right mirror. It now runs on to the clamp at the inner edge, and its largest couplings are to gd (1.23 fF), t, dpb, SB and dnb (0.57 to 0.71 fF each). On the earlier stage the delay at ss_hot grew by about 19 ps for each fF on A and B and 11 ps/fF on S and SB, and the floorplan keeps those nets short.
+
+## DRC rules on the core
+
+The DRC log that signoff writes under build/signoff/drico_core/drc/ shows that the kit deck ran the latch-up rule and the wide-line spacing rules on the core, with `PreCheck DRC enabled: false`:
+
+- front.log (FEOL pass) has `Starting 7.2 Latch-up table` and then `Executing rule LU.b`, which the report names "Max. space from any portion of N+Activ inside PWell to an pSD-PWell tie is 20.0 um".
+- back.log (BEOL pass) has `Executing rule M1.e` and `Executing rule M1.f`, the same pair for Metal2 to Metal5, and `Executing rule TM1.b`, `TM2.b` and `TM2.bR`. M1.e is the 0.22 µm spacing for a line wider than 0.15 µm over a parallel run of 1 µm, and M1.f the 0.6 µm spacing for a line wider than 5 µm over 10 µm.
+- extra.log (the maximal deck) lists LU.a, LU.c, LU.c1, LU.d and LU.d1 with 0 errors, and no LU.b.
+
+front.lyrdb, back.lyrdb and extra.lyrdb hold no violation. The core uses Metal1 to Metal5 and no TopMetal, so TM1.b, TM2.b and TM2.bR have nothing to check.
+
+## Trying other combiner netlists
+
+The combiner section was drawn from two trial netlists before main widened the squaring inverters. One had a chain of two inverters per side (6u/2u in two fingers, then 4.5u in three fingers over 1.5u in one), the other single 8u/2.6u fingers. Both passed Magic's DRC, the kit deck and LVS, drawn with `LAYOUT_DIR=<trial>/layout NETLIST_DIR=<trial>/netlist magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/drico_core.tcl` and checked with `signoff run <trial>/core.toml --only drc,lvs` on a configuration that names the trial GDS and LVS schematic.
 
 ## Traps
 
@@ -65,11 +92,13 @@ The kit deck ran the latch-up rule and the wide-line spacing rules on the core, 
 - `magic::gencell` places an instance by its bounding box. `device` finds the gate in the generated cell and places it with `getcell ... child <gate centre> parent <x y>`.
 - Once Magic's DRC has checked a cell, `gds write` leaves out the pSD over rppd. The GDS is written before Magic's DRC runs.
 - Magic writes rppd without EXTBlock (111/0), and the snake generator leaves 0.13 µm of poly out before its last end contact. add_extblock.py adds EXTBlock and closes gaps under 0.32 µm, and the script paints the missing poly.
-- LVS reported RS as 19.3 µm against 19 µm. Magic extracts a snake as its segments plus 0.48 µm for each bend and 0.4 µm for its heads, and the segment length is now computed from that.
+- Magic extracts a snake as its segments plus 0.48 µm for each bend and 0.4 µm for its heads, and the segment length is computed from that.
+- Magic extracts each rppd body as a floating net (an Rfloat line in the extracted netlist) with 2 to 18 fF to VSS. The kit's rppd model already puts the body capacitance on the two ends, so these nets change no figure.
 - Two via pads closer than a pad and a half, joined by a 0.3 µm riser or track, leave a notch under 0.21 µm (M2.b, M3.b). Such joins are drawn as wide as the pads.
 - A gate exit beside a contact riser going the same way came 0.09 µm from it at L = 0.5 µm. Those exits leave past the last contact, in the middle of a 1.2 µm diffusion break.
 - The contacts of 0.3 µm fingers are under the Metal1 minimum area (M1.d). They are widened sideways, away from the gate buses.
 - A label in the top cell with no paint of its own is moved to space by Magic. Each port label has a small piece of its metal under it.
 - Tie contacts drawn in the top cell over those of the cells break Magic's rule on overlapping contacts. The rails between stages and combiner are joined on metal only.
 - A stage placed twice would carry the same subcell labels on two nets of the flattened layout (OUT on A and B). Only the top cell is labelled.
-- With the stage's band as tall as the combiner's rails (8.8 µm) and the mirrors, loads and gain stage in separate columns, S and SB carried 18 to 21 fF and the extracted delay at ss_hot was 1.62 ns. The output block and the 3 µm band brought it to 1.21 ns.
+- SPICE names are not case-sensitive. A trial combiner whose inner inverter node was called yb was the same net as the port YB, and LVS failed on it. Inner nodes of the combiner need names of their own.
+- With the stage's band as tall as the combiner's rails (8.8 µm) and the mirrors, loads and gain stage in separate columns, S and SB carried 18 to 21 fF and the extracted delay at ss_hot was 1.62 ns. The output block and the 3 µm band brought it to 1.21 ns on the earlier stage.
