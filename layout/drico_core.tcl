@@ -1104,8 +1104,8 @@ proc draw_inputs {x0} {
 }
 
 # STAGE: MIRRORS INTO S AND SB
-# The left mirror ends on S and the right one starts on SB, with the NMOS and PMOS rows aligned
-# on that contact, so that S and SB each cross the band on one short spine.
+# The NMOS and PMOS rows of each mirror are aligned on their S or SB contact, so that S and SB
+# each cross the band on one short spine.
 
 proc draw_mirror {side x0} {
     global stage
