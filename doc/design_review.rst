@@ -35,7 +35,7 @@ The plan was read three times against the specification and the locked limits by
    * - DR5 CI time
      - A 2-core machine. Long fine-step ramps exceed the CI limit on their own.
      - serious
-     - Ramp over 400 ns each way at 0.5 ns, start-up at 1 ns outside the cycles, clk at 5 ps, and a CPU cap for each bench.
+     - Ramp over 400 ns each way at 0.5 ns, start-up at 1 ns outside the cycles, clk at 10 ps (5 ps until DR20), and a CPU cap for each bench.
      - one timed whole CI run, recorded in the README
    * - DR6 loop without crossover
      - Every corner at cmpos 0. The NMOS half carries only subthreshold current, its loop gain never reaches 0 dB, and a phase-margin measure with no crossing voids the run.
@@ -61,7 +61,7 @@ The plan was read three times against the specification and the locked limits by
      - ss_cold and fs_cold. A latch sized like the stage output still flips every cycle, only later, so no row moves.
      - moderate
      - Plant a latch several times stronger than the stage output, and try it once before declaring it.
-     - not yet: the strong-latch fault entry, listed in signoff/pending
+     - fault strong_latch in signoff/drico_schematic.toml: all eight latch devices 6 um wide at minimum length, caught by row combiner_edges (Y stops crossing VDDIO/2). At 2 um it no longer held A and B once the stage had its gain stage and clamp, so it was widened before it was declared
    * - DR11 drawn core unjudged
      - Kind models has no DRC, LVS or extraction check, so a missing contact in the drawn core would not be caught.
      - moderate
@@ -87,3 +87,28 @@ The plan was read three times against the specification and the locked limits by
      - moderate
      - When the layout lands, a second configuration of kind models keeps drico_stage and drico_combiner as schematic leaves and runs the loop, mismatch and block benches and both circuit faults. drico.toml keeps the extracted-core rows.
      - not yet: the layout and the schematic configuration, listed in signoff/pending
+   * - DR16 single-ended gain at a CM end
+     - cmpos 0, every corner. With only the PMOS pair on, S and SB each sink half a tail as DC and swing by only part of it, so S stays 0.1 to 0.3 V below the trip of an inverter matched to its load and OUT sticks.
+     - serious
+     - OUT comes from an NMOS differential pair on S and SB with a PMOS mirror load and a tail taken from the NMOS reference. No inverter works on S alone.
+     - stage bench (delay_ns, swing_high_mv, swing_low_mv) and rows stage_delay, stage_swing_high and stage_swing_low at every corner and cmpos 0, 0.5 and 1; function_tt and toggle at cmpos 0 and 1
+   * - DR17 S and SB leave the gain stage's input range
+     - ss_cold at cmpos 0. Loads sized at tt lose half their conductance, the DC sink cuts off the load device, and S and SB fall under what the gain stage needs, a zero-current state.
+     - serious
+     - A current switch beside each pair (MSN1 and MSN2, MSP1 and MSP2) carries its tail into the same mirrors, split equally, once the common mode cuts the pair off. S and SB stay within 1.3 mV of each other at every corner and common mode. Their common level still moves by 0.33 to 0.48 V from cmpos 0 to 1, because the NMOS tail leaves saturation when its switch takes over (doc/notes/stage-gain-limited-swing.md).
+     - stage bench prints s_level_mv, sb_level_mv, s_sb_offset_mv and the S swing at every corner and cmpos 0, 0.5 and 1; startup rows at cmpos 0 and 1
+   * - DR18 gain-stage current at ss_hot
+     - ss_hot, cmpos 0. A load or gain stage that sets its own current at an inverter's trip keeps about a third of its tt current and slews OUT too slowly.
+     - serious
+     - Every tail, switch, load and gain current is a unit multiple of the stage's Vgs/R references. They hold 0.76 to 0.90 of their tt values at ss_hot, because the PMOS reference itself falls by 20%. The output clamp, a diode-connected inverter, sets its own current and falls to 0.30 of tt. The 10% aim is not met, and ss_hot remains the slowest corner (doc/notes/stage-gain-limited-swing.md).
+     - stage bench delay_ns and supply_ua at ss_hot and ss_cold, cmpos 0 and 1; current row
+   * - DR19 downstream budgets below measurement
+     - ss_hot, cmpos 0. The combiner and lsdrv took 0.74 ns together in the whole first cut, which leaves too little for extraction.
+     - moderate
+     - Budgets reset to stage 0.5 ns, combiner 0.25 ns and lsdrv 0.3 ns, and the combiner bench is driven by two drico_stage instances. The squaring inverters were widened to 1.5/4.5 um.
+     - stretch rows stage_delay, combiner_delay and lsdrv_delay at every corner in signoff/drico_schematic.toml; delay rows on the extracted core in signoff/drico.toml
+   * - DR20 CI time with extraction
+     - The schematic alone took 137 CPU-minutes, 73 of them in 90 mismatch clk runs of 24 cycles, and the extracted core, the mismatch rows on the schematic and the faults would pass 150.
+     - moderate
+     - The clk bench settles 4 cycles and judges 12. It also steps at 10 ps instead of 5 ps, which halves a run and moves its figures by about 1 ps (doc/notes/bench-clk-step.md).
+     - one timed whole CI run, recorded in the README
