@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNERS := tt ss_cold ss_hot ff_hot fs_cold
 SWEEP_CMPOS := 0,0.05,0.1,0.15,0.2,0.25,0.3,0.4,0.5,0.6,0.7,0.75,0.8,0.85,0.9,0.95,1
 
-.PHONY: all netlist test signoff check clk sweep-cmpos crossings layout clean
+.PHONY: all netlist test signoff check clk sweep-cmpos crossings layout layout-plot clean
 
 all: netlist
 
@@ -26,8 +26,10 @@ build/netlist/%.spice: xschem/%.sch
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+# Schematic leaves, then the drawn core alone, then the receiver with the extracted core
+signoff: netlist layout
 	signoff run signoff/drico_schematic.toml
+	signoff run signoff/drico_core.toml
 	signoff run signoff/drico.toml
 
 # Whole check: netlists from source, measurement tests, then the sign-off run
@@ -49,9 +51,12 @@ sweep-cmpos: netlist
 	    --samples 0 --out build/sweep > doc/sweeps/loop_$$corner.txt 2>&1; \
 	done
 
-# Drawn core GDS, its picture and its LVS schematic, sized from the stage and combiner netlists
+# Drawn core GDS and its LVS schematic, sized from the stage and combiner netlists
 layout: build/netlist/drico_stage.spice build/netlist/drico_combiner.spice build/netlist/drico_core_lvs.spice
 	PDK_ROOT=$(PDK_ROOT) PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/drico_core.tcl </dev/null
+
+# Picture of the drawn core for the docs (not in CI)
+layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/drico_core.gds doc/drico_core_layout.png
 
 # LVS schematic of the drawn core: the core and its cells without the plain wire-load capacitors,

@@ -105,7 +105,7 @@ The plan was read three times against the specification and the locked limits by
    * - DR19 downstream budgets below measurement
      - ss_hot, cmpos 0. The combiner and lsdrv took 0.74 ns together in the whole first cut, which leaves too little for extraction.
      - moderate
-     - Budgets reset to stage 0.5 ns, combiner 0.25 ns and lsdrv 0.3 ns, and the combiner bench is driven by two drico_stage instances. The squaring inverters were widened to 1.5/4.5 um.
+     - Budgets reset to stage 0.5 ns, combiner 0.25 ns and lsdrv 0.3 ns, and the combiner bench is driven by two drico_stage instances. Wider squaring inverters gained 35 ps at ss_hot for 70 uA at tt and were not kept (doc/notes/combiner-squaring.md).
      - stretch rows stage_delay, combiner_delay and lsdrv_delay at every corner in signoff/drico_schematic.toml; delay rows on the extracted core in signoff/drico.toml
    * - DR20 CI time with extraction
      - The schematic alone took 137 CPU-minutes, 73 of them in 90 mismatch clk runs of 24 cycles, and the extracted core, the mismatch rows on the schematic and the faults would pass 150.

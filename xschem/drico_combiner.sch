@@ -86,16 +86,16 @@ N 660 -100 660 20 {lab=A}
 N 660 20 660 200 {lab=A}
 N 260 80 600 80 {lab=B}
 N 320 20 660 20 {lab=A}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -100 0 0 {name=M11 l=0.4u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -100 0 0 {name=M11 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -100 0 1 {name=l13 sig_type=std_logic lab=VDDIO}
 T {3 times M12: trip within
 0.1 V of VDDIO/2
 at every corner} 930 -70 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=M12 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=M12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {W 1.5u: 12 fF of lsdrv
-input and wire, 35 ps
-less than 1u at ss_hot} 930 230 0 0 0.12 0.12 {}
+T {W 1u: 12 fF of lsdrv
+input and wire; 1.5u gains
+35 ps for 70 uA at tt} 930 230 0 0 0.12 0.12 {}
 N 920 -300 920 -130 {lab=VDDIO}
 N 920 230 920 400 {lab=VSS}
 N 880 -100 860 -100 {lab=B}
@@ -106,10 +106,10 @@ N 600 140 860 140 {lab=B}
 N 920 -70 920 80 {lab=Y}
 N 920 80 920 170 {lab=Y}
 N 920 80 1400 80 {lab=Y}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -100 0 0 {name=M9 l=0.4u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -100 0 0 {name=M9 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -100 0 1 {name=l15 sig_type=std_logic lab=VDDIO}
 T {equal to M11} 1230 -70 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=M10 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {equal to M12} 1230 230 0 0 0.12 0.12 {}
 N 1220 -300 1220 -130 {lab=VDDIO}

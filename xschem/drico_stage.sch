@@ -382,18 +382,21 @@ N 3700 150 3700 170 {lab=sb}
 N 3700 170 4000 170 {lab=sb}
 N 3700 0 3840 0 {lab=x}
 N 3840 0 3880 0 {lab=x}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3860 -50 0 0 {name=MIB l=0.5u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3860 -50 0 0 {name=MIB l=0.5u w=32u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3840 -50 0 0 {name=l71 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 3880 -50 0 1 {name=l72 sig_type=std_logic lab=VDDIO}
 C {devices/lab_pin.sym} 3880 -120 0 1 {name=l73 sig_type=std_logic lab=VDDIO}
-T {8 units of MP1, 18 uA} 3890 -5 0 0 0.12 0.12 {}
+T {16 units of MP1, 36 uA:
+holds x under mismatch
+at cmpos 0} 3890 -5 0 0 0.12 0.12 {}
 N 3880 -80 3880 -120 {lab=VDDIO}
 N 3880 -20 3880 0 {lab=x}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3860 50 0 0 {name=MX l=1.3u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3860 50 0 0 {name=MX l=1.3u w=0.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3880 50 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3880 120 0 1 {name=l75 sig_type=std_logic lab=VSS}
-T {high Vov,
-tail headroom for MG} 3890 95 0 0 0.12 0.12 {}
+T {high Vov, tail headroom
+for MG, x level kept
+with MIB doubled} 3890 95 0 0 0.12 0.12 {}
 N 3880 20 3880 0 {lab=x}
 N 3840 50 3840 0 {lab=x}
 N 3880 80 3880 120 {lab=VSS}
@@ -444,12 +447,12 @@ N 4840 -380 5100 -380 {lab=OUT}
 C {devices/opin.sym} 5100 -380 0 0 {name=p9 lab=OUT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4820 -660 0 1 {name=MCP l=0.4u w=1.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4800 -660 0 0 {name=l88 sig_type=std_logic lab=VDDIO}
-T {0.4 of the squaring PMOS} 4790 -615 0 1 0.12 0.12 {}
+T {0.6 of the squaring PMOS} 4790 -615 0 1 0.12 0.12 {}
 N 4800 -800 4800 -690 {lab=VDDIO}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4820 -520 0 1 {name=MCN l=0.45u w=0.66u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4800 -520 0 0 {name=l89 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4800 -450 0 0 {name=l90 sig_type=std_logic lab=VSS}
-T {0.44 of the squaring NMOS} 4790 -475 0 1 0.12 0.12 {}
+T {0.66 of the squaring NMOS} 4790 -475 0 1 0.12 0.12 {}
 N 4800 -490 4800 -450 {lab=VSS}
 N 4800 -630 4800 -590 {lab=OUT}
 N 4800 -590 4800 -550 {lab=OUT}
