@@ -10,7 +10,7 @@ In sample 15, stage B behaved as at nominal, but S and SB of stage A wandered to
 
 MIB was doubled to 16 units (36 uA) and MX widened from 0.45 to 0.9 um, so x keeps its level at half the impedance. Raising MIB alone gave the same result.
 
-| Variant, tt, cmpos 0, 30 samples | duty_pct | merge_skew sigma |
+| Variant, tt, cmpos 0, 30 samples, squaring inverters 1.5/4.5 um | duty_pct | merge_skew sigma |
 |---|---|---|
 | MIB 8 units, MX 0.45 um | 8.3 to 92.4%, 9 outside | 42.2 ps |
 | MIB 16 units, MX 0.9 um | 49.32 to 50.97% | 39.7 ps |
