@@ -4,9 +4,9 @@ drico_core is drawn by one Magic Tcl script, layout/drico_core.tcl, with Magic's
 
 ## Flow
 
-`make layout` writes the stage and combiner netlists if they are stale and runs Magic in batch on the script. It writes build/layout/drico_core.gds, adds EXTBlock over the rppd bodies (layout/add_extblock.py), runs Magic's full DRC and stops with exit 1 on any Magic error. layout/plot_layout.py then draws doc/drico_core_layout.png. The same target writes the LVS schematic build/netlist/drico_core_lvs.spice, which is spice/drico_core.spice without its plain wire-load capacitors, together with the stage and combiner netlists. LAYOUT_DIR and NETLIST_DIR move the script's output and input folders, which is how a trial netlist is drawn without touching build/.
+`make layout` writes the stage and combiner netlists if they are stale and runs Magic in batch on the script. It writes build/layout/drico_core.gds, adds EXTBlock over the rppd bodies (layout/add_extblock.py), runs Magic's full DRC and stops with exit 1 on any Magic error. The same target writes the LVS schematic build/netlist/drico_core_lvs.spice, which is spice/drico_core.spice without its plain wire-load capacitors, together with the stage and combiner netlists. LAYOUT_DIR and NETLIST_DIR move the script's output and input folders, which is how a trial netlist is drawn without touching build/. `make layout-plot` redraws the core and then draws doc/drico_core_layout.png with layout/plot_layout.py. CI does not draw the picture.
 
-signoff/drico_core.toml (kind analog) judges the drawn core with the corners tt, ss_hot and ff_hot of signoff/drico.limits.toml. Its one row, core_delay, holds the delay from the pin crossing to the Y/YB crossing under 1.5 ns (bench/core.sp: three clock cycles of 100 mVppd at VDDIO/2 through 50 Ω with 100 Ω across the pins, 10 fF on Y and YB, the third cycle judged). The planted fault tests/faults/core_missing_contact.patch leaves out the via stack that joins each stage's OUT to the combiner input. signoff/drico.toml uses the same GDS and LVS schematic for the whole receiver.
+signoff/drico_core.toml (kind analog) judges the drawn core with the corners tt, ss_hot and ff_hot of signoff/drico.limits.toml. Its one row, core_delay, holds the delay from the pin crossing to the Y/YB crossing under 1.5 ns (bench/core.sp: three clock cycles of 100 mVppd at VDDIO/2 through 50 Ω with 100 Ω across the pins, 10 fF on Y and YB, the third cycle judged). The planted fault tests/faults/core_missing_contact.patch leaves out the via stack that joins each stage's OUT to the combiner input. signoff/drico.toml uses the same GDS and LVS schematic for the whole receiver. `make signoff` draws the core and runs drico_schematic.toml, drico_core.toml and drico.toml in that order.
 
 The stage is drawn in rows of one-finger generator cells that share their contacts. A row is written as a list of contact nets and fingers, so a section is redrawn by changing its lists. Metal 2 and metal 4 run vertically (risers from contacts and gates, spines), metal 3 and metal 5 horizontally (tracks, buses between sections).
 
@@ -15,7 +15,7 @@ The stage is drawn in rows of one-finger generator cells that share their contac
 The stage's middle VSS rail lies on the combiner's, so VSS runs straight through the core. NMOS rows hang below it and PMOS rows stand on the stage's middle VDDIO rail 3 µm above, which the core joins to the combiner's VDDIO rail beside it. The band between the middle rails is kept this narrow because S, SB, OUT and the pair drains cross it. From the outer edge inwards the stage holds:
 
 - the references and start-ups, with RN and RP (snakes of ten segments) at the outer edge and MP2 in its own well tied to pb,
-- the gain tail MGT in four rows, with the load source MIB in two rows above it,
+- the gain tail MGT in four rows of twelve fingers, with the load source MIB in two rows of eight above it,
 - the input pairs M1/M2 and M3/M4, each interleaved ABBA with a shorted dummy at each end, their current switches MSN1/MSN2 and MSP1/MSP2 interleaved beside them with their own end dummies, and the tails MTN and MTP in two rows each,
 - the output block: the left mirror (MLN1/MLN2, MLP1/MLP2) around S, the gain pair MG1/MG2 with its load MGL1/MGL2, and the right mirror (MLN4/MLN3, MLP4/MLP3) around SB. RS and RSB lie under the mirrors as mirror images, each with its upper end right under the S or SB contact, and MX sits under them on x,
 - the output clamp at the inner edge, where OUT leaves. MCN and MCP share a column with OUT, and RG (a snake of nine segments) hangs under MCN with its OUT end at the top, so that its body and the cg spine load cg rather than OUT.
@@ -37,39 +37,47 @@ The combiner's latch devices M1 to M8 are placed by name. Its squaring inverters
 
 ## Results
 
-The figures below are from main at f971ffa merged into the layout branch. The check figures come from `make netlist layout` followed by `signoff run signoff/drico_core.toml -j 2`, which ended in SIGNOFF PASS.
+The figures below are from main at c88586e merged into the layout branch, with MIB at 16 units, MX at 0.9 µm and the squaring inverters at 1/3 µm. The check figures come from `make netlist layout` followed by `signoff run signoff/drico_core.toml -j 2`, which ended in SIGNOFF PASS. MIB's wider rows still end short of the gain tail's, so the cell kept its size.
 
 | Check | Result |
 |---|---|
 | Cell size | 313.42 × 48.70 µm (15,264 µm²) |
-| Devices drawn | 440: 390 MOS fingers, 40 shorted dummies and 10 rppd |
+| Devices drawn | 456: 402 MOS fingers, 44 shorted dummies and 10 rppd |
 | DRC, kit deck | 0 errors in the FEOL, BEOL and maximal passes |
 | LVS | 116 devices and 14 ports match (52 per stage and 12 in the combiner, dummies dropped) |
-| Extracted wiring | 852.7 fF in all |
+| Extracted wiring | 862.4 fF in all |
 | Fault core_missing_contact | caught by LVS, with a and b unmatched |
 
 | core_delay | tt | ss_hot | ff_hot |
 |---|---|---|---|
-| extracted (`signoff run signoff/drico_core.toml`) | 0.518 ns | 0.793 ns | 0.535 ns |
-| schematic of bench/core.sp (`signoff sim signoff/drico_core.toml core --schematic`) | 0.469 ns | 0.683 ns | 0.480 ns |
-| Y/YB split, extracted | 0.45 ps | 0.29 ps | 0.07 ps |
-| Y swing, extracted | 99.9% | 100.0% | 96.0% |
+| extracted (`signoff run signoff/drico_core.toml`) | 0.533 ns | 0.810 ns | 0.550 ns |
+| schematic of bench/core.sp (`signoff sim signoff/drico_core.toml core --schematic --corner tt,ss_hot,ff_hot`) | 0.466 ns | 0.685 ns | 0.478 ns |
+| Y/YB split, extracted | 0.16 ps | 0.14 ps | 0.08 ps |
+| Y swing, extracted | 99.9% | 100.0% | 96.1% |
 
-Extraction adds 49 ps at tt and 110 ps at ss_hot. The earlier stage drawn here took 0.958 and 1.210 ns extracted at tt and ss_hot.
+Extraction adds 67 ps at tt and 126 ps at ss_hot. With the 4.5/1.5 µm squaring inverters it added 49 and 110 ps, and the extracted delays were 0.518, 0.793 and 0.535 ns. The earlier stage drawn here took 0.958 and 1.210 ns extracted at tt and ss_hot.
+
+The clock bench of the whole receiver runs on the extracted core in signoff/drico.toml. We ran it at its two most telling points, with `signoff sim signoff/drico.toml clk --corner ss_hot --at cmpos=0 --at fclk_mhz=100 --samples 0` and the same at tt with cmpos=0.5:
+
+| clk, 100 MHz, terminated | delay_ns | duty_pct | supply_ma |
+|---|---|---|---|
+| ss_hot, cmpos 0 | 1.373 | 50.03 | 0.708 |
+| tt, cmpos 0.5 | 0.843 | 49.99 | 1.095 |
 
 Extracted wiring capacitance of the matched nets, summed over every capacitor on the net, comes from `signoff extract signoff/drico_core.toml` and then `python3 layout/net_caps.py build/extracted/drico_core.spice`:
 
 | Nets | First | Second | Mismatch |
 |---|---|---|---|
-| A, B (stage outputs, combiner included) | 14.26 fF | 14.29 fF | 0.03 fF |
-| S, SB of stage A | 4.52 fF | 4.72 fF | 0.20 fF |
-| S, SB of stage B | 4.52 fF | 4.72 fF | 0.20 fF |
+| A, B (stage outputs, combiner included) | 14.06 fF | 14.08 fF | 0.03 fF |
+| S, SB of stage A | 4.52 fF | 4.73 fF | 0.21 fF |
+| S, SB of stage B | 4.52 fF | 4.73 fF | 0.21 fF |
 | S of stage A and of stage B | 4.52 fF | 4.52 fF | 0.00 fF |
-| Y, YB | 1.24 fF | 1.24 fF | 0.00 fF |
-| dp, dpb of stage A | 12.63 fF | 14.96 fF | 2.33 fF |
-| dn, dnb of stage A | 18.61 fF | 19.68 fF | 1.07 fF |
+| Y, YB | 0.99 fF | 0.99 fF | 0.00 fF |
+| dp, dpb of stage A | 12.63 fF | 14.90 fF | 2.27 fF |
+| dn, dnb of stage A | 18.61 fF | 19.66 fF | 1.05 fF |
+| cg of stage A and of stage B | 4.81 fF | 4.81 fF | 0.00 fF |
 
-A and B match because the stages are one cell placed twice. SB carries 0.58 fF of coupling to OUT, whose metal 5 run to the clamp crosses the right mirror, where S has 0.17 fF to gd, and that makes most of their 0.2 fF difference. The pair drains differ more, because dpb and dnb reach the right mirror's outer gutter on metal 5 past the whole output block, and dpb runs beside the x bus (1.42 fF between them). These differences are the same in both stages and act on both edges alike, and the extracted Y/YB split stays under 0.5 ps. A grew from 8.7 fF on the earlier stage, where OUT ended at the right mirror. It now runs on to the clamp at the inner edge, and its largest couplings are to gd (1.23 fF), t, dpb, SB and dnb (0.57 to 0.71 fF each). On the earlier stage the delay at ss_hot grew by about 19 ps for each fF on A and B and 11 ps/fF on S and SB, and the floorplan keeps those nets short.
+A and B match because the stages are one cell placed twice. SB carries 0.59 fF of coupling to OUT, whose metal 5 run to the clamp crosses the right mirror, where S has 0.17 fF to gd, and that makes most of their 0.2 fF difference. The pair drains differ more, because dpb and dnb reach the right mirror's outer gutter on metal 5 past the whole output block, and dpb runs beside the x bus (1.42 fF between them). These differences are the same in both stages and act on both edges alike, and the extracted Y/YB split stays under 0.2 ps. A grew from 8.7 fF on the earlier stage, where OUT ended at the right mirror. It now runs on to the clamp at the inner edge, and its largest couplings in the stage are to gd (1.23 fF), dpb, t, SB and dnb (0.54 to 0.77 fF each). On the earlier stage the delay at ss_hot grew by about 19 ps for each fF on A and B and 11 ps/fF on S and SB, and the floorplan keeps those nets short.
 
 ## DRC rules on the core
 
@@ -83,7 +91,7 @@ front.lyrdb, back.lyrdb and extra.lyrdb hold no violation. The core uses Metal1 
 
 ## Trying other combiner netlists
 
-The combiner section was drawn from two trial netlists before main widened the squaring inverters. One had a chain of two inverters per side (6u/2u in two fingers, then 4.5u in three fingers over 1.5u in one), the other single 8u/2.6u fingers. Both passed Magic's DRC, the kit deck and LVS, drawn with `LAYOUT_DIR=<trial>/layout NETLIST_DIR=<trial>/netlist magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/drico_core.tcl` and checked with `signoff run <trial>/core.toml --only drc,lvs` on a configuration that names the trial GDS and LVS schematic.
+The combiner section was drawn from two trial netlists while the squaring inverters were being sized. One had a chain of two inverters per side (6u/2u in two fingers, then 4.5u in three fingers over 1.5u in one), the other single 8u/2.6u fingers. Both passed Magic's DRC, the kit deck and LVS, drawn with `LAYOUT_DIR=<trial>/layout NETLIST_DIR=<trial>/netlist magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/drico_core.tcl` and checked with `signoff run <trial>/core.toml --only drc,lvs` on a configuration that names the trial GDS and LVS schematic.
 
 ## Traps
 
