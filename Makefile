@@ -6,6 +6,8 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CORNERS := tt ss_cold ss_hot ff_hot fs_cold
+JOBS ?= 2
+SIM_OUT ?= build
 SWEEP_CMPOS := 0,0.05,0.1,0.15,0.2,0.25,0.3,0.4,0.5,0.6,0.7,0.75,0.8,0.85,0.9,0.95,1
 
 .PHONY: all netlist test signoff check clk sweep-cmpos crossings clean
@@ -42,9 +44,9 @@ sweep-cmpos: netlist
 	@mkdir -p doc/sweeps
 	for corner in $(CORNERS); do \
 	  signoff sim signoff/drico_schematic.toml clk --corner $$corner --at cmpos=$(SWEEP_CMPOS) --at fclk_mhz=100 \
-	    --at termination=1 --at coupling=0 --samples 0 --out build/sweep > doc/sweeps/clk_$$corner.txt 2>&1; \
+	    --at termination=1 --at coupling=0 --samples 0 -j $(JOBS) --out $(SIM_OUT)/sweep > doc/sweeps/clk_$$corner.txt 2>&1; \
 	  signoff sim signoff/drico_schematic.toml loop --corner $$corner --at cmpos=$(SWEEP_CMPOS) \
-	    --samples 0 --out build/sweep > doc/sweeps/loop_$$corner.txt 2>&1; \
+	    --samples 0 -j $(JOBS) --out $(SIM_OUT)/sweep > doc/sweeps/loop_$$corner.txt 2>&1; \
 	done
 
 clean:
@@ -52,4 +54,4 @@ clean:
 
 # Block benches once at the crossings of the ranges that are not corners (recorded, not in CI)
 crossings: netlist
-	signoff sim bench/crossings.toml stage combiner lsdrv term -j 4 --out build/crossings
+	signoff sim bench/crossings.toml stage combiner lsdrv term -j $(JOBS) --out $(SIM_OUT)/crossings

@@ -44,14 +44,48 @@ Figures from `signoff sim signoff/drico.toml combiner --corner C`, schematic.
 | ff_hot | 0.099 | 0.1 | 17.6 | 1.868 | 3.5 |
 | fs_cold | 0.186 | 0.1 | 12.5 | 1.151 | 6.8 |
 
-The same deck was run in plain ngspice at the crossings outside the corners.
-
-| Crossing | delay_ns | split_ps | supply_ua | trip_v | hysteresis_mv |
-|---|---|---|---|---|---|
-| fs, −40 °C, VDDIO 3.6 V, VDD 1.08 V | 0.093 | 0.1 | 17.5 | 1.725 | 4.5 |
-| sf, −40 °C, VDDIO 2.5 V, VDD 1.32 V | 0.183 | 0.1 | 12.5 | 1.244 | 6.9 |
-| ff, 105 °C, VDDIO 2.5 V, VDD 1.08 V | 0.195 | 0.3 | 14.7 | 1.279 | 4.8 |
-
 The split added at Y/YB stays below 1 ps, because every output edge pairs a rising stage output with a falling one and the two inverters are matched. Current and hysteresis are well inside their budgets. The delay misses the 0.2 ns budget at ss_cold and ss_hot (see combiner-delay).
 
-Not run yet: mismatch samples, and the combiner driven by drico_stage itself.
+Not run yet: mismatch samples, and the corner figures above with the combiner driven by drico_stage.
+
+## Crossings
+
+bench/combiner.sp now drives A and B from two drico_stage, stage A on (INP, INN) and stage B on (INN, INP), and the combiner has the 1.5/4.5 µm squaring inverters. We ran it once at the crossings of bench/crossings.toml with `make crossings JOBS=2`, schematic, at cmpos 0, 0.5 and 1. y_swing_pct is the Y swing over the judged cycles against VDDIO, and y_crossings counts the Y crossings of VDDIO/2 in the two judged cycles.
+
+| Crossing (VDDIO / VDD) | cmpos | delay_ns | split_ps | y_swing_pct | y_crossings | trip_v | supply_ua |
+|---|---|---|---|---|---|---|---|
+| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 0 | 0.188 | 0.3 | 100.2 | 4 | 1.235 | 84 |
+| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 0.5 | 0.152 | 0.2 | 100.2 | 4 | 1.235 | 41 |
+| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 1 | 0.181 | 0.3 | 100.2 | 4 | 1.235 | 69 |
+| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 0 | 0.188 | 0.2 | 100.2 | 4 | 1.235 | 84 |
+| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 0.5 | 0.152 | 0.1 | 100.2 | 4 | 1.235 | 41 |
+| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 1 | 0.180 | 0.1 | 100.2 | 4 | 1.235 | 69 |
+| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 0 | 0.196 | 15.3 | 95.0 | 5 | 1.713 | 492 |
+| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 0.5 | 0.150 | 1.1 | 99.1 | 4 | 1.713 | 397 |
+| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 1 | 0.169 | 0.9 | 96.3 | 4 | 1.713 | 434 |
+| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 0 | 0.264 | 0.4 | 95.5 | 4 | 1.271 | 140 |
+| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 0.5 | 0.207 | 0.4 | 99.4 | 4 | 1.271 | 90 |
+| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 1 | 0.260 | 0.4 | 95.5 | 4 | 1.271 | 135 |
+| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 0 | 0.199 | 0.4 | 100.3 | 4 | 1.192 | 44 |
+| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 0.5 | 0.167 | 0.4 | 100.2 | 4 | 1.192 | 18 |
+| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 1 | 0.201 | 0.5 | 100.2 | 4 | 1.192 | 43 |
+| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 0 | 0.290 | 0.6 | 98.8 | 4 | 1.268 | 64 |
+| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 0.5 | 0.246 | 0.5 | 99.9 | 4 | 1.268 | 41 |
+| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 1 | 0.313 | 0.7 | 97.1 | 4 | 1.268 | 74 |
+| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 0 | 0.170 | 0.7 | 93.3 | 4 | 1.788 | 582 |
+| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 0.5 | 10.149 | 1626.0 | 97.6 | 4 | 1.788 | 529 |
+| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 1 | 0.163 | 1.0 | 95.2 | 4 | 1.788 | 550 |
+| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 0 | 0.233 | 1.3 | 84.5 | 4 | 1.855 | 479 |
+| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 0.5 | 0.187 | 0.9 | 94.3 | 4 | 1.855 | 405 |
+| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 1 | 0.225 | 1.2 | 86.8 | 4 | 1.855 | 464 |
+
+The budgets are 0.25 ns of delay (combiner_delay), 60 ps of split (combiner_split), at least 90% of Y swing (combiner_toggle) and exactly four Y crossings (combiner_edges). These points miss:
+
+- combiner_delay at ff_hot_low: 0.264 ns at cmpos 0 and 0.260 ns at cmpos 1, against 0.25 ns.
+- combiner_delay at ss_bcs_hot: 0.290 ns at cmpos 0 and 0.313 ns at cmpos 1, against 0.25 ns.
+- combiner_delay and combiner_split at ff_wcs_cold, cmpos 0.5: 10.149 ns and 1626 ps, against 0.25 ns and 60 ps. The stage outputs ring back through the trip after every edge there (see stage-design, Crossings), so the second A/B crossing is not the edge the bench means to time.
+- combiner_edges at fs_cold_io_high, cmpos 0: 5 crossings against exactly 4. Y makes extra edges where A and B cross again in the third cycle (see stage-design, Crossings).
+- combiner_toggle at ff_wcs_hot: 84.5% at cmpos 0 and 86.8% at cmpos 1, against at least 90%. The stage output reaches only 0.36 to 0.45 V past the trip there, and Y stops 0.5 to 0.6 V short of full swing.
+
+Wherever the edges could be timed, the delay is longer at the common-mode ends than in mid range, because the stage output swings less far past the trip there. The combiner draws 400 to 580 µA at the 3.6 V crossings, against 18 to 140 µA at 2.5 V. A and B swing only 0.4 to 1.1 V past the squaring trip there, and we have not separated the share of the squaring inverters. The 0.1 mA combiner budget of the architecture is set at tt and 1.65 V, which these crossings do not test. These points are listed and not mended.
+

@@ -43,19 +43,28 @@ Figures from `signoff sim signoff/drico.toml lsdrv --corner C`, schematic, pull-
 | ff_hot | 0.173 | 0.1 | 55 | 32.7 | 1.0 |
 | fs_cold | 0.273 | 1.3 | 84 | 21.6 | 10.5 |
 
-The delay misses its 0.3 ns budget at ss_cold and ss_hot. The split, edge and current budgets are met. The underlap split is printed by the same runs. The crossings outside the corners were first run on the version with followers. They were run again on the pull-down-only version with `signoff sim bench/crossings.toml lsdrv` (`make crossings`), schematic:
+The delay misses its 0.3 ns budget at ss_cold and ss_hot. The split, edge and current budgets are met. The underlap split is printed by the same runs. The crossings outside the corners were first run on the version with followers.
 
-| Crossing | delay_ns | split_ps | split_overlap_ps | split_underlap_ps | edge_ps |
-|---|---|---|---|---|---|
-| sf, -40 C, VDDIO 2.5 V, VDD 1.08 V | 0.249 | 6.9 | 1.1 | 11.6 | 65 |
-| sf, -40 C, VDDIO 2.5 V, VDD 1.32 V | 0.189 | 8.2 | 1.7 | 11.5 | 49 |
-| fs, -40 C, VDDIO 3.6 V, VDD 1.08 V | 0.256 | 7.8 | 12.1 | 3.8 | 84 |
-| ff, 105 C, VDDIO 2.5 V, VDD 1.08 V | 0.241 | 0.1 | 3.1 | 3.3 | 69 |
-| ss, passives bcs, -40 C, 2.5 V | 0.319 | 6.9 | 3.7 | 10.7 | 87 |
-| ss, passives bcs, 105 C, 2.5 V | 0.354 | 2.0 | 5.9 | 7.5 | 99 |
-| ff, passives wcs, -40 C, 3.6 V, 1.32 V | 0.147 | 1.4 | 3.3 | 1.7 | 47 |
-| ff, passives wcs, 105 C, 3.6 V, 1.32 V | 0.173 | 0.1 | 1.0 | 1.6 | 55 |
+## Crossings
 
-The level shifter works at every crossing. The split and edge budgets hold everywhere, and the delay is no worse than at ss_hot.
+The pull-down-only version was run once at the crossings of bench/crossings.toml with `make crossings JOBS=2`, schematic. The bench drives the lsdrv from its own hv inverters, so these figures do not depend on the stage or the combiner.
+
+| Crossing (VDDIO / VDD) | delay_ns | split_ps | split_overlap_ps | split_underlap_ps | edge_ps | supply_ua |
+|---|---|---|---|---|---|---|
+| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 0.249 | 6.9 | 1.1 | 11.6 | 65 | 21.9 |
+| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 0.189 | 8.2 | 1.7 | 11.5 | 49 | 28.8 |
+| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 0.256 | 7.8 | 12.1 | 3.8 | 84 | 21.5 |
+| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 0.241 | 0.1 | 3.1 | 3.3 | 69 | 25.0 |
+| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 0.319 | 6.9 | 3.7 | 10.7 | 87 | 20.8 |
+| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 0.354 | 1.9 | 5.9 | 7.5 | 99 | 22.1 |
+| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 0.147 | 1.4 | 3.2 | 1.7 | 47 | 30.9 |
+| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 0.173 | 0.1 | 1.0 | 1.6 | 55 | 32.7 |
+
+The level shifter toggles at every crossing. The split, overlap and underlap splits stay within 40 ps (lsdrv_split, lsdrv_split_overlap, lsdrv_split_underlap) and the edge within 150 ps (clock_edge). The delay misses its 0.3 ns budget (lsdrv_delay) at two crossings, which are listed and not mended:
+
+- ss_bcs_cold: 0.319 ns against at most 0.3 ns.
+- ss_bcs_hot: 0.354 ns against at most 0.3 ns.
+
+Both equal the ss_cold and ss_hot figures above, because the lsdrv holds no resistor or capacitor whose bcs and wcs models differ.
 
 Not run yet: mismatch samples.

@@ -154,3 +154,44 @@ The stage toggles with at least 0.98 V of swing past the threshold both ways at 
   cmpos 1 (142 ps), and at the ff with wcs crossings.
 - Not run: extraction, and the stage figures with the combiner's per-corner trip point in place of
   VDDIO/2.
+
+## Crossings
+
+The figures above belong to the first cut. The stage now in xschem/drico_stage.sch is the summing preamplifier with a clamped output (see stage-gain-limited-swing). We ran its bench once at the crossings of bench/crossings.toml with `make crossings JOBS=2`, schematic. The threshold is trip_v, the squaring trip of a combiner copy, and the S crossing is the time from the pin crossing to the S and SB crossing.
+
+| Crossing (VDDIO / VDD) | cmpos | delay_ns | tpLH / tpHL (ns) | split_ps | swing past trip (mV) | trip_v | S crossing (ns) | supply_ua |
+|---|---|---|---|---|---|---|---|---|
+| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 0 | 0.373 | 0.367 / 0.373 | 5.7 | +755 / −703 | 1.235 | 0.309 | 361 |
+| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 0.5 | 0.376 | 0.376 / 0.369 | 6.9 | +1058 / −886 | 1.235 | 0.304 | 380 |
+| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 1 | 0.368 | 0.365 / 0.368 | 2.9 | +839 / −663 | 1.235 | 0.317 | 392 |
+| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 0 | 0.373 | 0.367 / 0.373 | 5.8 | +755 / −702 | 1.235 | 0.309 | 361 |
+| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 0.5 | 0.376 | 0.376 / 0.369 | 6.9 | +1058 / −886 | 1.235 | 0.304 | 380 |
+| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 1 | 0.368 | 0.365 / 0.368 | 2.9 | +839 / −663 | 1.235 | 0.317 | 392 |
+| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 0 | 0.309 | 0.291 / -1.590 | 1880.4 | +639 / −644 | 1.713 | 0.279 | 459 |
+| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 0.5 | -8.080 | -8.881 / -11.504 | 2623.0 | +1078 / −935 | 1.713 | 0.277 | 491 |
+| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 1 | 0.315 | 0.311 / 0.315 | 4.3 | +807 / −697 | 1.713 | 0.303 | 512 |
+| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 0 | 0.465 | 0.463 / 0.465 | 2.0 | +434 / −405 | 1.271 | 0.382 | 312 |
+| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 0.5 | 0.449 | 0.449 / 0.438 | 11.8 | +770 / −615 | 1.271 | 0.366 | 323 |
+| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 1 | 0.453 | 0.452 / 0.453 | 0.7 | +461 / −388 | 1.271 | 0.378 | 328 |
+| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 0 | 0.366 | 0.366 / 0.366 | 0.1 | +803 / −742 | 1.192 | 0.285 | 405 |
+| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 0.5 | 0.383 | 0.383 / 0.376 | 6.4 | +1072 / −864 | 1.192 | 0.295 | 427 |
+| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 1 | 0.369 | 0.369 / 0.368 | 1.5 | +794 / −627 | 1.192 | 0.294 | 437 |
+| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 0 | 0.472 | 0.472 / 0.459 | 12.9 | +515 / −500 | 1.268 | 0.342 | 375 |
+| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 0.5 | 0.467 | 0.467 / 0.453 | 14.0 | +742 / −605 | 1.268 | 0.340 | 385 |
+| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 1 | 0.468 | 0.468 / 0.452 | 15.8 | +430 / −373 | 1.268 | 0.339 | 393 |
+| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 0 | 0.318 | 0.315 / 0.318 | 3.3 | +637 / −577 | 1.788 | 0.302 | 449 |
+| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 0.5 | -8.020 | -10.655 / -13.889 | 3234.5 | +934 / −837 | 1.788 | 0.294 | 469 |
+| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 1 | 0.318 | 0.318 / 0.318 | 0.2 | +755 / −662 | 1.788 | 0.321 | 488 |
+| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 0 | 0.417 | 0.415 / 0.417 | 2.0 | +389 / −362 | 1.855 | 0.377 | 376 |
+| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 0.5 | 0.404 | 0.404 / 0.394 | 10.5 | +743 / −677 | 1.855 | 0.363 | 387 |
+| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 1 | 0.405 | 0.403 / 0.405 | 2.3 | +450 / −413 | 1.855 | 0.378 | 398 |
+
+The budgets are 0.5 ns of delay (stage_delay), 100 ps of split (stage_split) and 300 mV of swing past the threshold each way (stage_swing_high, stage_swing_low). Every point outside the list below meets all three. The slowest of them is 0.465 ns (ff_hot_low, cmpos 0), the largest split 15.8 ps (ss_bcs_hot, cmpos 1) and the smallest swing 362 mV (ff_wcs_hot, cmpos 0).
+
+Three points at VDDIO 3.6 V and −40 °C with a fast NMOS fail, and their printed delay and split are not edge times:
+
+- fs_cold_io_high, cmpos 0.5: delay_ns −8.080 against at most 0.5 and split_ps 2623 against at most 100. A overshoots to 2.79 V about 0.8 ns after each rising pin crossing, rings back through the trip 1.7 ns after it for 0.24 ns, and settles near 2.0 V, so the bench counts extra crossings. Y stays on its rail in this run but dips to 2.66 V.
+- fs_cold_io_high, cmpos 0: split_ps 1880 against at most 100 (delay_ns 0.309 is printed from the wrong crossing). A and B ring after every edge, and their settled levels move from cycle to cycle. In the third low half B settles at the trip (1.71 V), A and B cross again near 29 ns, and Y makes three extra edges and then stays between 1.6 and 1.9 V to the end of the 33 ns run, so Y loses its low level at this point.
+- ff_wcs_cold, cmpos 0.5: delay_ns −8.020 against at most 0.5 and split_ps 3234 against at most 100. A and B each ring back through the trip 1.5 to 1.7 ns after every pin crossing, for 0.1 to 0.4 ns, and Y makes one extra 70 ps pulse in the first cycle (9.12 to 9.19 ns).
+
+The waveforms come from the same decks (run.sp of the make crossings run) rerun in plain ngspice with a wrdata line added. At every other point the bench found exactly the expected crossings of A. These points are listed and not mended. Longer runs at fs_cold_io_high, cmpos 0, and the clk bench at these crossings were not run.

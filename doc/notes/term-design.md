@@ -66,24 +66,32 @@ Thirty mismatch samples at tt give divider_error_pct from −1.12 to +0.69 (sigm
 
 ## Crossings
 
-Plain ngspice runs of the same bench with the model sections set by hand.
+We ran the bench once at the crossings of bench/crossings.toml with `make crossings JOBS=2`, schematic. drico_term has no core supply, so sf_cold and sf_cold_core_high are the same case.
+
+| Crossing (VDDIO / VDD) | term_min_ohm | term_max_ohm | term_1v4_ohm | divider_error_pct | divider_ua | bias_tau_us | leak_na | pin_cap_ff |
+|---|---|---|---|---|---|---|---|---|
+| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 94.5 | 98.4 | 98.4 | +0.06 | 13.3 | 1216 | 0.0018 | 299 |
+| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 94.5 | 98.4 | 98.4 | +0.06 | 13.3 | 1216 | 0.0018 | 299 |
+| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 92.3 | 94.9 | 92.3 | -0.02 | 19.2 | 1190 | 0.0011 | 293 |
+| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 97.1 | 100.3 | 99.9 | +0.28 | 18.5 | 891 | 1.7 | 289 |
+| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 86.8 | 93.7 | 93.7 | -0.07 | 17.7 | 927 | 1.5e-05 | 285 |
+| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 92.5 | 97.0 | 96.9 | +0.21 | 24.4 | 708 | 0.71 | 274 |
+| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 99.7 | 100.8 | 99.7 | +0.06 | 15.4 | 1481 | 0.68 | 303 |
+| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 102.6 | 104.7 | 103.3 | +0.20 | 21.4 | 1077 | 7.8 | 298 |
+
+Every crossing meets the termination rows (80 to 120 Ω, termination_low and termination_high), the divider error (±5%, divider_error) and the divider current (40 µA, divider_current). The lowest resistance is 86.8 Ω (ss_bcs_cold) and the highest 104.7 Ω (ff_wcs_hot).
+
+Earlier plain ngspice runs, with the model sections set by hand, gave the same figures for these crossings and also covered the cases below, which bench/crossings.toml does not hold.
 
 | MOS | Passives | Temp (°C) | VDDIO (V) | term_min_ohm | term_max_ohm | divider_error_pct | divider_ua | leak_na |
 |---|---|---|---|---|---|---|---|---|
-| ss | bcs | −40 | 2.5 | 86.8 | 93.7 | −0.07 | 17.7 | 1.5e-5 |
 | ss | bcs | −40 | 3.6 | 85.0 | 88.2 | −0.07 | 25.5 | 6.8e-5 |
-| ss | bcs | 105 | 2.5 | 92.5 | 97.0 | +0.21 | 24.4 | 0.71 |
 | ss | bcs | 105 | 3.6 | 88.7 | 91.3 | +0.09 | 35.3 | 1.0 |
 | ff | wcs | −40 | 2.5 | 101.7 | 104.6 | +0.04 | 10.7 | 0.025 |
-| ff | wcs | −40 | 3.6 | 99.7 | 100.8 | +0.06 | 15.4 | 0.68 |
 | ff | wcs | 105 | 2.5 | 105.3 | 108.5 | +0.22 | 14.9 | 1.7 |
-| ff | wcs | 105 | 3.6 | 102.6 | 104.7 | +0.20 | 21.4 | 7.8 |
-| sf | typ | −40 | 2.5 | 94.5 | 98.4 | +0.06 | 13.3 | 0.0018 |
 | sf | typ | −40 | 3.6 | 92.3 | 93.6 | +0.08 | 19.2 | 0.12 |
-| ff | typ | 105 | 2.5 | 97.1 | 100.3 | +0.28 | 18.5 | 1.7 |
-| fs | typ | −40 | 3.6 | 92.3 | 94.9 | −0.02 | 19.2 | 0.0011 |
 
-Every case stays within 80 to 120 Ω, VDDIO/2 ± 5% and 40 µA. The lowest resistance is 85.0 Ω (ss with bcs, −40 °C, 3.6 V) and the highest is 113.3 Ω (ss_hot).
+The lowest resistance of any case is 85.0 Ω (ss with bcs, −40 °C, 3.6 V) and the highest at a corner is 113.3 Ω (ss_hot).
 
 ## Caveats
 
