@@ -29,7 +29,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Schematic leaves, then the drawn core alone, then the receiver with the extracted core
-signoff: netlist layout
+signoff: netlist layout build/extracted/drico_core_merged.spice
 	signoff run signoff/drico_schematic.toml
 	signoff run signoff/drico_core.toml
 	signoff run signoff/drico.toml
@@ -56,6 +56,11 @@ sweep-cmpos: netlist
 # Drawn core GDS and its LVS schematic, sized from the stage and combiner netlists
 layout: build/netlist/drico_stage.spice build/netlist/drico_combiner.spice build/netlist/drico_core_lvs.spice
 	PDK_ROOT=$(PDK_ROOT) PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/drico_core.tcl </dev/null
+
+# Extracted core with its parallel fingers merged, which the receiver's rows simulate
+build/extracted/drico_core_merged.spice: layout
+	signoff extract signoff/drico_core.toml drico_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/drico_core.spice $@
 
 # Picture of the drawn core for the docs (not in CI)
 layout-plot: layout

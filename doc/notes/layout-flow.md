@@ -110,3 +110,16 @@ The combiner section was drawn from two trial netlists while the squaring invert
 - A stage placed twice would carry the same subcell labels on two nets of the flattened layout (OUT on A and B). Only the top cell is labelled.
 - SPICE names are not case-sensitive. A trial combiner whose inner inverter node was called yb was the same net as the port YB, and LVS failed on it. Inner nodes of the combiner need names of their own.
 - With the stage's band as tall as the combiner's rails (8.8 µm) and the mirrors, loads and gain stage in separate columns, S and SB carried 18 to 21 fF and the extracted delay at ss_hot was 1.62 ns. The output block and the 3 µm band brought it to 1.21 ns on the earlier stage.
+
+## Merged fingers for the receiver's rows
+
+Magic extracts every finger as its own device, 446 MOS fingers for the 116 devices of the schematic, and ngspice spends most of a run evaluating them. A clk run on that netlist took about 120 s of CPU, three times the schematic's. layout/merge_fingers.py joins the fingers that share gate, bulk, both channel nets, W and L into one device with m equal to their count, and shares their junction areas and perimeters out per net, so the netlist keeps every capacitor and every junction. The kit's mismatch models scale with m, as they do with the schematic's one device of many fingers. `make signoff` writes build/extracted/drico_core_merged.spice from `signoff extract signoff/drico_core.toml drico_core`, and signoff/drico.toml names it as the extracted view of drico_core, which signoff holds to the schematic.
+
+| clk bench, extracted core | delay_ns | duty_pct | supply_ma | CPU per run |
+|---|---|---|---|---|
+| ss_hot, cmpos 0, every finger | 1.3729 | 50.034 | 0.70757 | about 120 s |
+| ss_hot, cmpos 0, merged | 1.3728 | 50.034 | 0.70757 | about 37 s |
+| tt, cmpos 0, every finger | 0.9036 | 49.996 | 1.1230 | about 120 s |
+| tt, cmpos 0, merged | 0.9036 | 49.996 | 1.1230 | about 37 s |
+
+The rows with every finger come from an interrupted `signoff run signoff/drico.toml` on Magic's own extraction, the merged ones from `signoff sim signoff/drico.toml clk --corner ss_hot,tt --at cmpos=0 --at fclk_mhz=100 --samples 0`.
