@@ -1,29 +1,25 @@
-# drico_stage: complementary self-biased input stage
+# drico_stage: summing preamplifier with a clamped output
 
 ## Circuit
 
-The stage is built from sg13_hv devices only. An NMOS pair (M1, M2) and a PMOS pair (M3, M4) take
-the pins, and their drain currents are summed on one high-impedance output node by mirrors to
-the rails:
+The stage is built from sg13_hv devices only (xschem/drico_stage.sch). A summing preamplifier takes both input pairs onto two low-impedance nodes, S and SB. An NMOS gain pair on S and SB drives OUT, and a clamp holds OUT near the trip point of the combiner's squaring inverters. Every current except the clamp's is mirrored from the two Vgs/R references on nb and pb. stage-gain-limited-swing describes how this form was chosen over a rail-to-rail output, and stage-gain-diffpair and stage-gain-bazes the gain stages tried before it.
 
-- the NMOS pair feeds two PMOS diodes. MPU (on the INP side) drives the pull-up MPO, and MXP
-  drives the cross mirror MXPO, which adds its current to the NMOS diode MPD;
-- the PMOS pair feeds two NMOS diodes. MPD (on the INP side) drives the pull-down MNO, and MXN
-  drives the cross mirror MXNO, which adds its current to MPU;
-- MPO and MNO are three fingers of their diodes and both sit on OUT. OUT rises when INP is above
-  INN.
+- Input pairs. M1 and M2 (NMOS, 21.4/0.5 um) sit on MTN, 30 units of MN1 (62 uA at tt). M3 and M4 (PMOS, 48/0.4 um) sit on MTP, 28 units of MP1, which carries the same current. The pairs are this large for offset.
+- Current switches. MSN1 and MSN2 share the common source of the NMOS pair, and MSP1 and MSP2 that of the PMOS pair, with their drains on the pair's two mirror inputs. Once the common mode cuts a pair off, its switches take the tail and split it equally between the mirror inputs, so S and SB keep their DC current at every common mode.
+- Switch levels. MZ, a narrow NMOS diode fed by MZS (2 units of MP1), sets vsn at about 1.0 V. MY, a narrow PMOS diode fed by MYS (2 units of MN1), sets vsp about 1.3 V below VDDIO. Both diodes run well above threshold, which leaves each tail some headroom once its switch has taken it over.
+- Mirrors into S and SB. The NMOS pair feeds the PMOS diodes MLP1 and MLP3, whose outputs MLP2 and MLP4 source into S and SB. The PMOS pair feeds the NMOS diodes MLN1 and MLN3, whose outputs MLN2 and MLN4 sink from S and SB. All four mirrors are 1:1 on equal tails, and each signal passes through one mirror. S rises when INP is above INN.
+- Loads. RS and RSB (rppd, 10 kOhm) tie S and SB to the common node x and give about ±0.2 V of differential swing at a common-mode end. MX (0.9/1.3 um), a diode at high overdrive, holds x on the 36 uA of MIB (16 units of MP1). This keeps x, and with it S and SB, high enough for the gain tail.
+- Gain stage. MG1 (on S) and MG2 (on SB) are 4/0.45 um NMOS on MGT, 48 units of MN1 (100 uA), with the PMOS mirror MGL1 and MGL2 as load. OUT is the drain of MG2 and rises with S. The gain devices are kept small to load S lightly. The pair is NMOS because S and SB sit 1.1 to 1.7 V above VSS, where a PMOS pair would leave its tail no headroom on 2.5 V.
+- Output clamp. MCP (1.8/0.4 um) and MCN (0.66/0.45 um) are an inverter with both drains on OUT, at 0.6 and 0.66 of the squaring inverter devices, so it holds OUT near their trip point. Its gate cg follows OUT through RG (rppd, 80 kOhm), which delays the gate by about 100 ps. The clamp keeps its current for that time after each edge, and OUT slews through the trip on the gain current and the clamp current together before it settles 0.4 to 1.1 V past the trip.
 
-At cmpos 0 only the PMOS pair conducts. OUT is then pulled down through one mirror (MPD, MNO) and
-pulled up through two (MXN, MXNO, MPU, MPO). At cmpos 1 the roles are swapped. Either way OUT
-swings to within about 0.1 V of both rails.
+MIB is 16 units because any difference between the two tails lands on x. With 8 units, mismatch at cmpos 0 pulled S and SB of one stage down and the duty cycle failed (stage-common-node-mismatch).
 
-The cross mirrors have cascodes (MXNC, MXPC) biased from NBIAS and PBIAS, so that the mirror
-outputs see the same drain voltage as their diodes (see stage-systematic-split).
+Note that the clamp sets its own current at the inverter trip and does not track the references. It carries about 92 uA at tt and 27 uA at ss_hot (hand op at cmpos 0.5, stage-gain-limited-swing), which makes ss_hot the slowest corner.
 
 | Port | Direction | Function |
 |---|---|---|
 | INP, INN | in | Pins. OUT rises when INP is above INN |
-| OUT | out | High-impedance summing node, drives one combiner input |
+| OUT | out | Clamped gain-stage output, drives one combiner input |
 | VDDIO, VSS | inout | I/O supply and ground |
 | NBIAS | out | Drain node of the NMOS reference loop, joined to NTAIL outside the cell |
 | NTAIL | in | Gate of the follower MN2 in the NMOS reference loop |
@@ -32,132 +28,86 @@ outputs see the same drain voltage as their diodes (see stage-systematic-split).
 
 ## Self-bias
 
-Each pair has its own tail reference, set by its own nodes with no outside bias. In the NMOS
-reference the follower MN2 puts Vgs(MN1) across RN (rppd, 83 kOhm). Its current returns through
-MP3 and MP4 to the drain of MN1 at a quarter of the value, and the loop settles where MN1 carries
-that current. The NMOS tail MTN is 30 fingers of MN1 on the same gate (nb) and carries 62 uA. The
-PMOS reference is the mirror image (MP1, MP2, RP of 94 kOhm, MN3, MN4) and its tail MTP carries
-78 uA. The currents follow Vth/R, so they hold within about 10% over the corners and do not
-depend on VDDIO (see stage-bias-tracking).
+Each pair has its own reference, set by the stage's own nodes with no outside bias. In the NMOS reference the follower MN2 puts Vgs(MN1) across RN (rppd, 83 kOhm). Its current returns through MP3 and MP4 to the drain of MN1 at a quarter of the value, and the loop settles where MN1 carries that current. The PMOS reference is the mirror image (MP1, MP2, RP of 94 kOhm, MN3, MN4). MN1 and MP1 are the units of the bias mirrors. nb drives MTN, MGT and MYS, and pb drives MTP, MIB and MZS.
 
-The loop is opened between the drain node and the follower gate, because that is the only point
-that cuts both of its feedback paths. Opened at the tail gate, the positive loop through MN2, MP3
-and MP4 would stay closed with a gain above one. So NBIAS is the drain node of MN1 and MP4 and
-NTAIL is the gate of MN2. The tails hang on nb and pb inside the cell. NBIAS carries the 7u x 7u
-gate capacitor CN that sets the dominant pole, while NTAIL is a follower gate of a few fF, so
-voltage injection between them gives the loop gain without a current-injection correction.
+The currents follow Vth/R and do not depend on VDDIO (stage-bias-tracking). In a hand op at cmpos 0.5 the NMOS reference fell by 13% and the PMOS reference by 20% at ss_hot against tt, and every mirrored current followed its reference (stage-gain-limited-swing).
 
-Each reference has a start-up: a weak PMOS (0.3u/10u) holds a sense node high while the
-reference is off, and MS1 or MS4 then pulls the loop into conduction. Once nb or pn is up, MS3 or
-MS6 pulls the sense node to about 30 mV.
+Each loop is opened between the drain node and the follower gate, because that is the only point that cuts both of its feedback paths. Opened at the mirror gate, the positive loop through MN2, MP3 and MP4 would stay closed with a gain above one. So NBIAS is the drain node of MN1 and MP4 and NTAIL is the gate of MN2, and the mirrors hang on nb and pb inside the cell. NBIAS carries the 7u x 7u NMOS gate capacitor CN that sets the dominant pole, while NTAIL is a follower gate of a few fF, so voltage injection between them gives the loop gain without a current-injection correction. PBIAS carries CP, a 6u x 6u PMOS to VDDIO (stage-loop-margin).
+
+The preamplifier loads, the gain stage and the clamp add no feedback loop, so the break ports are those of the first cut. The loop bench opens both references of both stages at these ports. In the fine common-mode sweep (doc/sweeps/README.md, made with MIB at 8 units) all four loops cross 0 dB at every corner and point, and the least margin is 72.3 deg, in the PMOS reference loop at tt, cmpos 1.
+
+## Start-up
+
+Each reference has a start-up. A weak PMOS (0.3/10 um, MS2 or MS5) holds a sense node (ns or ps) high while the reference is off, and MS1 or MS4 then pulls the loop into conduction. Once nb or pn is up, MS3 or MS6 pulls the sense node to about 30 mV, so MS1 and MS4 are off in operation (stage-startup-leak). The pull-ups are 0.3/10 um (3 uA at 3.3 V), because with weaker ones the sense nodes nearly floated and the operating point of the stage bench failed at ss_cold (stage-op-convergence).
+
+The startup bench (`--samples 0`) gave no bad cycle at tt, ss_cold and ss_hot at cmpos 0, 0.5 and 1 on this stage with MIB at 8 units (stage-gain-limited-swing).
 
 ## Testbench
 
-bench/stage.sp runs two stages as in drico_core (stage A on INP, INN and stage B on INN, INP)
-into the real drico_combiner, with 3 fF of wire on A and B, and drico_lsdrv with an
-sg13g2_buf_16 behind it. The source is ±50 mV on each side with 200 ps 20-80% edges behind
-50 Ohm and a 100 Ohm resistor across the pins, at 100 MHz. Three cycles are run with a 5 ps
-step and the last two whole cycles are measured on stage A.
+bench/stage.sp runs two stages as in drico_core (stage A on INP, INN and stage B on INN, INP) into the real drico_combiner, with 3 fF of wire on A and B, and drico_lsdrv with an sg13g2_buf_16 and 200 fF behind it. The source is ±50 mV on each side with 200 ps 20-80% edges behind 50 Ohm and a 100 Ohm resistor across the pins, at 100 MHz. Three cycles are run with a 5 ps step, and the last two whole cycles (11 to 31 ns) are judged on stage A, which has its own VDDIO source.
 
-- The threshold is VDDIO/2. The combiner prints its trip at 1.15 to 1.87 V over the corners, within
-  0.1 V of VDDIO/2.
-- delay_ns is the worse edge from the pin differential zero crossing to A crossing the
-  threshold. split_ps is abs(tpLH - tpHL), each the mean of two cycles.
-- supply_ua is the VDDIO current of stage A averaged over two whole cycles.
-- offset_mv is the pin-referred trip of stage A from two dc sweeps, up and down, whose mean
-  cancels the latch hysteresis.
+The threshold for every figure is trip_v, the input level at which a second combiner with A and B tied switches its Y through VDDIO/2. It differs from VDDIO/2 by up to 0.1 V, which would move the split of a clamped OUT by tens of ps.
+
+| Figure | Meaning |
+|---|---|
+| delay_ns | Worse edge of the two cycles, pin differential zero crossing to A crossing trip_v |
+| tplh_ns, tphl_ns | Rise and fall delay, each the mean of the two cycles |
+| split_ps | abs(tplh_ns - tphl_ns) |
+| swing_high_mv, swing_low_mv | Highest and lowest A over the two cycles, past trip_v |
+| trip_v | Combiner trip in V |
+| s_level_mv, sb_level_mv | Mean of S and SB of stage A over the two cycles |
+| s_sb_offset_mv | s_level_mv - sb_level_mv |
+| s_swing_high_mv, s_swing_low_mv | Peak of S - SB each way |
+| s_delay_ns | Worse edge of the second cycle, pin crossing to the S and SB crossing |
+| supply_ua | VDDIO current of stage A, mean over the two cycles |
+| offset_mv | Pin-referred trip of stage A, mean of a dc sweep up and one down, which cancels the latch hysteresis |
+
+The offset sweep stalled where A crosses the trip at ss_cold with the default iteration limit, so the deck sets itl2 to 500.
 
 ## Results
 
-Figures from `signoff sim signoff/drico.toml stage --corner C --at cmpos=X`, schematic.
+Figures from the whole schematic run `signoff run signoff/drico_schematic.toml -j 4` at commit 5ab1834, which runs the stage bench at every corner and cmpos 0, 0.5 and 1. The S level is s_level_mv, S - SB is s_sb_offset_mv, and the S swing is s_swing_high_mv (s_swing_low_mv is within 6 mV of it everywhere).
 
-| Corner | cmpos | swing_high_mv | swing_low_mv | delay_ns | tpLH / tpHL (ns) | split_ps | supply_ua |
-|---|---|---|---|---|---|---|---|
-| tt | 0 | 1469 | 1470 | 1.304 | 1.304 / 1.218 | 85 | 255 |
-| tt | 0.5 | 1436 | 1451 | 0.861 | 0.861 / 0.802 | 59 | 403 |
-| tt | 1 | 1495 | 1497 | 1.284 | 1.284 / 1.228 | 56 | 222 |
-| ss_cold | 0 | 1109 | 1124 | 1.125 | 1.124 / 1.052 | 72 | 220 |
-| ss_cold | 0.5 | 1080 | 1112 | 0.763 | 0.763 / 0.707 | 55 | 348 |
-| ss_cold | 1 | 1122 | 1140 | 1.103 | 1.102 / 1.040 | 62 | 196 |
-| ss_hot | 0 | 1076 | 1054 | 1.453 | 1.452 / 1.433 | 18 | 195 |
-| ss_hot | 0.5 | 1030 | 1020 | 0.944 | 0.944 / 0.931 | 13 | 323 |
-| ss_hot | 1 | 1087 | 1069 | 1.408 | 1.371 / 1.408 | 36 | 180 |
-| ff_hot | 0 | 1594 | 1579 | 1.577 | 1.577 / 1.455 | 122 | 246 |
-| ff_hot | 0.5 | 1558 | 1544 | 0.998 | 0.998 / 0.945 | 53 | 398 |
-| ff_hot | 1 | 1623 | 1595 | 1.481 | 1.472 / 1.481 | 9 | 227 |
-| fs_cold | 0 | 1101 | 1120 | 1.075 | 1.075 / 0.979 | 96 | 239 |
-| fs_cold | 0.5 | 1075 | 1111 | 0.736 | 0.736 / 0.666 | 70 | 372 |
-| fs_cold | 1 | 1107 | 1140 | 1.130 | 1.130 / 0.988 | 142 | 204 |
+| Corner | cmpos | delay_ns | tpLH / tpHL (ns) | split_ps | swing past trip, high / low (mV) | trip_v | S level (mV) | S - SB (mV) | S swing (mV) | s_delay_ns | supply_ua |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.339 | 0.339 / 0.334 | 4.8 | 622 / 596 | 1.655 | 1321 | 0.06 | 193 | 0.315 | 439 |
+| tt | 0.5 | 0.342 | 0.342 / 0.328 | 13.9 | 1044 / 943 | 1.655 | 1479 | 0.82 | 400 | 0.309 | 453 |
+| tt | 1 | 0.338 | 0.338 / 0.332 | 6.0 | 677 / 633 | 1.655 | 1620 | 0.30 | 215 | 0.327 | 466 |
+| ss_cold | 0 | 0.382 | 0.382 / 0.377 | 5.5 | 848 / 784 | 1.199 | 1247 | 0.09 | 205 | 0.326 | 348 |
+| ss_cold | 0.5 | 0.402 | 0.402 / 0.386 | 16.3 | 1107 / 899 | 1.199 | 1361 | 0.14 | 367 | 0.330 | 366 |
+| ss_cold | 1 | 0.388 | 0.388 / 0.380 | 8.6 | 894 / 720 | 1.199 | 1470 | 0.34 | 223 | 0.340 | 375 |
+| ss_hot | 0 | 0.492 | 0.492 / 0.475 | 17.1 | 558 / 544 | 1.274 | 1481 | 0.03 | 158 | 0.393 | 319 |
+| ss_hot | 0.5 | 0.486 | 0.486 / 0.467 | 18.9 | 853 / 686 | 1.274 | 1590 | 0.15 | 275 | 0.386 | 329 |
+| ss_hot | 1 | 0.488 | 0.488 / 0.468 | 19.4 | 549 / 485 | 1.274 | 1689 | 0.10 | 158 | 0.392 | 334 |
+| ff_hot | 0 | 0.362 | 0.362 / 0.344 | 17.6 | 391 / 391 | 1.868 | 1412 | 0.04 | 156 | 0.332 | 461 |
+| ff_hot | 0.5 | 0.345 | 0.345 / 0.327 | 17.8 | 762 / 723 | 1.868 | 1581 | 0.45 | 325 | 0.320 | 473 |
+| ff_hot | 1 | 0.352 | 0.352 / 0.335 | 16.6 | 436 / 426 | 1.868 | 1729 | 0.20 | 173 | 0.332 | 485 |
+| fs_cold | 0 | 0.349 | 0.349 / 0.344 | 5.1 | 777 / 696 | 1.151 | 1144 | 0.09 | 201 | 0.306 | 375 |
+| fs_cold | 0.5 | 0.368 | 0.368 / 0.351 | 17.4 | 1080 / 820 | 1.151 | 1255 | 0.39 | 373 | 0.309 | 390 |
+| fs_cold | 1 | 0.357 | 0.357 / 0.350 | 6.3 | 758 / 621 | 1.151 | 1359 | 0.03 | 195 | 0.322 | 400 |
 
-At cmpos 0.25 and 0.75 the delay is 0.79 to 1.05 ns at every corner, so there is no gap between
-the two pairs. Rise is slower than fall at most points, because the PMOS diode MPU carries the
-drain capacitance of the NMOS pair and the cross cascode.
+Every point meets the stage budgets. The slowest edge is 0.492 ns (ss_hot, cmpos 0), the largest split 19.4 ps (ss_hot, cmpos 1) and the smallest swing 391 mV (ff_hot, cmpos 0). Rise is slower than fall at every point.
 
-The idle current at the trip point, both pins at 1.65 V at tt, is 443 uA. Averaged over whole
-toggling cycles it is 403 uA, because OUT spends most of the cycle near a rail where the output
-branch carries only the weaker mirror current.
+- The S crossing comes 0.31 to 0.39 ns after the pins, so the preamplifier takes most of the delay and the gain stage and clamp add 0.01 to 0.10 ns.
+- S and SB stay within 0.82 mV of each other. Their level moves by 0.21 to 0.32 V between cmpos 0 and 1 at one corner, because MTN leaves saturation when its switches take over at cmpos 0 and the difference between the tails lands on MX. Over all points S lies between 1.14 and 1.73 V.
+- The systematic offset (offset_mv) lies between -0.68 and 2.42 mV.
+- At tt, cmpos 0.5 (1.65 V common mode) the stage takes 453 uA, 3 uA above its 0.45 mA share. The clamp takes about 92 uA of that (hand op above).
 
-### Offset
+### Under mismatch
 
-From `signoff sim ... --corner tt --samples 30` with the kit's mismatch models, pin-referred:
+The same run gives the offset and the duty cycle of the whole receiver on the schematic with 30 mismatch samples at tt: the ramp bench for the offset (row offset_schematic), and the clk bench at 100 MHz for the duty cycle (duty_mismatch_schematic) and the spread of the A and B crossing against the pin crossing (merge_skew).
 
-| cmpos | mean (mV) | sigma (mV) | range (mV) |
+| cmpos | offset sigma (mV) | duty cycle over the samples (%) | merge_skew sigma (ps) |
 |---|---|---|---|
-| 0 | -1.78 | 4.74 | -13.0 to 7.2 |
-| 0.5 | -0.33 | 2.89 | -6.0 to 5.3 |
-| 1 | -0.09 | 3.73 | -6.5 to 8.0 |
+| 0 | 6.83 | 49.29 to 50.97 | 36.9 |
+| 0.5 | 3.88 | 49.17 to 50.96 | 28.3 |
+| 1 | 7.87 | 48.75 to 51.65 | 48.1 |
 
-### Loop margins
-
-Hand runs in plain ngspice with a `dc 0 ac 1` source between NBIAS and NTAIL (plus side on NTAIL),
-T = -v(NBIAS)/v(NTAIL), and the same for PBIAS and PTAIL, with both pins at the common mode. Both
-loops conduct at every common mode, because they do not pass through the input pairs.
-
-| Corner | NMOS loop gain | NMOS margin (deg), cmpos 0 / 0.25 / 0.5 / 0.75 / 1 | PMOS loop gain | PMOS margin (deg), cmpos 0 / 0.25 / 0.5 / 0.75 / 1 |
-|---|---|---|---|---|
-| tt | 74 | 75.5 / 78.3 / 78.7 / 78.8 / 79.0 | 51.5 | 73.4 / 72.7 / 72.7 / 71.7 / 69.4 |
-| ss_cold | 72 | 74.4 / 73.6 / 77.6 / 77.9 / 78.0 | 35.5 | 74.0 / 73.3 / 73.1 / 69.2 / 69.9 |
-| ss_hot | 66 | 77.6 / 77.4 / 80.4 / 80.6 / 80.6 | 42.2 | 76.0 / 75.6 / 75.4 / 72.7 / 72.6 |
-| ff_hot | 67 | 77.4 / 80.2 / 80.4 / 80.5 / 80.7 | 50.9 | 75.0 / 75.0 / 75.0 / 74.7 / 71.8 |
-| fs_cold | 73 | 74.4 / 74.4 / 77.8 / 78.0 / 78.0 | 35.7 | 73.9 / 73.2 / 73.0 / 69.1 / 69.8 |
-
-Crossover lies between 9 and 17 MHz.
-
-### Start-up
-
-Hand runs of both stages with the combiner and the level shifter: VDDIO and VDD ramp from 0 in
-1 us (uic), both pins idle at a common mode that follows VDDIO, and the input toggles from 2 us.
-At every corner and cmpos 0, 0.5 and 1, both references pass 1 uA while VDDIO ramps through 1.08
-to 1.32 V, the tails reach their final values before 2 us, and OUT and the level-shifter output
-toggle from the first edge.
-
-### Crossings outside the corners
-
-The same deck in plain ngspice, with the model lines added by hand. delay_ns is given at cmpos 0, 0.5 and 1.
-
-| Crossing | delay, cmpos 0 / 0.5 / 1 | split_ps max | supply_ua at cmpos 0.5 |
-|---|---|---|---|
-| sf, -40 C, VDDIO 2.5 V | 1.089 / 0.724 / 1.016 | 44 | 368 |
-| ff, 105 C, VDDIO 2.5 V | 1.383 / 0.881 / 1.315 | 54 | 352 |
-| ss, rppd bcs, -40 C, 2.5 V | 0.990 / 0.675 / 0.994 | 90 | 433 |
-| ss, rppd bcs, 105 C, 2.5 V | 1.272 / 0.821 / 1.217 | 24 | 405 |
-| ff, rppd wcs, 105 C, 3.6 V | 1.801 / 1.150 / 1.705 | 139 | 320 |
-| ff, rppd wcs, -40 C, 3.6 V | 1.283 / 0.864 / 1.307 | 132 | 381 |
-
-The stage toggles with at least 0.98 V of swing past the threshold both ways at every crossing.
-
-## Open items
-
-- The delay misses its 0.75 ns budget everywhere except fs_cold, cmpos 0.5
-  (see stage-delay).
-- The split exceeds the 100 ps systematic target at ff_hot, cmpos 0 (122 ps), at fs_cold,
-  cmpos 1 (142 ps), and at the ff with wcs crossings.
-- Not run: extraction, and the stage figures with the combiner's per-corner trip point in place of
-  VDDIO/2.
+All three rows are met. The offset sigma is above the 5 mV target at both common-mode ends, where one pair and its mirrors carry the whole signal.
 
 ## Crossings
 
-The figures above belong to the first cut. The stage now in xschem/drico_stage.sch is the summing preamplifier with a clamped output (see stage-gain-limited-swing). We ran its bench once at the crossings of bench/crossings.toml with `make crossings JOBS=2`, schematic. The threshold is trip_v, the squaring trip of a combiner copy, and the S crossing is the time from the pin crossing to the S and SB crossing.
+We ran the stage bench once, with MIB still at 8 units, at the crossings of bench/crossings.toml with `make crossings JOBS=2`, schematic. The threshold is trip_v, the squaring trip of a combiner copy, and the S crossing is the time from the pin crossing to the S and SB crossing.
 
 | Crossing (VDDIO / VDD) | cmpos | delay_ns | tpLH / tpHL (ns) | split_ps | swing past trip (mV) | trip_v | S crossing (ns) | supply_ua |
 |---|---|---|---|---|---|---|---|---|

@@ -121,3 +121,5 @@ No self-bias loop was added, so the ports and the loop bench are unchanged.
 - S moves by 0.33 V (ss_hot) to 0.48 V (tt) between cmpos 0 and 1, because MTN leaves saturation when its switch takes over at cmpos 0 and the imbalance between the mirrors lands on MX. S and SB stay within 1.3 mV of each other.
 - The clamp current falls to 0.3 of tt at ss_hot, against the 10% rule for the stage's currents.
 - Not run: clk with 30 samples at tt (duty and A/B split under mismatch), clk at tt, ff_hot and fs_cold, the crossings outside the corners, and the handover points of the fine sweep.
+
+These have since been run. The sweep and handover figures are in doc/sweeps/README.md, the crossings in the Crossings section of stage-design.md, and the mismatch runs in stage-common-node-mismatch.md.
