@@ -26,8 +26,9 @@ T {GAIN STAGE} 4150 -1000 0 0 0.3 0.3 {}
 T {OUTPUT CLAMP} 4620 -1000 0 0 0.3 0.3 {}
 T {A diode-connected inverter in about the ratio of the combiner's
 squaring inverters holds OUT at their trip point. RG delays
-its gate by about 100 ps, so OUT slews through the trip on
-the gain current and the clamp current together.} 4620 -960 0 0 0.2 0.2 {}
+its gate, so OUT slews through the trip on the gain current
+and the clamp current together. RD damps the ringing that
+this lag causes where the clamp is strongest.} 4620 -960 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -100 -800 0 0 {name=p1 lab=VDDIO}
 C {devices/iopin.sym} -100 800 0 0 {name=p2 lab=VSS}
 N -100 -800 140 -800 {lab=VDDIO}
@@ -442,25 +443,28 @@ N 4440 -380 4440 -200 {lab=OUT}
 C {devices/lab_wire.sym} 4220 -400 0 0 {name=l86 sig_type=std_logic lab=gd}
 C {devices/lab_wire.sym} 4280 -100 0 0 {name=l87 sig_type=std_logic lab=t}
 N 4440 -380 4660 -380 {lab=OUT}
-N 4660 -380 4840 -380 {lab=OUT}
-N 4840 -380 5100 -380 {lab=OUT}
+N 4660 -380 5100 -380 {lab=OUT}
 C {devices/opin.sym} 5100 -380 0 0 {name=p9 lab=OUT}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4820 -660 0 1 {name=MCP l=0.4u w=1.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4820 -660 0 1 {name=MCP l=0.4u w=2.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4800 -660 0 0 {name=l88 sig_type=std_logic lab=VDDIO}
-T {0.6 of the squaring PMOS} 4790 -615 0 1 0.12 0.12 {}
+T {0.75 of the squaring PMOS} 4790 -615 0 1 0.12 0.12 {}
 N 4800 -800 4800 -690 {lab=VDDIO}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4820 -520 0 1 {name=MCN l=0.45u w=0.66u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4820 -520 0 1 {name=MCN l=0.45u w=0.82u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4800 -520 0 0 {name=l89 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4800 -450 0 0 {name=l90 sig_type=std_logic lab=VSS}
-T {0.66 of the squaring NMOS} 4790 -475 0 1 0.12 0.12 {}
+T {0.82 of the squaring NMOS} 4790 -475 0 1 0.12 0.12 {}
 N 4800 -490 4800 -450 {lab=VSS}
-N 4800 -630 4800 -590 {lab=OUT}
-N 4800 -590 4800 -550 {lab=OUT}
-N 4800 -590 4660 -590 {lab=OUT}
-N 4660 -590 4660 -380 {lab=OUT}
+N 4800 -630 4800 -590 {lab=cd}
+N 4800 -590 4800 -550 {lab=cd}
+N 4800 -590 4660 -590 {lab=cd}
+N 4660 -590 4660 -450 {lab=cd}
+C {sg13g2_pr/rppd.sym} 4660 -420 0 1 {name=RD w=0.5u l=2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {1.2k, damps the clamp ringing} 4645 -360 0 1 0.12 0.12 {}
+N 4660 -390 4660 -380 {lab=OUT}
 N 4840 -660 4840 -520 {lab=cg}
 N 4840 -520 4840 -460 {lab=cg}
 C {sg13g2_pr/rppd.sym} 4840 -430 2 1 {name=RG w=0.5u l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {80k, gate lag} 4855 -370 0 0 0.12 0.12 {}
-N 4840 -400 4840 -380 {lab=OUT}
+C {devices/lab_pin.sym} 4840 -400 0 1 {name=l92 sig_type=std_logic lab=cd}
 C {devices/lab_wire.sym} 4840 -600 0 0 {name=l91 sig_type=std_logic lab=cg}
+C {devices/lab_wire.sym} 4740 -590 0 0 {name=l93 sig_type=std_logic lab=cd}
