@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read three times against the specification and the locked limits by reviewers with no part in it. Each round worked on paper only, and ran no simulation. The first round (DR1 to DR11) worked its failing cases from the kit's model cards and Liberty files. The second (DR12 to DR15) read the plan and the first netlists for four more cases. The third (DR16 to DR20) read the stage's split into a preamplifier and a gain stage against the first cut's netlists and measured results. Each case was then covered by the shortest bench or row that shows it, named in the last column. "Not yet" names the part that will cover it.
+The plan was read three times against the specification and the locked limits by reviewers with no part in it. Each round worked on paper only, and ran no simulation. The first round (DR1 to DR11) worked its failing cases from the kit's model cards and Liberty files. The second (DR12 to DR15) read the plan and the first netlists for four more cases. The third (DR16 to DR20) read the stage's split into a preamplifier and a gain stage against the first cut's netlists and measured results. Each case was then covered by the shortest bench or row that shows it, named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was read three times against the specification and the locked limits by
      - fs at -40 C with VDDIO 3.6 V and VDD 1.08 V, and sf at -40 C with VDDIO 2.5 V and VDD 1.32 V. Neither is a corner.
      - moderate
      - Both join the once-per-block crossing runs outside CI.
-     - lsdrv bench at both crossings, run once and recorded in doc/notes on the earlier level shifter with source followers; not yet run again on the pull-down-only version
+     - lsdrv bench at both crossings and the other crossings of bench/crossings.toml (`make crossings`), run once outside CI on the pull-down-only level shifter and recorded in doc/notes/lsdrv-design.md; its delay misses the 0.3 ns budget at ss_bcs_cold and ss_bcs_hot, and every split is met
    * - DR9 modes never run
      - TERM_EN low and ACC_EN high are never simulated, and nothing prints the termination, the divider or the output edges.
      - moderate
@@ -66,7 +66,7 @@ The plan was read three times against the specification and the locked limits by
      - Kind models has no DRC, LVS or extraction check, so a missing contact in the drawn core would not be caught.
      - moderate
      - The drawn core gets a configuration of kind analog of its own, where DRC, LVS, extraction and the layout fault live.
-     - not yet: signoff/drico_core.toml and its fault come with the layout, listed in signoff/pending
+     - signoff/drico_core.toml (kind analog): DRC, LVS, capacitance-only extraction and row core_delay at tt, ss_hot and ff_hot; fault core_missing_contact, a patch to a copy of layout/drico_core.tcl that leaves out the via stack from each stage's OUT to the combiner, caught by LVS
    * - DR12 merge with unequal stage edges
      - ss_cold at cmpos 0. Each stage output falls through one mirror and rises through two, so after every input edge A and B are both low for about 0.3 ns and Y and YB overlap. A CLK_OUT taken from one lv node copies one stage's two delays. In the lsdrv bench that gave 316 ps of split with a 300 ps overlap, while merge_ps still looked perfect.
      - serious
@@ -86,7 +86,7 @@ The plan was read three times against the specification and the locked limits by
      - Once drico_core is the listed leaf, its loop-break ports are joined inside it, the loop bench cannot open a loop, the planted stage and combiner faults no longer reach the rows, and the mismatch rows run extracted while the specification asks for the schematic.
      - moderate
      - When the layout lands, a second configuration of kind models keeps drico_stage and drico_combiner as schematic leaves and runs the loop, mismatch and block benches and both circuit faults. drico.toml keeps the extracted-core rows.
-     - not yet: the layout and the schematic configuration, listed in signoff/pending
+     - the loop-break ports are ports of drico_core, joined by wire in spice/drico.spice, and bench/loop.sp opens each loop on four copies of the extracted core in signoff/drico.toml; signoff/drico_schematic.toml keeps the schematic leaves for the block benches, duty cycle and offset under mismatch on the schematic and the strong-latch fault; the stage-slip fault waits for the model
    * - DR16 single-ended gain at a CM end
      - cmpos 0, every corner. With only the PMOS pair on, S and SB each sink half a tail as DC and swing by only part of it, so S stays 0.1 to 0.3 V below the trip of an inverter matched to its load and OUT sticks.
      - serious
