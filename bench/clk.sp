@@ -52,8 +52,8 @@ cload load 0 200f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* A 10 ps step moves duty by 0.002 % and delay by about 1 ps against 5 ps, at half the time
-tran 10p $&tstop_c 0 10p
+* A 20 ps step moves duty by under 0.01 % and delay by about 2 ps against 5 and 10 ps, at a third of the time
+tran 20p $&tstop_c 0 20p
 let iddio = -i(vvddio)
 let idd = -i(vvdd)
 let va = v(xdut.xcore.a)

@@ -35,7 +35,7 @@ The plan was read three times against the specification and the locked limits by
    * - DR5 CI time
      - A 2-core machine. Long fine-step ramps exceed the CI limit on their own.
      - serious
-     - Ramp over 400 ns each way at 0.5 ns, start-up at 1 ns outside the cycles, clk at 10 ps (5 ps until DR20), and a CPU cap for each bench.
+     - Ramp over 400 ns each way at 0.5 ns, start-up at 1 ns outside the cycles, clk at 20 ps (5 ps until DR20), and a CPU cap for each bench.
      - one timed whole CI run, recorded in the README
    * - DR6 loop without crossover
      - Every corner at cmpos 0. The NMOS half carries only subthreshold current, its loop gain never reaches 0 dB, and a phase-margin measure with no crossing voids the run.
@@ -110,5 +110,5 @@ The plan was read three times against the specification and the locked limits by
    * - DR20 CI time with extraction
      - The schematic alone took 137 CPU-minutes, 73 of them in 90 mismatch clk runs of 24 cycles, and the extracted core, the mismatch rows on the schematic and the faults would pass 150.
      - moderate
-     - The clk bench settles 4 cycles and judges 12. It also steps at 10 ps instead of 5 ps, which halves a run and moves its figures by about 1 ps (doc/notes/bench-clk-step.md).
+     - The clk bench settles 4 cycles and judges 12. It also steps at 20 ps instead of 5 ps, which takes a third of the time and moves its figures by about 2 ps (doc/notes/bench-clk-step.md).
      - one timed whole CI run, recorded in the README

@@ -74,7 +74,7 @@ Every bench is a plain ngspice deck in bench/ with one thread. bench/measure.py 
 
 | Bench | What it does | Figures |
 |---|---|---|
-| clk | whole receiver, 16 cycles, the first 4 not judged, 10 ps maximum step | bad_cycles, duty_pct, delay_ns, supply_ma, edge_ps, merge_ps, merge_skew_ps |
+| clk | whole receiver, 16 cycles, the first 4 not judged, 20 ps maximum step | bad_cycles, duty_pct, delay_ns, supply_ma, edge_ps, merge_ps, merge_skew_ps |
 | ramp | ±50 mV differential ramp at the pins over 400 ns each way | offset_mv, hysteresis_mv |
 | startup | both supplies ramp in 1 us with the input idle at the common mode, 1 us idle, then 20 cycles | bad_cycles from the third cycle |
 | loop | four copies of the core, each with one self-bias loop opened at its break ports | phase_margin_deg, with each loop's margin and peak gain |
@@ -82,7 +82,7 @@ Every bench is a plain ngspice deck in bench/ with one thread. bench/measure.py 
 | core | drico_core alone, three cycles at VDDIO/2 | delay_ns to the Y/YB crossing |
 | stage, combiner, hysteresis, lsdrv, term | block budgets, two drico_stage instances driving the combiner | swing, delay, split, S and SB levels, Y crossings, hysteresis, termination, divider |
 
-The clk bench takes two more parameters for the project's own rows: termination = 0 pulls TERM_EN low, and coupling = 1 couples the pins through 10 nF with ACC_EN high and 100 Ω across the pins outside the chip. The step of the clk bench was doubled from 5 to 10 ps, which moves its figures by about 1 ps (doc/notes/bench-clk-step.md).
+The clk bench takes two more parameters for the project's own rows: termination = 0 pulls TERM_EN low, and coupling = 1 couples the pins through 10 nF with ACC_EN high and 100 Ω across the pins outside the chip. The clk bench steps at 20 ps at most, which moves its figures by about 2 ps against 5 ps and takes a third of the time (doc/notes/bench-clk-step.md).
 
 ## Status
 
