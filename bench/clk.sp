@@ -52,7 +52,7 @@ cload load 0 200f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* A 20 ps step moves duty by under 0.01 % and delay by about 2 ps against 5 and 10 ps, at a third of the time
+* A 20 ps step moves duty by under 0.01 % and delay by about 2 ps against 10 ps, at two thirds of the time
 tran 20p $&tstop_c 0 20p
 let iddio = -i(vvddio)
 let idd = -i(vvdd)

@@ -110,5 +110,5 @@ The plan was read three times against the specification and the locked limits by
    * - DR20 CI time with extraction
      - The schematic alone took 137 CPU-minutes, 73 of them in 90 mismatch clk runs of 24 cycles, and the extracted core, the mismatch rows on the schematic and the faults would pass 150.
      - moderate
-     - The clk bench settles 4 cycles and judges 12. It also steps at 20 ps instead of 5 ps, which takes a third of the time and moves its figures by about 2 ps (doc/notes/bench-clk-step.md).
+     - The clk bench settles 4 cycles and judges 12. It also steps at 20 ps instead of 5 ps, which takes about a third of the time and moves its figures by about 3 ps (doc/notes/bench-clk-step.md).
      - one timed whole CI run, recorded in the README

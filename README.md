@@ -82,7 +82,7 @@ Every bench is a plain ngspice deck in bench/ with one thread. bench/measure.py 
 | core | drico_core alone, three cycles at VDDIO/2 | delay_ns to the Y/YB crossing |
 | stage, combiner, hysteresis, lsdrv, term | block budgets, two drico_stage instances driving the combiner | swing, delay, split, S and SB levels, Y crossings, hysteresis, termination, divider |
 
-The clk bench takes two more parameters for the project's own rows: termination = 0 pulls TERM_EN low, and coupling = 1 couples the pins through 10 nF with ACC_EN high and 100 Ω across the pins outside the chip. The clk bench steps at 20 ps at most, which moves its figures by about 2 ps against 5 ps and takes a third of the time (doc/notes/bench-clk-step.md).
+The clk bench takes two more parameters for the project's own rows: termination = 0 pulls TERM_EN low, and coupling = 1 couples the pins through 10 nF with ACC_EN high and 100 Ω across the pins outside the chip. The clk bench steps at 20 ps at most, which moves its figures by about 2 ps against 10 ps and 3 ps against 5 ps, and takes about a third of the time of 5 ps (doc/notes/bench-clk-step.md).
 
 ## Status
 
