@@ -849,6 +849,24 @@ proc resistor {name segments x y {mirrored 0}} {
     return [lsort -real -index 1 $points]
 }
 
+# A short rppd laid flat in the band, one straight segment with its left end contact at x, y.
+# It has no ring, because the band has no room for one. Magic extracts a straight segment at
+# its drawn length, without the 0.4 um of a snake's heads. Returns its end contacts, left first.
+proc band_resistor {name x y} {
+    global drawn
+    dict incr drawn $name
+    set params [list w [part $name w] l [part $name l] nx 1 snake 0 bar 0 guard 0 vias 1 doports 0]
+    lassign [generated_cell rppd $params] cell centre ends
+    lassign $centre cx cy
+    set reach [expr {abs([lindex $ends 0 1])}]
+    set body_x [expr {$x + $reach}]
+    box values 0 0 0 0
+    getcell $cell 90 child ${cx}um ${cy}um parent [on_grid $body_x]um [on_grid $y]um
+    identify $name
+    select clear
+    return [list [list $x $y] [list [expr {$body_x + $reach}] $y]]
+}
+
 # STAGE: REFERENCES AND START-UPS
 # RN and RP stand at the outer edge. Every net that leaves the section runs on its own track
 # to a spine in the right gutter.
@@ -1308,37 +1326,45 @@ proc draw_gain_pair {x0} {
 }
 
 # STAGE: OUTPUT CLAMP
-# MCN and MCP stand at the inner edge, where OUT leaves on metal 5, and RG hangs under MCN.
-# RG's upper end is OUT, right under the OUT contact, so that its long body and the cg spine
-# load cg and not OUT.
+# MCN and MCP stand at the inner edge and share a column with their drain node cd. RD lies
+# across the band between them, from the cd spine to an OUT riser up to the metal 5 OUT bus,
+# so that cd stays short and OUT carries no clamp wiring. RG hangs under MCN with its cd end
+# right under the cd contact, so that its long body and the cg spine load cg.
 
 proc draw_clamp {x0} {
     global stage
     set vss_y [dict get $stage vss_y]
     set vddio_y [dict get $stage vddio_y]
+    set out_y [dict get $stage out_y]
     set x [expr {$x0 + 1.05}]
 
     set w [finger_width MCN]
     set n_y [expr {$vss_y - 1.6 - $w / 2.0}]
     set n_inner [expr {$n_y + $w / 2.0 - 0.3}]
-    row clamp_n $x $n_y [list OUT {MCN b} VSS]
+    row clamp_n $x $n_y [list cd {MCN b} VSS]
     connect clamp_n VSS $vss_y
-    connect clamp_n OUT $n_inner
+    connect clamp_n cd $n_inner
     set cg_low [expr {$n_y - $w / 2.0 - 1.0}]
     gate_exit clamp_n b cg R $cg_low
 
     set w [finger_width MCP]
     set p_y [expr {$vddio_y + 1.6 + $w / 2.0}]
     set p_inner [expr {$p_y - $w / 2.0 + 0.3}]
-    row clamp_p $x $p_y [list OUT {MCP t} VDDIO]
+    row clamp_p $x $p_y [list cd {MCP t} VDDIO]
     connect clamp_p VDDIO $vddio_y
-    connect clamp_p OUT $p_inner
+    connect clamp_p cd $p_inner
     set cg_high [expr {$p_y + $w / 2.0 + 1.0}]
     gate_exit clamp_p t cg R $cg_high
     dict set stage pmos_top clamp [expr {$cg_high + 0.6}]
 
-    set out_x [lindex [contacts_of clamp_n OUT] 0]
-    spine OUT $out_x [list t $n_inner t $p_inner b [dict get $stage out_y]]
+    # RD
+    set cd_x [lindex [contacts_of clamp_n cd] 0]
+    set band_y [expr {($vss_y + 0.22 + $vddio_y - 1.0) / 2.0}]
+    lassign [lindex [band_resistor RD $cd_x $band_y] end] out_end_x
+    via $cd_x $band_y 2 3
+    spine cd $cd_x [list t $n_inner t $p_inner t $band_y]
+    via $out_end_x $band_y 2 3
+    spine OUT $out_end_x [list t $band_y b $out_y]
 
     # RG
     set segments 9
@@ -1348,7 +1374,7 @@ proc draw_clamp {x0} {
     lassign [lindex $ends end] upper_dx
     set ring_y [expr {$cg_low - 1.0 - ($top - $bottom)}]
     set mirrored [expr {$upper_dx > 0}]
-    set ring_x [expr {$mirrored ? $out_x + $upper_dx - $right : $out_x - $upper_dx + $left}]
+    set ring_x [expr {$mirrored ? $cd_x + $upper_dx - $right : $cd_x - $upper_dx + $left}]
     set rg_ends [resistor RG $segments $ring_x $ring_y $mirrored]
     dict set stage nmos_bottom clamp $ring_y
     lassign [lindex $rg_ends end] end_x end_y
@@ -1356,7 +1382,7 @@ proc draw_clamp {x0} {
     lassign [lindex $rg_ends 0] cg_x cg_y
     land cg $cg_x $cg_y
 
-    set right [expr {max([rows_right {clamp_n clamp_p}], $ring_x + $right - $left)}]
+    set right [expr {max([rows_right {clamp_n clamp_p}], $ring_x + $right - $left, $out_end_x)}]
     set spine_x [expr {$right + 0.8}]
     spine cg $spine_x [list t $cg_low t $cg_high t $cg_y]
     return [expr {$spine_x + 0.6}]

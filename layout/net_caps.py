@@ -13,6 +13,7 @@ PAIRS = [
     ("xstage_a_dp", "xstage_a_dpb"),
     ("xstage_a_dn", "xstage_a_dnb"),
     ("xstage_a_cg", "xstage_b_cg"),
+    ("xstage_a_cd", "xstage_b_cd"),
 ]
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

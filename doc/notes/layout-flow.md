@@ -18,11 +18,11 @@ The stage's middle VSS rail lies on the combiner's, so VSS runs straight through
 - the gain tail MGT in four rows of twelve fingers, with the load source MIB in two rows of eight above it,
 - the input pairs M1/M2 and M3/M4, each interleaved ABBA with a shorted dummy at each end, their current switches MSN1/MSN2 and MSP1/MSP2 interleaved beside them with their own end dummies, and the tails MTN and MTP in two rows each,
 - the output block: the left mirror (MLN1/MLN2, MLP1/MLP2) around S, the gain pair MG1/MG2 with its load MGL1/MGL2, and the right mirror (MLN4/MLN3, MLP4/MLP3) around SB. RS and RSB lie under the mirrors as mirror images, each with its upper end right under the S or SB contact, and MX sits under them on x,
-- the output clamp at the inner edge, where OUT leaves. MCN and MCP share a column with OUT, and RG (a snake of nine segments) hangs under MCN with its OUT end at the top, so that its body and the cg spine load cg rather than OUT.
+- the output clamp at the inner edge, where OUT leaves. MCN and MCP share a column with their drain node cd, and RD lies flat in the band between them, from the cd spine to a metal 4 riser that meets OUT's metal 5 bus. RG (a snake of nine segments) hangs under MCN with its cd end at the top, so that its body and the cg spine load cg rather than cd.
 
 The mirrors and the gain pair have one finger per device, so they cannot be interdigitated. Each of these pairs is drawn with its two drains facing across a 1.2 µm diffusion break and a shorted dummy outside each source, so that both fingers have the same neighbours and the dummies add nothing to S, SB, OUT or gd. The gain pair's dummies sit on the tail node t.
 
-Substrate ties run along the outer and middle VSS rails over the whole width, and the rppd rings are ties too. N-well ties run along both VDDIO rails. INP and INN run on metal 3 below the stages, stage B taking them the other way round. Each stage's OUT leaves at its inner edge on metal 5 and reaches the combiner's A or B track through a metal 2 jog in the 1 µm gap.
+Substrate ties run along the outer and middle VSS rails over the whole width, and the rppd rings are ties too. RD is the one rppd without a ring, because the band has no room for one. Its body lies 0.64 µm above the tie implant of the middle VSS rail. N-well ties run along both VDDIO rails. INP and INN run on metal 3 below the stages, stage B taking them the other way round. Each stage's OUT leaves at its inner edge on metal 5 and reaches the combiner's A or B track through a metal 2 jog in the 1 µm gap.
 
 The combiner's latch devices M1 to M8 are placed by name. Its squaring inverters are found in build/netlist/drico_combiner.spice by their connections, as a chain from A or B to Y or YB of NMOS to VSS and PMOS to VDDIO sharing gate and drain. Each inverter is drawn with the finger count of its netlist, NMOS and PMOS fingers on their own rows, gates joined by a poly bar at the side's track height and drains by a metal 1 bar that runs on to the next inverter's gate. The last inverter of each chain is nearest the axis. Both chains must have the same sizes, or the script stops.
 
@@ -37,47 +37,54 @@ The combiner's latch devices M1 to M8 are placed by name. Its squaring inverters
 
 ## Results
 
-The figures below are from main at c88586e merged into the layout branch, with MIB at 16 units, MX at 0.9 µm and the squaring inverters at 1/3 µm. The check figures come from `make netlist layout` followed by `signoff run signoff/drico_core.toml -j 2`, which ended in SIGNOFF PASS. MIB's wider rows still end short of the gain tail's, so the cell kept its size.
+The figures below are from main at 57dc138 merged into the layout branch, with the clamp drains on cd, RD (rppd 0.5/2 µm) from OUT to cd and the clamp at 0.82/0.45 and 2.25/0.4 µm. The check figures come from `make netlist layout` followed by `signoff run signoff/drico_core.toml -j 2`, which ended in SIGNOFF PASS. RD fits in the band and the wider clamp rows end short of RG's ring, so the cell kept its width. It is 0.16 µm taller, because the wider MCN pushes RG down by that much.
 
 | Check | Result |
 |---|---|
-| Cell size | 313.42 × 48.70 µm (15,264 µm²) |
-| Devices drawn | 456: 402 MOS fingers, 44 shorted dummies and 10 rppd |
+| Cell size | 313.42 × 48.86 µm (15,314 µm²) |
+| Devices drawn | 458: 402 MOS fingers, 44 shorted dummies and 12 rppd |
 | DRC, kit deck | 0 errors in the FEOL, BEOL and maximal passes |
-| LVS | 116 devices and 14 ports match (52 per stage and 12 in the combiner, dummies dropped) |
-| Extracted wiring | 862.4 fF in all |
+| LVS | 118 devices and 14 ports match (53 per stage and 12 in the combiner, dummies dropped) |
+| Extracted wiring | 860.9 fF in all |
 | Fault core_missing_contact | caught by LVS, with a and b unmatched |
 
 | core_delay | tt | ss_hot | ff_hot |
 |---|---|---|---|
-| extracted (`signoff run signoff/drico_core.toml`) | 0.533 ns | 0.810 ns | 0.550 ns |
-| schematic of bench/core.sp (`signoff sim signoff/drico_core.toml core --schematic --corner tt,ss_hot,ff_hot`) | 0.466 ns | 0.685 ns | 0.478 ns |
-| Y/YB split, extracted | 0.16 ps | 0.14 ps | 0.08 ps |
-| Y swing, extracted | 99.9% | 100.0% | 96.1% |
+| extracted (`signoff run signoff/drico_core.toml`) | 0.547 ns | 0.791 ns | 0.558 ns |
+| schematic of bench/core.sp (`signoff sim signoff/drico_core.toml core --schematic --corner tt,ss_hot,ff_hot`) | 0.479 ns | 0.684 ns | 0.492 ns |
+| Y/YB split, extracted | 0.15 ps | 0.10 ps | 0.07 ps |
+| Y swing, extracted | 99.8% | 100.0% | 95.4% |
 
-Extraction adds 67 ps at tt and 126 ps at ss_hot. With the 4.5/1.5 µm squaring inverters it added 49 and 110 ps, and the extracted delays were 0.518, 0.793 and 0.535 ns. The earlier stage drawn here took 0.958 and 1.210 ns extracted at tt and ss_hot.
+Extraction adds 68 ps at tt and 107 ps at ss_hot. Before RD, with the clamp drains on OUT, it added 67 and 126 ps, and the extracted delays were 0.533, 0.810 and 0.550 ns. The schematic is 13 to 14 ps slower at tt and ff_hot and unchanged at ss_hot, because OUT now settles further from the trip at the faster corners. The extracted core is 14 and 8 ps slower at tt and ff_hot and 19 ps faster at ss_hot, where the 3.6 fF taken off A and B counts most.
 
-The clock bench of the whole receiver runs on the extracted core in signoff/drico.toml. We ran it at its two most telling points, with `signoff sim signoff/drico.toml clk --corner ss_hot --at cmpos=0 --at fclk_mhz=100 --samples 0` and the same at tt with cmpos=0.5:
+The clock bench of the whole receiver runs on the extracted core (build/extracted/drico_core_merged.spice from `make build/extracted/drico_core_merged.spice`) in signoff/drico.toml. We ran it at cmpos 0 with `signoff sim signoff/drico.toml clk --corner ss_hot,tt --at cmpos=0 --at fclk_mhz=100 --samples 0 -j 2`, which runs each corner terminated, unterminated and AC-coupled:
 
-| clk, 100 MHz, terminated | delay_ns | duty_pct | supply_ma |
+| clk, 100 MHz, cmpos 0 | delay_ns | duty_pct | supply_ma |
 |---|---|---|---|
-| ss_hot, cmpos 0 | 1.373 | 50.03 | 0.708 |
-| tt, cmpos 0.5 | 0.843 | 49.99 | 1.095 |
+| ss_hot, terminated | 1.343 | 50.03 | 0.720 |
+| tt, terminated | 0.916 | 50.00 | 1.158 |
+| ss_hot, unterminated | 1.256 | 50.03 | 0.708 |
+| tt, unterminated | 0.862 | 49.99 | 1.106 |
+| ss_hot, AC-coupled | 1.261 | 50.04 | 0.736 |
+| tt, AC-coupled | 0.855 | 50.00 | 1.144 |
+
+Every row of the bench was met, with no bad cycles. The terminated delay at ss_hot fell from 1.373 ns before RD. The receiver current at tt, terminated, is 1.158 mA against the 1.2 mA limit.
 
 Extracted wiring capacitance of the matched nets, summed over every capacitor on the net, comes from `signoff extract signoff/drico_core.toml` and then `python3 layout/net_caps.py build/extracted/drico_core.spice`:
 
 | Nets | First | Second | Mismatch |
 |---|---|---|---|
-| A, B (stage outputs, combiner included) | 14.06 fF | 14.08 fF | 0.03 fF |
-| S, SB of stage A | 4.52 fF | 4.73 fF | 0.21 fF |
-| S, SB of stage B | 4.52 fF | 4.73 fF | 0.21 fF |
+| A, B (stage outputs, combiner included) | 10.46 fF | 10.49 fF | 0.03 fF |
+| S, SB of stage A | 4.52 fF | 4.56 fF | 0.04 fF |
+| S, SB of stage B | 4.52 fF | 4.56 fF | 0.04 fF |
 | S of stage A and of stage B | 4.52 fF | 4.52 fF | 0.00 fF |
 | Y, YB | 0.99 fF | 0.99 fF | 0.00 fF |
-| dp, dpb of stage A | 12.63 fF | 14.90 fF | 2.27 fF |
-| dn, dnb of stage A | 18.61 fF | 19.66 fF | 1.05 fF |
-| cg of stage A and of stage B | 4.81 fF | 4.81 fF | 0.00 fF |
+| dp, dpb of stage A | 12.63 fF | 14.70 fF | 2.08 fF |
+| dn, dnb of stage A | 18.61 fF | 19.48 fF | 0.87 fF |
+| cg of stage A and of stage B | 4.88 fF | 4.88 fF | 0.00 fF |
+| cd of stage A and of stage B | 2.24 fF | 2.24 fF | 0.00 fF |
 
-A and B match because the stages are one cell placed twice. SB carries 0.59 fF of coupling to OUT, whose metal 5 run to the clamp crosses the right mirror, where S has 0.17 fF to gd, and that makes most of their 0.2 fF difference. The pair drains differ more, because dpb and dnb reach the right mirror's outer gutter on metal 5 past the whole output block, and dpb runs beside the x bus (1.42 fF between them). These differences are the same in both stages and act on both edges alike, and the extracted Y/YB split stays under 0.2 ps. A grew from 8.7 fF on the earlier stage, where OUT ended at the right mirror. It now runs on to the clamp at the inner edge, and its largest couplings in the stage are to gd (1.23 fF), dpb, t, SB and dnb (0.54 to 0.77 fF each). On the earlier stage the delay at ss_hot grew by about 19 ps for each fF on A and B and 11 ps/fF on S and SB, and the floorplan keeps those nets short.
+A and B match because the stages are one cell placed twice. A fell from 14.06 fF, because the clamp column, its metal 3 tracks and RG's riser now belong to cd, and OUT reaches the clamp only through RD's short riser from the band. cd carries 2.24 fF, most of it to the rails, with 0.29 fF to dpb and 0.13 fF to A. A kept its largest couplings in the stage to gd (1.22 fF) and t (0.61 fF), while those to dpb, SB and dnb fell to 0.14 to 0.23 fF. SB lost most of its 0.59 fF to A, so S and SB now differ by 0.04 fF. The pair drains differ more, because dpb and dnb reach the right mirror's outer gutter on metal 5 past the whole output block, and dpb runs beside the x bus (1.42 fF between them). These differences are the same in both stages and act on both edges alike, and the extracted Y/YB split stays under 0.2 ps. On an earlier stage the delay at ss_hot grew by about 19 ps for each fF on A and B and 11 ps/fF on S and SB, and the floorplan keeps those nets short.
 
 ## DRC rules on the core
 
@@ -100,7 +107,7 @@ The combiner section was drawn from two trial netlists while the squaring invert
 - `magic::gencell` places an instance by its bounding box. `device` finds the gate in the generated cell and places it with `getcell ... child <gate centre> parent <x y>`.
 - Once Magic's DRC has checked a cell, `gds write` leaves out the pSD over rppd. The GDS is written before Magic's DRC runs.
 - Magic writes rppd without EXTBlock (111/0), and the snake generator leaves 0.13 µm of poly out before its last end contact. add_extblock.py adds EXTBlock and closes gaps under 0.32 µm, and the script paints the missing poly.
-- Magic extracts a snake as its segments plus 0.48 µm for each bend and 0.4 µm for its heads, and the segment length is computed from that.
+- Magic extracts a snake as its segments plus 0.48 µm for each bend and 0.4 µm for its heads, and the segment length is computed from that. A single straight segment (RD) is extracted at its drawn length, so it is drawn at the netlist's length.
 - Magic extracts each rppd body as a floating net (an Rfloat line in the extracted netlist) with 2 to 18 fF to VSS. The kit's rppd model already puts the body capacitance on the two ends, so these nets change no figure.
 - Two via pads closer than a pad and a half, joined by a 0.3 µm riser or track, leave a notch under 0.21 µm (M2.b, M3.b). Such joins are drawn as wide as the pads.
 - A gate exit beside a contact riser going the same way came 0.09 µm from it at L = 0.5 µm. Those exits leave past the last contact, in the middle of a 1.2 µm diffusion break.
