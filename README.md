@@ -43,7 +43,7 @@ CI runs `.ci/run`, which installs what the checks use, runs `make check` and pri
 |---|---|---|
 | signoff/drico.toml | models, with the locked limits | every locked row and the project's mode and handover rows on the whole receiver, with drico_core drawn and extracted |
 | signoff/drico_core.toml | analog | DRC, LVS and capacitance extraction of drico_core, its delay on a short bench, and the missing-contact fault |
-| signoff/drico_schematic.toml | models | the schematic leaves: block budgets, duty cycle and offset under mismatch on the schematic, the combiner's toggling rows and the strong-latch fault |
+| signoff/drico_schematic.toml | models | the schematic leaves: block budgets at the five corners and at the two crossings where the stage clamp once rang, duty cycle and offset under mismatch on the schematic, the combiner's toggling rows and the strong-latch fault |
 
 ## Blocks
 
@@ -62,11 +62,20 @@ The leaf schematics carry the reason for each device size beside the device. Est
 
 ![drico_core](doc/drico_core_layout.png)
 
-layout/drico_core.tcl draws drico_core in Magic with the kit's device generators: stage A, the combiner and stage B mirrored about the combiner, input pairs interleaved ABBA with dummies, one-finger mirrors with their drains facing and dummies outside, substrate ties along every VSS rail. doc/notes/layout-flow.md gives the floorplan, the traps met and the capacitance of the matched nets. The receiver's rows simulate the capacitance-only extraction with its parallel fingers merged into one device each by layout/merge_fingers.py, which gives the same figures as Magic's netlist in a third of the time.
+layout/drico_core.tcl draws drico_core in Magic with the kit's device generators: stage A, the combiner and stage B mirrored about the combiner, input pairs interleaved ABBA with dummies, one-finger mirrors with their drains facing and dummies outside, substrate ties along every VSS rail. doc/notes/layout-flow.md gives the floorplan, the traps met and the capacitance of the matched nets. The receiver's rows simulate the capacitance-only extraction with its parallel fingers merged into one device each by layout/merge_fingers.py, which gives the same figures as Magic's netlist in a third of the time. The m is put on the kit's device subcircuits, which pass it to the model as mult and scale their mismatch with it, never on a subcircuit of the project's own.
 
-LAYOUT_FIGURES
+| Drawn core | Figure | Run |
+|---|---|---|
+| Cell size | 313.42 × 48.86 µm (15,314 µm²) | `signoff run signoff/drico_core.toml` at 1a411db |
+| Devices drawn | 458: 402 MOS fingers, 44 shorted dummies, 12 rppd | counted in the GDS and the extracted netlist of that run |
+| DRC, kit deck | 0 errors (front end, back end, maximal) | the same run |
+| LVS | 118 devices and 14 ports match | the same run |
+| Extracted wiring capacitance | 860.9 fF | the same run |
+| core_delay, pin crossing to Y/YB crossing, extracted (schematic) | tt 0.547 (0.479) ns, ss_hot 0.791 (0.684) ns, ff_hot 0.558 (0.492) ns | the same run, and `signoff sim signoff/drico_core.toml core --schematic` |
+| A and B, S and SB, Y and YB wiring | 10.46 / 10.49 fF, 4.52 / 4.56 fF, 0.99 / 0.99 fF | `signoff extract signoff/drico_core.toml`, then `python3 layout/net_caps.py build/extracted/drico_core.spice` |
+| Fault core_missing_contact | caught by LVS | the same run |
 
-The specification asks for an own measurement of latch-up tie distance and of wide-line spacing unless the kit deck runs them. The DRC logs that signoff writes for drico_core (build/signoff/drico_core/drc/) show that the kit deck ran LU.b (N+ active within 20 µm of a substrate tie) in its front-end pass and M1.e and M1.f to M5.e and M5.f (spacing of wide lines) in its back-end pass, with no violation. That is the exception, so the project has no script of its own for them.
+The specification asks for LU.b (every N+ area within 20 µm of a substrate tie) and the wide-line spacing rules to be measured by a script of the project's own as well. The DRC logs that signoff writes for drico_core (build/signoff/drico_core/drc/) show that the kit deck ran LU.b in its front-end pass and M1.e, M1.f to M5.e, M5.f and TM1.b, TM2.b and TM2.bR in its back-end pass, with no violation; the core has no TopMetal. Because signoff makes that check, the project has no script of its own for them, and this is the one exception to the specification's request.
 
 ## Benches
 

@@ -115,3 +115,5 @@ The receiver current at tt, cmpos 0.5, is 1.127 mA against the 1.2 mA limit.
 - The ring margin at ff_wcs_cold, cmpos 0.5, is 37 mV (hand), the smallest of the crossings. RD at 2.5 um with the clamp 1.3 times wider screens better, with 1.4 % more settled level at ss_hot.
 - The wider clamp adds about 20 uA to each stage at tt, which leaves the receiver 73 uA under its current limit there.
 - The results table of stage-gain-limited-swing.md and the crossings table of stage-design.md predate this change.
+
+The two crossings are kept as corners of signoff/drico_schematic.toml, so every block row runs there in CI. `signoff sim signoff/drico_schematic.toml stage combiner --corner fs_cold_io_high,ff_wcs_cold --at cmpos=0,0.5,1` met every row there: stage delay 0.311 to 0.345 ns, split at most 27 ps, swing at least 597 mV past the trip, combiner delay at most 0.199 ns, 4 Y crossings and Y swing at least 93.5%.
