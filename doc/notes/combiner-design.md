@@ -50,42 +50,46 @@ Not run yet: mismatch samples, and the corner figures above with the combiner dr
 
 ## Crossings
 
-bench/combiner.sp now drives A and B from two drico_stage, stage A on (INP, INN) and stage B on (INN, INP), and the combiner has the 1.5/4.5 µm squaring inverters. We ran it once at the crossings of bench/crossings.toml with `make crossings JOBS=2`, schematic, at cmpos 0, 0.5 and 1. y_swing_pct is the Y swing over the judged cycles against VDDIO, and y_crossings counts the Y crossings of VDDIO/2 in the two judged cycles.
+bench/combiner.sp now drives A and B from two drico_stage, stage A on (INP, INN) and stage B on (INN, INP). We ran it once at the crossings of bench/crossings.toml, at commit 6ebc00c with the 1/3 µm squaring inverters and the stage with MIB at 16 units and the damped clamp, with
+
+```
+signoff sim bench/crossings.toml stage combiner -j 2 --out /work/runs/rec2/crossings
+```
+
+on the schematic, at cmpos 0, 0.5 and 1. y_swing_pct is the Y swing over the judged cycles against VDDIO, and y_crossings counts the Y crossings of VDDIO/2 in the two judged cycles.
 
 | Crossing (VDDIO / VDD) | cmpos | delay_ns | split_ps | y_swing_pct | y_crossings | trip_v | supply_ua |
 |---|---|---|---|---|---|---|---|
-| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 0 | 0.188 | 0.3 | 100.2 | 4 | 1.235 | 84 |
-| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 0.5 | 0.152 | 0.2 | 100.2 | 4 | 1.235 | 41 |
-| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 1 | 0.181 | 0.3 | 100.2 | 4 | 1.235 | 69 |
-| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 0 | 0.188 | 0.2 | 100.2 | 4 | 1.235 | 84 |
-| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 0.5 | 0.152 | 0.1 | 100.2 | 4 | 1.235 | 41 |
-| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 1 | 0.180 | 0.1 | 100.2 | 4 | 1.235 | 69 |
-| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 0 | 0.196 | 15.3 | 95.0 | 5 | 1.713 | 492 |
-| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 0.5 | 0.150 | 1.1 | 99.1 | 4 | 1.713 | 397 |
-| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 1 | 0.169 | 0.9 | 96.3 | 4 | 1.713 | 434 |
-| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 0 | 0.264 | 0.4 | 95.5 | 4 | 1.271 | 140 |
-| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 0.5 | 0.207 | 0.4 | 99.4 | 4 | 1.271 | 90 |
-| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 1 | 0.260 | 0.4 | 95.5 | 4 | 1.271 | 135 |
-| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 0 | 0.199 | 0.4 | 100.3 | 4 | 1.192 | 44 |
-| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 0.5 | 0.167 | 0.4 | 100.2 | 4 | 1.192 | 18 |
-| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 1 | 0.201 | 0.5 | 100.2 | 4 | 1.192 | 43 |
-| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 0 | 0.290 | 0.6 | 98.8 | 4 | 1.268 | 64 |
-| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 0.5 | 0.246 | 0.5 | 99.9 | 4 | 1.268 | 41 |
-| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 1 | 0.313 | 0.7 | 97.1 | 4 | 1.268 | 74 |
-| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 0 | 0.170 | 0.7 | 93.3 | 4 | 1.788 | 582 |
-| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 0.5 | 10.149 | 1626.0 | 97.6 | 4 | 1.788 | 529 |
-| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 1 | 0.163 | 1.0 | 95.2 | 4 | 1.788 | 550 |
-| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 0 | 0.233 | 1.3 | 84.5 | 4 | 1.855 | 479 |
-| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 0.5 | 0.187 | 0.9 | 94.3 | 4 | 1.855 | 405 |
-| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 1 | 0.225 | 1.2 | 86.8 | 4 | 1.855 | 464 |
+| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 0 | 0.216 | 0.5 | 100.2 | 4 | 1.244 | 54 |
+| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 0.5 | 0.176 | 0.5 | 100.2 | 4 | 1.244 | 28 |
+| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 1 | 0.209 | 0.5 | 100.2 | 4 | 1.244 | 46 |
+| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 0 | 0.215 | 0.3 | 100.2 | 4 | 1.244 | 55 |
+| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 0.5 | 0.176 | 0.2 | 100.2 | 4 | 1.244 | 28 |
+| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 1 | 0.208 | 0.2 | 100.2 | 4 | 1.244 | 46 |
+| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 0 | 0.199 | 0.4 | 95.0 | 4 | 1.725 | 294 |
+| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 0.5 | 0.169 | 0.3 | 99.1 | 4 | 1.725 | 247 |
+| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 1 | 0.196 | 0.4 | 95.9 | 4 | 1.725 | 279 |
+| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 0 | 0.308 | 0.7 | 94.8 | 4 | 1.279 | 96 |
+| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 0.5 | 0.241 | 0.6 | 99.2 | 4 | 1.279 | 62 |
+| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 1 | 0.303 | 0.7 | 95.1 | 4 | 1.279 | 93 |
+| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 0 | 0.232 | 0.8 | 100.3 | 4 | 1.199 | 32 |
+| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 0.5 | 0.196 | 0.7 | 100.2 | 4 | 1.199 | 16 |
+| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 1 | 0.235 | 0.8 | 100.2 | 4 | 1.199 | 32 |
+| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 0 | 0.341 | 0.9 | 98.2 | 4 | 1.274 | 48 |
+| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 0.5 | 0.291 | 0.8 | 99.6 | 4 | 1.274 | 33 |
+| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 1 | 0.367 | 1.0 | 96.4 | 4 | 1.274 | 53 |
+| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 0 | 0.192 | 1.4 | 93.5 | 4 | 1.801 | 369 |
+| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 0.5 | 0.168 | 1.1 | 97.6 | 4 | 1.801 | 330 |
+| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 1 | 0.187 | 1.3 | 94.8 | 4 | 1.801 | 350 |
+| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 0 | 0.275 | 1.5 | 83.6 | 4 | 1.868 | 318 |
+| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 0.5 | 0.219 | 1.4 | 93.7 | 4 | 1.868 | 263 |
+| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 1 | 0.266 | 1.5 | 85.7 | 4 | 1.868 | 308 |
 
-The budgets are 0.25 ns of delay (combiner_delay), 60 ps of split (combiner_split), at least 90% of Y swing (combiner_toggle) and exactly four Y crossings (combiner_edges). These points miss:
+The budgets are 0.25 ns of delay (combiner_delay), 60 ps of split (combiner_split), exactly four Y crossings (combiner_edges) and at least 90% of Y swing (combiner_toggle). Every point has exactly four Y crossings and a split of at most 1.5 ps. These points miss:
 
-- combiner_delay at ff_hot_low: 0.264 ns at cmpos 0 and 0.260 ns at cmpos 1, against 0.25 ns.
-- combiner_delay at ss_bcs_hot: 0.290 ns at cmpos 0 and 0.313 ns at cmpos 1, against 0.25 ns.
-- combiner_delay and combiner_split at ff_wcs_cold, cmpos 0.5: 10.149 ns and 1626 ps, against 0.25 ns and 60 ps. The stage outputs ring back through the trip after every edge there (see stage-design, Crossings), so the second A/B crossing is not the edge the bench means to time.
-- combiner_edges at fs_cold_io_high, cmpos 0: 5 crossings against exactly 4. Y makes extra edges where A and B cross again in the third cycle (see stage-design, Crossings).
-- combiner_toggle at ff_wcs_hot: 84.5% at cmpos 0 and 86.8% at cmpos 1, against at least 90%. The stage output reaches only 0.36 to 0.45 V past the trip there, and Y stops 0.5 to 0.6 V short of full swing.
+- combiner_delay at ff_hot_low: 0.308 ns at cmpos 0 and 0.303 ns at cmpos 1.
+- combiner_delay at ss_bcs_hot: 0.341 ns at cmpos 0, 0.291 ns at cmpos 0.5 and 0.367 ns at cmpos 1.
+- combiner_delay at ff_wcs_hot: 0.275 ns at cmpos 0 and 0.266 ns at cmpos 1.
+- combiner_toggle at ff_wcs_hot: 83.6% at cmpos 0 and 85.7% at cmpos 1. The stage output reaches only 367 to 418 mV past the trip there, so the squaring inverters stay ratioed (combiner-squaring).
 
-Wherever the edges could be timed, the delay is longer at the common-mode ends than in mid range, because the stage output swings less far past the trip there. The combiner draws 400 to 580 µA at the 3.6 V crossings, against 18 to 140 µA at 2.5 V. A and B swing only 0.4 to 1.1 V past the squaring trip there, and we have not separated the share of the squaring inverters. The 0.1 mA combiner budget of the architecture is set at tt and 1.65 V, which these crossings do not test. These points are listed and not mended.
-
+Against the earlier run, with 1.5/4.5 µm inverters and MIB at 8 units, these delays are 40 to 55 ps longer, which is about what the smaller inverters cost at ss_hot (combiner-squaring). The hot crossings, where the stage swings least past the trip, are the slowest. The cold 3.6 V points that failed before on the ringing stage output are now met. The combiner draws 250 to 370 µA at the 3.6 V crossings, against 16 to 96 µA at 2.5 V. The 0.1 mA combiner budget of the architecture is set at tt and 1.65 V, which these crossings do not test. These points are listed and not mended.

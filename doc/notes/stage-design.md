@@ -34,7 +34,7 @@ The currents follow Vth/R and do not depend on VDDIO (stage-bias-tracking). In a
 
 Each loop is opened between the drain node and the follower gate, because that is the only point that cuts both of its feedback paths. Opened at the mirror gate, the positive loop through MN2, MP3 and MP4 would stay closed with a gain above one. So NBIAS is the drain node of MN1 and MP4 and NTAIL is the gate of MN2, and the mirrors hang on nb and pb inside the cell. NBIAS carries the 7u x 7u NMOS gate capacitor CN that sets the dominant pole, while NTAIL is a follower gate of a few fF, so voltage injection between them gives the loop gain without a current-injection correction. PBIAS carries CP, a 6u x 6u PMOS to VDDIO (stage-loop-margin).
 
-The preamplifier loads, the gain stage and the clamp add no feedback loop, so the break ports are those of the first cut. The loop bench opens both references of both stages at these ports. In the fine common-mode sweep (doc/sweeps/README.md, made with MIB at 8 units) all four loops cross 0 dB at every corner and point, and the least margin is 72.3 deg, in the PMOS reference loop at tt, cmpos 1.
+The preamplifier loads, the gain stage and the clamp add no feedback loop, so the break ports are those of the first cut. The loop bench opens both references of both stages at these ports. In the fine common-mode sweep (doc/sweeps/README.md) all four loops cross 0 dB at every corner and point, and the least margin is 63.2 deg, in the NMOS reference loop at ss_cold, cmpos 0.25.
 
 ## Start-up
 
@@ -107,41 +107,43 @@ All three rows are met. The offset sigma is above the 5 mV target at both common
 
 ## Crossings
 
-We ran the stage bench once, with MIB still at 8 units, at the crossings of bench/crossings.toml with `make crossings JOBS=2`, schematic. The threshold is trip_v, the squaring trip of a combiner copy, and the S crossing is the time from the pin crossing to the S and SB crossing.
+We ran the stage bench once at the crossings of bench/crossings.toml, at commit 6ebc00c (MIB at 16 units, MX at 0.9 um, the clamp with RD and 1.25 times its former width, 1/3 um squaring inverters in the combiner), with
+
+```
+signoff sim bench/crossings.toml stage combiner -j 2 --out /work/runs/rec2/crossings
+```
+
+on the schematic. Note that bench/crossings.toml keeps its own [spice] options (method=gear reltol=1e-4), without the rshunt of the sign-off configurations. The threshold is trip_v, the squaring trip of a combiner copy, and the S crossing is the time from the pin crossing to the S and SB crossing.
 
 | Crossing (VDDIO / VDD) | cmpos | delay_ns | tpLH / tpHL (ns) | split_ps | swing past trip (mV) | trip_v | S crossing (ns) | supply_ua |
 |---|---|---|---|---|---|---|---|---|
-| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 0 | 0.373 | 0.367 / 0.373 | 5.7 | +755 / −703 | 1.235 | 0.309 | 361 |
-| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 0.5 | 0.376 | 0.376 / 0.369 | 6.9 | +1058 / −886 | 1.235 | 0.304 | 380 |
-| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 1 | 0.368 | 0.365 / 0.368 | 2.9 | +839 / −663 | 1.235 | 0.317 | 392 |
-| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 0 | 0.373 | 0.367 / 0.373 | 5.8 | +755 / −702 | 1.235 | 0.309 | 361 |
-| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 0.5 | 0.376 | 0.376 / 0.369 | 6.9 | +1058 / −886 | 1.235 | 0.304 | 380 |
-| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 1 | 0.368 | 0.365 / 0.368 | 2.9 | +839 / −663 | 1.235 | 0.317 | 392 |
-| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 0 | 0.309 | 0.291 / -1.590 | 1880.4 | +639 / −644 | 1.713 | 0.279 | 459 |
-| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 0.5 | -8.080 | -8.881 / -11.504 | 2623.0 | +1078 / −935 | 1.713 | 0.277 | 491 |
-| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 1 | 0.315 | 0.311 / 0.315 | 4.3 | +807 / −697 | 1.713 | 0.303 | 512 |
-| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 0 | 0.465 | 0.463 / 0.465 | 2.0 | +434 / −405 | 1.271 | 0.382 | 312 |
-| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 0.5 | 0.449 | 0.449 / 0.438 | 11.8 | +770 / −615 | 1.271 | 0.366 | 323 |
-| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 1 | 0.453 | 0.452 / 0.453 | 0.7 | +461 / −388 | 1.271 | 0.378 | 328 |
-| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 0 | 0.366 | 0.366 / 0.366 | 0.1 | +803 / −742 | 1.192 | 0.285 | 405 |
-| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 0.5 | 0.383 | 0.383 / 0.376 | 6.4 | +1072 / −864 | 1.192 | 0.295 | 427 |
-| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 1 | 0.369 | 0.369 / 0.368 | 1.5 | +794 / −627 | 1.192 | 0.294 | 437 |
-| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 0 | 0.472 | 0.472 / 0.459 | 12.9 | +515 / −500 | 1.268 | 0.342 | 375 |
-| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 0.5 | 0.467 | 0.467 / 0.453 | 14.0 | +742 / −605 | 1.268 | 0.340 | 385 |
-| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 1 | 0.468 | 0.468 / 0.452 | 15.8 | +430 / −373 | 1.268 | 0.339 | 393 |
-| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 0 | 0.318 | 0.315 / 0.318 | 3.3 | +637 / −577 | 1.788 | 0.302 | 449 |
-| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 0.5 | -8.020 | -10.655 / -13.889 | 3234.5 | +934 / −837 | 1.788 | 0.294 | 469 |
-| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 1 | 0.318 | 0.318 / 0.318 | 0.2 | +755 / −662 | 1.788 | 0.321 | 488 |
-| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 0 | 0.417 | 0.415 / 0.417 | 2.0 | +389 / −362 | 1.855 | 0.377 | 376 |
-| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 0.5 | 0.404 | 0.404 / 0.394 | 10.5 | +743 / −677 | 1.855 | 0.363 | 387 |
-| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 1 | 0.405 | 0.403 / 0.405 | 2.3 | +450 / −413 | 1.855 | 0.378 | 398 |
+| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 0 | 0.365 | 0.365 / 0.356 | 8.8 | +724 / −698 | 1.244 | 0.312 | 388 |
+| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 0.5 | 0.375 | 0.375 / 0.355 | 20.5 | +1029 / −871 | 1.244 | 0.306 | 404 |
+| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 1 | 0.364 | 0.364 / 0.352 | 12.2 | +800 / −681 | 1.244 | 0.320 | 417 |
+| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 0 | 0.365 | 0.365 / 0.356 | 8.8 | +724 / −698 | 1.244 | 0.312 | 388 |
+| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 0.5 | 0.375 | 0.375 / 0.355 | 20.5 | +1029 / −871 | 1.244 | 0.306 | 404 |
+| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 1 | 0.364 | 0.364 / 0.352 | 12.2 | +800 / −681 | 1.244 | 0.320 | 417 |
+| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 0 | 0.311 | 0.311 / 0.301 | 9.6 | +702 / −647 | 1.725 | 0.282 | 527 |
+| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 0.5 | 0.332 | 0.331 / 0.307 | 24.6 | +1052 / −945 | 1.725 | 0.278 | 544 |
+| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 1 | 0.323 | 0.323 / 0.312 | 11.9 | +764 / −689 | 1.725 | 0.306 | 565 |
+| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 0 | 0.457 | 0.457 / 0.443 | 14.2 | +411 / −401 | 1.279 | 0.384 | 336 |
+| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 0.5 | 0.440 | 0.440 / 0.419 | 21.4 | +736 / −609 | 1.279 | 0.368 | 345 |
+| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 1 | 0.446 | 0.446 / 0.430 | 15.8 | +437 / −397 | 1.279 | 0.379 | 351 |
+| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 0 | 0.354 | 0.354 / 0.343 | 11.1 | +773 / −725 | 1.199 | 0.287 | 434 |
+| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 0.5 | 0.367 | 0.367 / 0.352 | 15.8 | +1036 / −827 | 1.199 | 0.296 | 451 |
+| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 1 | 0.358 | 0.358 / 0.345 | 13.2 | +760 / −635 | 1.199 | 0.296 | 463 |
+| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 0 | 0.449 | 0.449 / 0.425 | 24.1 | +488 / −480 | 1.274 | 0.343 | 400 |
+| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 0.5 | 0.443 | 0.443 / 0.419 | 23.5 | +708 / −580 | 1.274 | 0.342 | 409 |
+| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 1 | 0.445 | 0.445 / 0.416 | 29.0 | +414 / −379 | 1.274 | 0.340 | 417 |
+| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 0 | 0.333 | 0.333 / 0.317 | 15.3 | +636 / −597 | 1.801 | 0.304 | 507 |
+| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 0.5 | 0.345 | 0.345 / 0.318 | 27.0 | +913 / −846 | 1.801 | 0.295 | 523 |
+| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 1 | 0.341 | 0.341 / 0.322 | 19.3 | +717 / −655 | 1.801 | 0.323 | 542 |
+| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 0 | 0.426 | 0.426 / 0.404 | 22.1 | +367 / −367 | 1.868 | 0.380 | 419 |
+| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 0.5 | 0.412 | 0.412 / 0.385 | 27.0 | +707 / −670 | 1.868 | 0.365 | 429 |
+| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 1 | 0.415 | 0.415 / 0.393 | 22.1 | +418 / −408 | 1.868 | 0.381 | 439 |
 
-The budgets are 0.5 ns of delay (stage_delay), 100 ps of split (stage_split) and 300 mV of swing past the threshold each way (stage_swing_high, stage_swing_low). Every point outside the list below meets all three. The slowest of them is 0.465 ns (ff_hot_low, cmpos 0), the largest split 15.8 ps (ss_bcs_hot, cmpos 1) and the smallest swing 362 mV (ff_wcs_hot, cmpos 0).
+The budgets are 0.5 ns of delay (stage_delay), 100 ps of split (stage_split) and 300 mV of swing past the threshold each way (stage_swing_high, stage_swing_low). Every point meets all three. The slowest edge is 0.457 ns (ff_hot_low, cmpos 0), the largest split 29.0 ps (ss_bcs_hot, cmpos 1) and the smallest swing 367 mV (ff_wcs_hot, cmpos 0). Rise is slower than fall at every point.
 
-Three points at VDDIO 3.6 V and −40 °C with a fast NMOS fail, and their printed delay and split are not edge times:
-
-- fs_cold_io_high, cmpos 0.5: delay_ns −8.080 against at most 0.5 and split_ps 2623 against at most 100. A overshoots to 2.79 V about 0.8 ns after each rising pin crossing, rings back through the trip 1.7 ns after it for 0.24 ns, and settles near 2.0 V, so the bench counts extra crossings. Y stays on its rail in this run but dips to 2.66 V.
-- fs_cold_io_high, cmpos 0: split_ps 1880 against at most 100 (delay_ns 0.309 is printed from the wrong crossing). A and B ring after every edge, and their settled levels move from cycle to cycle. In the third low half B settles at the trip (1.71 V), A and B cross again near 29 ns, and Y makes three extra edges and then stays between 1.6 and 1.9 V to the end of the 33 ns run, so Y loses its low level at this point.
-- ff_wcs_cold, cmpos 0.5: delay_ns −8.020 against at most 0.5 and split_ps 3234 against at most 100. A and B each ring back through the trip 1.5 to 1.7 ns after every pin crossing, for 0.1 to 0.4 ns, and Y makes one extra 70 ps pulse in the first cycle (9.12 to 9.19 ns).
-
-The waveforms come from the same decks (run.sp of the make crossings run) rerun in plain ngspice with a wrdata line added. At every other point the bench found exactly the expected crossings of A. These points are listed and not mended. Longer runs at fs_cold_io_high, cmpos 0, and the clk bench at these crossings were not run.
+- The three points at VDDIO 3.6 V and −40 °C that rang through the trip before RD (fs_cold_io_high at cmpos 0 and 0.5, ff_wcs_cold at cmpos 0.5) now give plain edge times, and the combiner bench counts exactly four Y crossings there (stage-ringing).
+- The S crossing comes 0.28 to 0.38 ns after the pins, so the preamplifier still takes most of the delay.
+- sf_cold_core_high gives the same figures as sf_cold, because the stage sits on VDDIO alone.

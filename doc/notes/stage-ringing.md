@@ -115,4 +115,4 @@ The receiver current at tt, cmpos 0.5, is 1.127 mA against the 1.2 mA limit.
 - The ring margin at ff_wcs_cold, cmpos 0.5, is 37 mV (hand), the smallest of the crossings. RD at 2.5 um with the clamp 1.3 times wider screens better, with 1.4 % more settled level at ss_hot.
 - layout/drico_core.tcl still draws the clamp drains on OUT and has no RD, so the drawn core no longer matches the schematic. RD needs a place beside MCN, and RG's upper end moves from OUT to cd.
 - The wider clamp adds about 20 uA to each stage at tt, which leaves the receiver 73 uA under its current limit there.
-- The results table of stage-gain-limited-swing.md and the crossings table of stage-design.md predate this change.
+- The results table of stage-gain-limited-swing.md predates this change.
