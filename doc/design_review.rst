@@ -81,7 +81,7 @@ The plan was read three times against the specification and the locked limits by
      - The rows ran cmpos 0, 0.5 and 1 only, where each pair is fully off or fully on. Poor margin, delay or duty where a pair turns on would pass every row.
      - moderate
      - make sweep-cmpos runs clk and loop over 17 common modes at every corner and is recorded in doc/sweeps. It found no failure inside the handover regions. The worst points are held as rows.
-     - rows toggle_handover, duty_handover and delay_handover at cmpos 0.1 and 0.85, and loop_margin_handover at cmpos 0.15, 0.75 and 0.85
+     - rows toggle_handover, duty_handover and delay_handover at cmpos 0.25 and 0.7, and loop_margin_handover at cmpos 0.25, 0.7 and 0.8, the worst points inside the handover of the sweep on the final stage (doc/sweeps/README.md)
    * - DR15 extracted core hides the loops
      - Once drico_core is the listed leaf, its loop-break ports are joined inside it, the loop bench cannot open a loop, the planted stage and combiner faults no longer reach the rows, and the mismatch rows run extracted while the specification asks for the schematic.
      - moderate
