@@ -19,7 +19,58 @@ INN --+---| CM divider |   | gain pair, clamp  |     | matched    |     |  lv la
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from three runs at commit 3dc3b09, each named in the tables: `signoff run signoff/drico.toml` (the receiver with drico_core drawn and extracted, capacitance only, and drico_term, drico_lsdrv and the clock buffer as schematic), `signoff run signoff/drico_schematic.toml` (the schematic leaves) and `signoff run signoff/drico_core.toml` (the drawn core alone). The clock bench runs at 100 MHz with 100 mVppd at the pins unless noted. Both receiver configurations ended SIGNOFF OPEN, with every failed item on the pending list, and drico_core.toml ended SIGNOFF PASS.
+
+Rows of the specification and the project's own rows on the whole receiver, from `signoff run signoff/drico.toml` (extracted core):
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| function_tt, bad cycles at tt | 0 | 0 | tt, cmpos 0, 0.5 and 1 | met |
+| toggle, bad cycles | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | met |
+| duty | 47 to 53% | 49.956 to 50.089% | ff_hot, cmpos 0 | met |
+| duty_mismatch, 30 samples at each cmpos | 47 to 53% | 48.842 to 51.536% | tt, cmpos 1 | met, and inside the 48 to 52% target |
+| delay | 1.5 ns | 0.856 to 1.346 ns | ss_hot, cmpos 1 | met |
+| offset sigma, 30 samples | 8 mV | 2.97 to 6.05 mV | tt, cmpos 0 | met |
+| current at 1.65 V common mode | 1.2 mA | 1.125 mA | tt, cmpos 0.5 | met |
+| current at the common-mode ends (stretch) | 1.2 mA | 1.158 and 1.203 mA | tt, cmpos 1 | missed by 3 uA, reported |
+| startup, bad cycles from the third | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | met |
+| loop_margin | 60 deg | 64.2 deg | ss_cold, cmpos 0 | met |
+| model_delay | 10% | none | | model not built, pending |
+| jitter, estimate from .noise (stretch) | 1 ps | 1.32 to 2.70 ps | tt, cmpos 0 | missed, reported |
+| toggle_250, bad cycles (stretch) | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | met |
+| toggle_unterminated (project) | 0 | 0 | every corner, TERM_EN low, 200 mVppd at the pins | met |
+| toggle_ac_coupled (project) | 0 | 0 | every corner, TERM_EN low, ACC_EN high | met |
+| toggle_handover (project) | 0 | 0 | every corner, cmpos 0.25 and 0.7 | met |
+| duty_handover (project) | 47 to 53% | 49.959 to 50.058% | ss_cold, cmpos 0.25 | met |
+| delay_handover (project) | 1.5 ns | 0.868 to 1.339 ns | ss_hot, cmpos 0.7 | met |
+| loop_margin_handover (project) | 60 deg | 64.0 deg | ss_cold, cmpos 0.25 | met |
+
+Mismatch, toggling and block budgets on the schematic leaves, from `signoff run signoff/drico_schematic.toml`. The block rows run at the five corners and at the crossings fs_cold_io_high and ff_wcs_cold.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| duty_mismatch_schematic, 30 samples at each cmpos | 47 to 53% | 49.299 to 51.675% | tt, cmpos 1 | met |
+| offset_schematic, sigma of 30 samples | 8 mV | 3.27 to 6.06 mV | tt, cmpos 0 | met |
+| merge_skew, A/B crossing split, sigma of 30 samples (stretch) | 60 ps | 26.5 to 39.8 ps | tt, cmpos 1 | met |
+| combiner_edges, Y crossings in two cycles (project) | exactly 4 | 4 | every corner | met |
+| combiner_toggle, Y swing (project) | 90% of VDDIO | 83.2 to 100.3% | ff_hot, cmpos 0 | missed at ff_hot, pending |
+| stage swing past the combiner trip (stretch) | 300 mV | 364 mV | ff_hot, cmpos 0 | met |
+| stage delay (stretch) | 0.5 ns | 0.311 to 0.493 ns | ss_hot, cmpos 0 | met |
+| stage own split (stretch) | 100 ps | 8.9 to 27.0 ps | ff_wcs_cold, cmpos 0.5 | met |
+| combiner delay (stretch) | 0.25 ns | 0.168 to 0.354 ns | ss_hot, cmpos 1 | missed at ss_hot and ff_hot |
+| combiner split (stretch) | 60 ps | 0.3 to 1.6 ps | tt, cmpos 0 | met |
+| combiner hysteresis at the pins (stretch) | 10 mV | 0.18 to 0.70 mV | ss_cold, cmpos 0 | met |
+| lsdrv delay (stretch) | 0.3 ns | 0.147 to 0.354 ns | ss_hot | missed at ss_cold and ss_hot |
+| lsdrv split, complementary / 300 ps overlap / 300 ps underlap (stretch) | 40 ps | 7.8 / 12.1 / 10.7 ps at worst | | met |
+| CLK_OUT 20-80% edge (stretch) | 150 ps | 47 to 99 ps | ss_hot | met |
+| termination over the common-mode range (stretch) | 80 to 120 ohm | 86.3 to 113.3 ohm | ff_hot and ss_hot | met |
+| AC-coupling bias against VDDIO/2 (stretch) | ±5% | -0.04 to +0.32% | ff_hot | met |
+| AC-coupling divider current (stretch) | 40 uA | 10.7 to 35.5 uA | ff_hot | met |
+| strong_latch fault (latch devices 6 um at minimum length) | caught | caught by combiner_edges | | met |
+
+The drawn core alone, from `signoff run signoff/drico_core.toml`: DRC and LVS clean, core_delay 0.547 / 0.791 / 0.558 ns extracted at tt / ss_hot / ff_hot against 1.5 ns, and the missing-contact fault caught by LVS.
+
+The duty cycle stays within 0.1% of 50% at every corner and common mode, because each CLK_OUT edge is made by one stage's pull-up and the other stage's pull-down. The stage's differential gain stage and clamped output slew far less than the first cut's single summing node, so mismatch now moves the duty cycle by at most 1.7%. The whole receiver takes 1.26 ns on the schematic at ss_hot against the 1.1 ns that the plan aimed at, and the drawn core adds about 0.09 ns, which leaves the delay 0.15 ns inside its limit.
 
 ## Running it
 
@@ -66,7 +117,7 @@ layout/drico_core.tcl draws drico_core in Magic with the kit's device generators
 
 | Drawn core | Figure | Run |
 |---|---|---|
-| Cell size | 313.42 × 48.86 µm (15,314 µm²) | `signoff run signoff/drico_core.toml` at 1a411db |
+| Cell size | 313.42 × 48.86 µm (15,314 µm²) | `signoff run signoff/drico_core.toml` at 3dc3b09 |
 | Devices drawn | 458: 402 MOS fingers, 44 shorted dummies, 12 rppd | counted in the GDS and the extracted netlist of that run |
 | DRC, kit deck | 0 errors (front end, back end, maximal) | the same run |
 | LVS | 118 devices and 14 ports match | the same run |
@@ -95,6 +146,22 @@ The clk bench takes two more parameters for the project's own rows: termination 
 
 ## Status
 
-STATUS_TEXT
+The figures above took 121 CPU-minutes in the three sign-off runs at 3dc3b09 (7,239 s of user time from `/usr/bin/time`: 4,034 s for drico.toml, 3,086 s for drico_schematic.toml, 119 s for drico_core.toml), run side by side on 8 cores in 17 minutes. CI_TIMING
+
+These parts are not built yet and are listed in signoff/pending:
+
+- the real-number SystemVerilog model, its fitting bench and the model_delay row;
+- the planted stage slip that must move the model's delay.
+
+These figures are not met and are listed in signoff/pending with their reasons:
+
+- combiner_toggle: at ff_hot, where the clamp is strongest, Y swings over 83% of VDDIO against 90%. Y still comes within about 0.3 V of each rail there, which keeps the level shifter's pull-downs off, and the combiner_edges row shows that it toggles.
+- the stretch budgets of the combiner (0.354 ns against 0.25 ns) and the level shifter (0.354 ns against 0.3 ns) at ss_hot, the current at tt, cmpos 1 (1.203 mA against 1.2 mA), the jitter estimate (2.7 ps against 1 ps) and the plan's 1.1 ns target for the whole receiver on the schematic (1.26 ns).
+
+The stage's currents, apart from its clamp, come from its Vgs/R references, but the PMOS reference itself falls by 20% at ss_hot, so the 10% that the plan asks for is not held (doc/notes/stage-gain-limited-swing.md). The clamp's own current falls to 0.3 of its tt value there, which makes ss_hot the slowest corner.
+
+`make sweep-cmpos` and the stage and combiner crossings were last run on 28423ab, whose circuit is that of 3dc3b09, with the clk bench still at a 10 ps step (doc/sweeps/README.md, and the design notes of each block). No bad cycle occurred anywhere in the sweep. At the crossings the combiner delay misses its stretch budget at ff_hot_low, ss_bcs_hot and ff_wcs_hot, Y swings over 84 to 86% at ff_wcs_hot, and the level shifter's delay misses at ss_bcs_cold and ss_bcs_hot. Two crossings where the stage clamp rang before it was damped (doc/notes/stage-ringing.md) are kept as corners of signoff/drico_schematic.toml.
+
+ngspice found some operating points only through its transient fallback, and signoff notes it; the clock bench does not judge its first four cycles. The extracted core's operating point at ss_cold did not converge at all until every node got 1 Tohm to ground (`rshunt=1e12` in [spice] of each configuration).
 
 The review of the plan and its coverage is doc/design_review.rst. Every design failure met on the way has a short note in doc/notes/ with its cause and fix.
