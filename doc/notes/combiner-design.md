@@ -53,7 +53,7 @@ Not run yet: mismatch samples, and the corner figures above with the combiner dr
 bench/combiner.sp now drives A and B from two drico_stage, stage A on (INP, INN) and stage B on (INN, INP). We ran it once at the crossings of bench/crossings.toml, at commit 6ebc00c with the 1/3 µm squaring inverters and the stage with MIB at 16 units and the damped clamp, with
 
 ```
-signoff sim bench/crossings.toml stage combiner -j 2 --out /work/runs/rec2/crossings
+signoff sim bench/crossings.toml stage combiner -j 2
 ```
 
 on the schematic, at cmpos 0, 0.5 and 1. y_swing_pct is the Y swing over the judged cycles against VDDIO, and y_crossings counts the Y crossings of VDDIO/2 in the two judged cycles.

@@ -110,7 +110,7 @@ All three rows are met. The offset sigma is above the 5 mV target at both common
 We ran the stage bench once at the crossings of bench/crossings.toml, at commit 6ebc00c (MIB at 16 units, MX at 0.9 um, the clamp with RD and 1.25 times its former width, 1/3 um squaring inverters in the combiner), with
 
 ```
-signoff sim bench/crossings.toml stage combiner -j 2 --out /work/runs/rec2/crossings
+signoff sim bench/crossings.toml stage combiner -j 2
 ```
 
 on the schematic. Note that bench/crossings.toml keeps its own [spice] options (method=gear reltol=1e-4), without the rshunt of the sign-off configurations. The threshold is trip_v, the squaring trip of a combiner copy, and the S crossing is the time from the pin crossing to the S and SB crossing.

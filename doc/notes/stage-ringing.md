@@ -4,7 +4,7 @@ The stage output OUT is held near the combiner trip by a diode-connected inverte
 
 ## Symptom
 
-We reran the crossings on main at 1a11036 (MIB 16 units, MX 0.9 um, squaring inverters 1/3 um) with `signoff sim bench/crossings.toml stage combiner --corner fs_cold_io_high,ff_wcs_cold --at cmpos=0,0.5,1 -j 2 --out /work/runs/ring/x0`.
+We reran the crossings on main at 1a11036 (MIB 16 units, MX 0.9 um, squaring inverters 1/3 um) with `signoff sim bench/crossings.toml stage combiner --corner fs_cold_io_high,ff_wcs_cold --at cmpos=0,0.5,1 -j 2`.
 
 | Crossing | cmpos | stage delay_ns | stage split_ps | combiner delay_ns | y_crossings |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Most of tau comes from RG's own distributed capacitance rather than from the cla
 
 ## Variants
 
-The figures below come from plain ngspice runs of the stage bench decks written by `signoff sim` (x0, and /work/runs/ring/c0 for ss_hot and ff_hot), with the stage edited in the deck's cells.spice. The ring margin is the closest approach of A to the trip from 0.7 ns after a pin crossing to the next one, on the side A should stay. A negative margin is an extra crossing. Swing is the peak past the trip, as in the stage_swing rows.
+The figures below come from plain ngspice runs of the stage bench decks written by `signoff sim` (x0, and c0 for ss_hot and ff_hot), with the stage edited in the deck's cells.spice. The ring margin is the closest approach of A to the trip from 0.7 ns after a pin crossing to the next one, on the side A should stay. A negative margin is an extra crossing. Swing is the peak past the trip, as in the stage_swing rows.
 
 | Variant, hand | ff_wcs_cold margin, cmpos 0 / 0.5 / 1 (mV) | fs_cold_io_high margin, cmpos 0 / 0.5 (mV) | ss_hot cmpos 0 delay (ns) | ss_hot cmpos 0 swing (mV) | ff_hot cmpos 0 swing (mV) |
 |---|---|---|---|---|---|
@@ -68,7 +68,7 @@ The capacitor across RG damps about as well, but it lowers the ff_hot peak more 
 
 ## Results
 
-Crossings, from `signoff sim bench/crossings.toml stage combiner --corner fs_cold_io_high,ff_wcs_cold --at cmpos=0,0.5,1 -j 2 --out /work/runs/ring/x1`:
+Crossings, from `signoff sim bench/crossings.toml stage combiner --corner fs_cold_io_high,ff_wcs_cold --at cmpos=0,0.5,1 -j 2`:
 
 | Crossing | cmpos | stage delay_ns | tpLH / tpHL (ns) | split_ps | swing past trip (mV) | combiner delay_ns | y_crossings | stage supply_ua |
 |---|---|---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ Crossings, from `signoff sim bench/crossings.toml stage combiner --corner fs_col
 | ff_wcs_cold | 0.5 | 0.345 | 0.345 / 0.318 | 27.0 | +913 / -846 | 0.168 | 4 | 523 |
 | ff_wcs_cold | 1 | 0.341 | 0.341 / 0.322 | 19.3 | +717 / -655 | 0.187 | 4 | 542 |
 
-Corners, from `signoff sim signoff/drico_schematic.toml stage --corner tt,ss_cold,ss_hot,ff_hot,fs_cold --at cmpos=0,0.5,1 -j 2`, before (/work/runs/ring/c0) and after (/work/runs/ring/c1):
+Corners, from `signoff sim signoff/drico_schematic.toml stage --corner tt,ss_cold,ss_hot,ff_hot,fs_cold --at cmpos=0,0.5,1 -j 2`, before (c0) and after (c1):
 
 | Corner | cmpos | delay_ns before / after | split_ps before / after | swing past trip after (mV) | supply_ua before / after |
 |---|---|---|---|---|---|
@@ -101,7 +101,7 @@ Corners, from `signoff sim signoff/drico_schematic.toml stage --corner tt,ss_col
 
 Every point meets the stage budgets. The slowest is still ss_hot, cmpos 0, at 0.493 ns, and the smallest swing is 364 mV at ff_hot, cmpos 0. The other corners lose 8 to 18 ps, because OUT now settles further from the trip there.
 
-Receiver, from `signoff sim signoff/drico_schematic.toml clk --corner C --at cmpos=X --at fclk_mhz=100 --samples 0`, before (on an export of 1a11036, /work/runs/ring/clk_*_base) and after (/work/runs/ring/clk_sshot, /work/runs/ring/clk_tt):
+Receiver, from `signoff sim signoff/drico_schematic.toml clk --corner C --at cmpos=X --at fclk_mhz=100 --samples 0`, before (on an export of 1a11036, clk_*_base) and after (clk_sshot, clk_tt):
 
 | Corner | cmpos | delay_ns before / after | duty_pct before / after | supply_ma before / after | bad_cycles |
 |---|---|---|---|---|---|

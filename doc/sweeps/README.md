@@ -3,7 +3,7 @@
 These files hold the printed output of the fine common-mode sweep on the schematic leaves (signoff/drico_schematic.toml), with no mismatch. The clk bench runs at 100 MHz, terminated and DC-coupled, and the loop bench opens every self-bias loop at the trip point. Both run at every corner over cmpos 0 to 1 in 17 steps. They were made at commit 6ebc00c by
 
 ```
-make sweep-cmpos JOBS=2 SIM_OUT=/work/runs/rec2
+make sweep-cmpos JOBS=2
 ```
 
 on the stage with MIB at 16 units, MX at 0.9 µm and the output clamp damped by RD (1.25 times wider clamp), the combiner with 1/3 µm squaring inverters, and rshunt=1e12 in the [spice] options. JOBS sets the parallel runs of each `signoff sim` call. The sweep takes about 5 minutes a corner with two, 24 minutes in all. It is not run in CI.
