@@ -146,7 +146,7 @@ The clk bench takes two more parameters for the project's own rows: termination 
 
 ## Status
 
-The figures above took 121 CPU-minutes in the three sign-off runs at 3dc3b09 (7,239 s of user time from `/usr/bin/time`: 4,034 s for drico.toml, 3,086 s for drico_schematic.toml, 119 s for drico_core.toml), run side by side on 8 cores in 17 minutes. CI_TIMING
+The figures above took 121 CPU-minutes in the three sign-off runs at 3dc3b09 (7,239 s of user time from `/usr/bin/time`: 4,034 s for drico.toml, 3,086 s for drico_schematic.toml, 119 s for drico_core.toml), run side by side on 8 cores in 17 minutes. The whole CI run of commit 0c673ae, in a fresh clone with an empty HOME (`/usr/bin/time -v bash .ci/run`, 8 cores), took 16 min 22 s of wall time and 122.7 CPU-minutes (7,334 s user and 30 s system), under the 150 CPU-minutes and about 30 minutes allowed, and printed the same figures. On 2 cores it would take about an hour. The clk runs, 240 of them at about 18 s each, take most of it.
 
 These parts are not built yet and are listed in signoff/pending:
 
@@ -162,6 +162,6 @@ The stage's currents, apart from its clamp, come from its Vgs/R references, but 
 
 `make sweep-cmpos` and the stage and combiner crossings were last run on 28423ab, whose circuit is that of 3dc3b09, with the clk bench still at a 10 ps step (doc/sweeps/README.md, and the design notes of each block). No bad cycle occurred anywhere in the sweep. At the crossings the combiner delay misses its stretch budget at ff_hot_low, ss_bcs_hot and ff_wcs_hot, Y swings over 84 to 86% at ff_wcs_hot, and the level shifter's delay misses at ss_bcs_cold and ss_bcs_hot. Two crossings where the stage clamp rang before it was damped (doc/notes/stage-ringing.md) are kept as corners of signoff/drico_schematic.toml.
 
-ngspice found some operating points only through its transient fallback, and signoff notes it; the clock bench does not judge its first four cycles. The extracted core's operating point at ss_cold did not converge at all until every node got 1 Tohm to ground (`rshunt=1e12` in [spice] of each configuration).
+ngspice found some operating points only through its transient fallback, and signoff notes it; the clock bench does not judge its first four cycles. The extracted core's operating point at ss_cold did not converge at all until every node got 1 Tohm to ground (`rshunt=1e12` in [spice] of each configuration, doc/notes/extracted-op-convergence.md).
 
 The review of the plan and its coverage is doc/design_review.rst. Every design failure met on the way has a short note in doc/notes/ with its cause and fix.
