@@ -15,7 +15,7 @@ The plan was read three times against the specification and the locked limits by
    * - DR1 stage swing
      - tt and ff_hot at cmpos 0 and 1. An output on one pair's drain stops near the pair's common source, so no single threshold downstream serves both common-mode ends above about 3 V.
      - serious
-     - Each stage sums both pairs' currents into rail-referenced mirrors on one high-impedance output.
+     - Each stage sums both pairs' currents through rail-referenced mirrors. The first cut did so on one high-impedance output; the stage now sums them into S and SB and drives OUT from a differential gain stage (DR16), clamped near the combiner trip.
      - stage bench (swing_high_mv, swing_low_mv) at every corner and cmpos 0, 0.5 and 1; function_tt at cmpos 0 and 1
    * - DR2 down-shifter split
      - ss_cold and fs_cold. An hv inverter on VDD pulls up with at most 1.08 V of gate drive, which alone costs several percent of duty.
@@ -30,7 +30,7 @@ The plan was read three times against the specification and the locked limits by
    * - DR4 current against slow delay
      - ss_cold at cmpos 0. About 45 uA in one half of the stage slews its output node too slowly for 0.75 ns.
      - serious
-     - Stage budgets are set at a slow corner, a common-mode end and one half conducting.
+     - Stage budgets are set at a slow corner, a common-mode end and one half conducting. The budget is now 0.5 ns (DR19), and the stage meets it with 0.493 ns at ss_hot, cmpos 0 (`signoff run signoff/drico_schematic.toml` at 3dc3b09).
      - stage bench delay_ns at ss_cold and ss_hot, cmpos 0 and 1; current row
    * - DR5 CI time
      - A 2-core machine. Long fine-step ramps exceed the CI limit on their own.
