@@ -12,7 +12,7 @@ JOBS ?= 2
 SIM_OUT ?= build
 SWEEP_CMPOS := 0,0.05,0.1,0.15,0.2,0.25,0.3,0.4,0.5,0.6,0.7,0.75,0.8,0.85,0.9,0.95,1
 
-.PHONY: all netlist test signoff check clk sweep-cmpos crossings layout layout-plot clean
+.PHONY: all netlist test signoff check clk sweep-cmpos crossings layout layout-plot plots clean
 
 all: netlist
 
@@ -65,6 +65,16 @@ build/extracted/drico_core_merged.spice: layout
 # Picture of the drawn core for the docs (not in CI)
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/drico_core.gds doc/drico_core_layout.png
+
+# Datasheet plots from the recorded sweep and one clk run at the slowest point (not in CI)
+WAVE_POINT := build/plots/spec/clk/ss_hot_cmpos_1.0_coupling_0.0_fclk_mhz_100.0_termination_1.0/clk.txt
+
+plots: netlist layout build/extracted/drico_core_merged.spice
+	$(PYTHON) doc/plots/delay_duty_vs_cm.py doc/delay_duty_vs_cm.png
+	$(PYTHON) doc/plots/current_vs_cm.py doc/current_vs_cm.png
+	signoff sim signoff/drico.toml clk --corner ss_hot --at cmpos=1 --at fclk_mhz=100 \
+	  --at termination=1 --at coupling=0 --samples 0 --out build/plots
+	$(PYTHON) doc/plots/clk_out_waveform.py $(WAVE_POINT) doc/clk_out_waveform.png
 
 # LVS schematic of the drawn core: the core and its cells without the plain wire-load capacitors,
 # which the drawn cell does not carry

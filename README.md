@@ -19,6 +19,8 @@ INN --+---| CM divider |   | gain pair, clamp  |     | matched    |     |  lv la
 
 ## Results
 
+The datasheet for integration, with pins, operating conditions, characteristics and plots, is doc/datasheet.md.
+
 Every figure below comes from three runs at commit 3dc3b09, each named in the tables: `signoff run signoff/drico.toml` (the receiver with drico_core drawn and extracted, capacitance only, and drico_term, drico_lsdrv and the clock buffer as schematic), `signoff run signoff/drico_schematic.toml` (the schematic leaves) and `signoff run signoff/drico_core.toml` (the drawn core alone). The clock bench runs at 100 MHz with 100 mVppd at the pins unless noted. Both receiver configurations ended SIGNOFF OPEN, with every failed item on the pending list, and drico_core.toml ended SIGNOFF PASS.
 
 Rows of the specification and the project's own rows on the whole receiver, from `signoff run signoff/drico.toml` (extracted core):
@@ -88,7 +90,7 @@ Run the tests: the netlists and the drawn core from source, the measurement test
 make check
 ```
 
-CI runs `.ci/run`, which installs what the checks use, runs `make check` and prints signoff/pending. Three targets are recorded and not run in CI: `make sweep-cmpos` (clk and loop over 17 common modes at every corner, doc/sweeps/), `make crossings` (block benches at the crossings of the ranges that are not corners, figures in each block's design note) and `make layout-plot` (doc/drico_core_layout.png).
+CI runs `.ci/run`, which installs what the checks use, runs `make check` and prints signoff/pending. Four targets are recorded and not run in CI: `make sweep-cmpos` (clk and loop over 17 common modes at every corner, doc/sweeps/), `make crossings` (block benches at the crossings of the ranges that are not corners, figures in each block's design note), `make layout-plot` (doc/drico_core_layout.png) and `make plots` (the datasheet's plots, which need matplotlib).
 
 | Configuration | Kind | What it judges |
 |---|---|---|
@@ -130,7 +132,7 @@ The specification asks for LU.b (every N+ area within 20 µm of a substrate tie)
 
 ## Benches
 
-Every bench is a plain ngspice deck in bench/ with one thread. bench/measure.py turns the waveforms that the clock, ramp, start-up, loop and noise decks write into the figures of the rows, and tests/test_measure.py checks it on signals with known answers and on broken input. tests/test_merge_fingers.py does the same for layout/merge_fingers.py.
+Every bench is a plain ngspice deck in bench/ with one thread. bench/measure.py turns the waveforms that the clock, ramp, start-up, loop and noise decks write into the figures of the rows, and tests/test_measure.py checks it on signals with known answers and on broken input. tests/test_merge_fingers.py does the same for layout/merge_fingers.py, and tests/test_plots.py for the readers behind the datasheet's plots (doc/plots/).
 
 | Bench | What it does | Figures |
 |---|---|---|

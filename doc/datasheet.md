@@ -1,0 +1,149 @@
+# DRICO datasheet
+
+DRICO receives a low-swing differential reference clock on the 2.5 to 3.6 V I/O supply (VDDIO) and delivers a 1.2 V core clock (CLK_OUT) on IHP SG13G2. Two identical complementary self-biased stages, the second with its inputs swapped, make every CLK_OUT edge together, one with its pull-up and the other with its pull-down. A weak cross-coupled inverter pair merges the two stage outputs, and a level shifter with hv NMOS pull-downs carries both polarities to VDD and moves CLK_OUT only when both have switched. The duty cycle therefore stays within 0.1% of 50% over process, supply, temperature and common mode, and within 1.7% under mismatch. The input side is built from sg13_hv devices and the core side from sg13_lv devices. There is no trim and no control logic.
+
+```
+            VDDIO domain (sg13_hv)                                        VDD domain
+          +------------+   +-------------------+  A  +------------+  Y  +--------------+
+INP --+---| drico_term |   | stage A (INP,INN) |-----| weak latch |-----|  hv NMOS     |
+      |   | 100R term  |   | pairs -> S, SB    |     | on A and B,|     |  pull-downs, |-- CLK_OUT --> sg13g2_buf_16
+INN --+---| CM divider |   | gain pair, clamp  |     | matched    |     |  lv latch,   |
+      |   +------------+   +-------------------+  B  | squaring   | YB  |  C-element,  |
+      +--------------------| stage B (INN,INP) |-----| inverters  |-----|  driver      |
+          TERM_EN ACC_EN   +-------------------+     +------------+     +--------------+
+                                                      drico_combiner      drico_lsdrv
+                           '----------------- drico_core ----------------'
+```
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| INP, INN | in | VDDIO | Differential clock input. CLK_OUT is high while INP is above INN |
+| TERM_EN | in, static strap | VDDIO | High connects the on-chip 100 Ω differential termination (rppd with an hv transmission gate) |
+| ACC_EN | in, static strap | VDDIO | High biases both pins to VDDIO/2 from an rhigh divider through 20 kΩ per pin, for AC coupling |
+| CLK_OUT | out | VDD | Core clock, sized to drive one sg13g2_buf_16 |
+| VDDIO | supply | | I/O supply, 2.5 to 3.6 V |
+| VDD | supply | | Core supply, 1.08 to 1.32 V |
+| VSS | ground | | Common ground of both domains |
+
+The straps are tied to VDDIO or VSS and must not toggle in operation. With both straps low the pins are high-impedance, and their capacitance and leakage in that state are given in doc/notes/term-design.md.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDIO | 2.5 | 3.3 | 3.6 | V |
+| VDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | −40 | 27 | 105 | °C |
+| Input common mode | 0.3 | | VDDIO − 0.3 | V |
+| Clock frequency | | 100 | | MHz |
+| Input amplitude at the source, behind 50 Ω per side | | 200 | | mVppd |
+| Input amplitude at the pins, terminated | | 100 | | mVppd |
+| Input edges, 20 to 80% | | 200 | | ps |
+| Load on CLK_OUT | | one sg13g2_buf_16 driving 200 fF | | |
+
+The rows are judged at five corners. The common mode is set by cmpos, with vcm = 0.3 V + cmpos × (VDDIO − 0.6 V), so cmpos 0 is 0.3 V and cmpos 1 is 0.3 V below VDDIO.
+
+| Corner | Process | VDDIO (V) | VDD (V) | Temperature (°C) | R and C |
+|---|---|---|---|---|---|
+| tt | tt | 3.3 | 1.2 | 27 | typical |
+| ss_cold | ss | 2.5 | 1.08 | −40 | wcs |
+| ss_hot | ss | 2.5 | 1.08 | 105 | wcs |
+| ff_hot | ff | 3.6 | 1.32 | 105 | bcs |
+| fs_cold | fs | 2.5 | 1.08 | −40 | typical |
+
+## Electrical characteristics
+
+Every figure below comes from the whole CI run of commit 9547d82 in a clean clone by `.ci/run`, which runs `signoff run signoff/drico.toml`, `signoff run signoff/drico_schematic.toml` and `signoff run signoff/drico_core.toml`. The Run column names the configuration. In signoff/drico.toml the core (both stages and the combiner) is drawn and extracted with capacitance only, while drico_term, drico_lsdrv and the clock buffer are schematic. Those rows are marked "extracted core", although signoff prints "met on the schematic" for them. The clock bench runs at 100 MHz with 100 mVppd at the terminated pins unless noted, and judges 12 cycles after 4 settling cycles. Delay is taken from the pin differential crossing to CLK_OUT at VDD/2, worse edge, and the duty cycle is that of the cycle farthest from 50%.
+
+| Parameter | Limit | Figure | Worst at | Netlist | Run |
+|---|---|---|---|---|---|
+| Bad cycles at tt (function_tt) | 0 | 0 | tt, cmpos 0, 0.5 and 1 | extracted core | drico |
+| Bad cycles at every corner (toggle) | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | extracted core | drico |
+| Duty cycle (duty) | 47 to 53% | 49.956 to 50.089% | ff_hot, cmpos 0 | extracted core | drico |
+| Delay (delay) | at most 1.5 ns | 0.856 to 1.346 ns | ss_hot, cmpos 1 | extracted core | drico |
+| Supply current, VDDIO and VDD, 1.65 V common mode (current) | at most 1.2 mA | 1.125 mA | tt, cmpos 0.5 | extracted core | drico |
+| Supply current at the common-mode ends (current_range, stretch) | at most 1.2 mA | 1.158 and 1.203 mA | tt, cmpos 1 | extracted core | drico |
+| Bad cycles after a supply ramp, from the third (startup) | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | extracted core | drico |
+| Self-bias loop phase margin (loop_margin) | at least 60° | 64.2 to 71.9° | ss_cold, cmpos 0 | extracted core | drico |
+| Bad cycles at 250 MHz (toggle_250, stretch) | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | extracted core | drico |
+| Additive jitter, estimate from .noise (jitter, stretch) | at most 1 ps rms | 1.32 to 2.70 ps | tt, cmpos 0 | extracted core | drico |
+| Bad cycles at the pair handover (toggle_handover) | 0 | 0 | every corner, cmpos 0.25 and 0.7 | extracted core | drico |
+| Duty cycle at the handover (duty_handover) | 47 to 53% | 49.959 to 50.058% | ss_cold, cmpos 0.25 | extracted core | drico |
+| Delay at the handover (delay_handover) | at most 1.5 ns | 0.868 to 1.339 ns | ss_hot, cmpos 0.7 | extracted core | drico |
+| Loop phase margin at the handover (loop_margin_handover) | at least 60° | 64.0 to 72.0° | ss_cold, cmpos 0.25 | extracted core | drico |
+| Model delay against the transistors (model_delay) | at most 10% | see Model | | model | drico |
+| CLK_OUT 20 to 80% edge (clock_edge, stretch) | at most 150 ps | 47 to 99 ps | ss_hot | schematic | drico_schematic |
+| Core delay, pin crossing to Y/YB crossing (core_delay) | at most 1.5 ns | 0.547 / 0.791 / 0.558 ns at tt / ss_hot / ff_hot | ss_hot | extracted core | drico_core |
+
+The handover rows sit where the NMOS input pair turns on (cmpos 0.25) and the PMOS pair turns off (cmpos 0.7), the worst points of the fine sweep below. The slowest corner is ss_hot, where the stage clamp current falls to about 0.3 of its typical value. The drawn core adds about 0.09 ns there against the schematic.
+
+![Delay and duty cycle against input common mode](delay_duty_vs_cm.png)
+
+*Delay (worse edge) and duty cycle against input common mode at the five corners, on the schematic leaves with no mismatch. From the recorded `make sweep-cmpos JOBS=2` run at commit 6ebc00c, whose circuit is that of 9547d82, with the clock bench at a 10 ps step (doc/sweeps). Drawn by `make plots` (doc/plots/delay_duty_vs_cm.py).*
+
+![CLK_OUT, pins and stage outputs at ss_hot](clk_out_waveform.png)
+
+*Pins, stage outputs A and B, and CLK_OUT over the last 2.5 cycles at ss_hot, cmpos 1 (2.2 V common mode), on the receiver with the extracted core. From `signoff sim signoff/drico.toml clk --corner ss_hot --at cmpos=1 --at fclk_mhz=100 --at termination=1 --at coupling=0 --samples 0` at 9547d82, run by `make plots` into build/plots. The run reads 1.346 ns delay, 50.038% duty and a 100 ps CLK_OUT edge, as in the CI run. A and B overshoot after each edge until the stage clamp, whose gate lags, takes hold.*
+
+## Input modes
+
+| Mode | TERM_EN | ACC_EN | Use | Rows that show it |
+|---|---|---|---|---|
+| Terminated, DC-coupled | high | low | Source common mode 0.3 V to VDDIO − 0.3 V | every row of the table above |
+| Unterminated, DC-coupled | low | low | Termination off chip, or none. The pins are high-impedance, and the bench drives them with the full 200 mVppd | toggle_unterminated: 0 bad cycles at every corner, cmpos 0, 0.5 and 1 (drico, extracted core) |
+| AC-coupled | low | high | 10 nF per pin, 100 Ω across the pins off chip. The pins are biased to VDDIO/2 | toggle_ac_coupled: 0 bad cycles at every corner, cmpos 0.5 (drico, extracted core) |
+
+In the unterminated and AC-coupled modes only toggling is judged, so delay and duty cycle are not characterized there. No row covers both straps high. The termination and the bias divider have their own rows on the schematic (drico_schematic), at the five corners and at two crossings (fs_cold_io_high, ff_wcs_cold):
+
+| Parameter | Limit | Figure | Worst at |
+|---|---|---|---|
+| Differential termination over the common-mode range (stretch) | 80 to 120 Ω | 86.3 to 113.3 Ω | ff_hot (low), ss_hot (high) |
+| AC-coupling bias against VDDIO/2, worse pin (stretch) | ±5% | −0.04 to +0.32% | ff_hot |
+| AC-coupling divider current (stretch) | at most 40 µA | 10.7 to 35.5 µA | ff_hot |
+
+With 10 nF per pin the bias settles within about 8 ms of ACC_EN or power-up (doc/notes/term-design.md). The AC-coupled bench starts from its operating point, with the pins already at the bias, so it does not show that settling.
+
+## Supply current
+
+The current limit of 1.2 mA applies at tt with 1.65 V common mode, where the receiver on the extracted core draws 1.125 mA. At tt the current rises toward the top of the common-mode range and reaches 1.203 mA at cmpos 1 (current_range, a stretch row, missed by 3 µA). The VDD part is 20 to 70 µA, and the rest is drawn from VDDIO. At ff_hot (3.6 V, 1.32 V) the sweep reads 1.30 to 1.40 mA, and at the 2.5 V corners 0.71 to 0.90 mA. The clock buffer on CLK_OUT has its own supply in the bench and is not counted.
+
+![Supply current against input common mode](current_vs_cm.png)
+
+*Current into VDDIO and VDD together (solid) and into VDDIO alone (dashed), left, and into VDD, right, against input common mode at the five corners, schematic leaves, no mismatch. From the same `make sweep-cmpos JOBS=2` run at 6ebc00c (doc/sweeps), drawn by `make plots` (doc/plots/current_vs_cm.py).*
+
+## Offset and duty cycle under mismatch
+
+Mismatch runs take 30 samples with fixed seeds at tt, at cmpos 0, 0.5 and 1. The offset is untrimmed and is taken at CLK_OUT from a slow ±50 mV ramp at the pins, as the mean of the two trip points. The duty cycle is the worst cycle of every sample.
+
+| Parameter | Limit | cmpos 0 | cmpos 0.5 | cmpos 1 | Netlist | Run |
+|---|---|---|---|---|---|---|
+| Offset sigma (offset) | at most 8 mV | 6.05 mV | 2.97 mV | 5.67 mV | extracted core | drico |
+| Offset sigma (offset_schematic) | at most 8 mV | 6.06 mV | 3.27 mV | 5.96 mV | schematic | drico_schematic |
+| Duty cycle, every sample (duty_mismatch) | 47 to 53% | 48.84 to 51.36% | 49.36 to 50.97% | 49.07 to 51.54% | extracted core | drico |
+| Duty cycle, every sample (duty_mismatch_schematic) | 47 to 53% | 49.47 to 51.55% | 49.52 to 51.00% | 49.30 to 51.68% | schematic | drico_schematic |
+| A/B crossing split, sigma (merge_skew, stretch) | at most 60 ps | 38.3 ps | 26.5 ps | 39.8 ps | schematic | drico_schematic |
+
+The offset is largest at the ends of the common-mode range, where one input pair works alone.
+
+## Additive jitter
+
+The jitter figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench holds the pins at the common mode, takes the noise of A − B from 100 kHz to 20 GHz, refers it to the pins by the low-frequency gain and divides it by the 0.3 mV/ps slope of the input at its crossing (100 mVppd with 200 ps 20 to 80% edges). At tt on the extracted core this gives 2.70 ps at cmpos 0, 1.32 ps at cmpos 0.5 and 2.38 ps at cmpos 1, against the 1 ps stretch target (jitter, `signoff run signoff/drico.toml`). The clamp on each stage output lowers the low-frequency gain that the estimate divides by, and we have not separated how much of the figure comes from the method and how much from the circuit.
+
+## Model
+
+The real-number model and its agreement with the transistors are described below. The model is written in SystemVerilog and maps input amplitude, common mode, supply and temperature to CLK_OUT edges, with its parameters fitted from block runs at each corner. Its delay is compared with that of the whole receiver on the extracted core at every corner, against the 10% limit of the model_delay row.
+
+## Exceptions and open rows
+
+The receiver's configurations end SIGNOFF OPEN, with every failed item on the pending list (signoff/pending), and drico_core ends SIGNOFF PASS. Apart from the model, these figures are not met:
+
+- Y swing of the combiner (combiner_toggle, schematic): 83.2% of VDDIO at ff_hot, cmpos 0, against 90%. The clamp is strongest at ff_hot and leaves the squaring inverters ratioed. Y still comes within about 0.3 V of each rail, which keeps the level shifter's pull-downs off, and combiner_edges shows exactly four Y crossings in two cycles at every corner. A second inverter would make Y full swing at a cost of 0.24 ns (doc/notes/combiner-squaring.md).
+- Combiner delay, a stretch budget: 0.354 ns at ss_hot, cmpos 1, against 0.25 ns, and 0.26 ns at ff_hot.
+- Level shifter delay, a stretch budget: 0.354 ns at ss_hot and 0.319 ns at ss_cold against 0.3 ns.
+- Current at the common-mode ends, a stretch row: 1.203 mA at tt, cmpos 1, against 1.2 mA.
+- Jitter estimate, a stretch row: 2.70 ps against 1 ps.
+- The whole receiver takes 1.26 ns on the schematic at ss_hot against a 1.1 ns design target, and 1.346 ns extracted against the 1.5 ns limit.
+
+The specification asks for LU.b and the wide-line spacing rules to be measured by a script of the project's own. The kit's DRC deck, which signoff runs on drico_core, checks both with no violation, and the project has no script of its own for them. The operating point of the extracted core at ss_cold converges only with 1 TΩ from every node to ground (rshunt=1e12 in each configuration), and ngspice found some operating points of the loop bench only through its transient fallback, which signoff notes.
