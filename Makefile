@@ -12,7 +12,7 @@ JOBS ?= 2
 SIM_OUT ?= build
 SWEEP_CMPOS := 0,0.05,0.1,0.15,0.2,0.25,0.3,0.4,0.5,0.6,0.7,0.75,0.8,0.85,0.9,0.95,1
 
-.PHONY: all netlist test signoff check clk sweep-cmpos crossings layout layout-plot plots clean
+.PHONY: all netlist test signoff check clk sweep-cmpos crossings layout layout-plot plots model-params model-sweep clean
 
 all: netlist
 
@@ -86,6 +86,21 @@ build/netlist/drico_core_lvs.spice: spice/drico_core.spice build/netlist/drico_s
 
 clean:
 	rm -rf build
+
+# Model parameters of each corner, fitted on the extracted core as in CI (committed, not in CI)
+model-params: netlist layout build/extracted/drico_core_merged.spice
+	@mkdir -p model/params
+	for corner in $(CORNERS); do \
+	  signoff sim signoff/drico.toml model --corner $$corner --at cmpos=0.5 --out $(SIM_OUT)/model-params || exit 1; \
+	  cp $(SIM_OUT)/model-params/spec/model/$${corner}_cmpos_0.5/drico_model.params model/params/$$corner.txt; \
+	done
+
+# The model over amplitude, common mode, supplies and temperature with the typical parameters
+# (recorded, not in CI)
+model-sweep:
+	@mkdir -p doc/model
+	$(PYTHON) model/sweep.py model/params/tt.txt doc/model/sweep_tt.txt
+	$(PYTHON) doc/plots/model_sweep.py doc/model/sweep_tt.txt doc/model_sweep.png
 
 # Block benches once at the crossings of the ranges that are not corners (recorded, not in CI)
 crossings: netlist

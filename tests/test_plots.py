@@ -64,3 +64,30 @@ def test_wave_columns():
 def test_wave_refuses_bad_input(name):
     with pytest.raises(runs.RunError):
         runs.read_wave(os.path.join(CASES, name))
+
+
+# MODEL SWEEP
+
+def test_model_sweep_rows(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("# header\n" + " ".join(runs.MODEL_COLUMNS) + "\n"
+                    "3.30 1.20 27 100 0.50 1.650 0.8714 0.8702 49.988 ok\n"
+                    "3.30 1.20 27 40 0.50 1.650 - - - held\n")
+    rows = runs.read_model_sweep(str(path))
+    assert rows[0]["rise_ns"] == pytest.approx(0.8714) and rows[0]["fall_ns"] == pytest.approx(0.8702)
+    assert rows[1]["status"] == "held" and rows[1]["rise_ns"] is None
+
+
+@pytest.mark.parametrize("body", ["3.30 1.20 27 100 0.50 1.650 0.87 0.87 49.9 fine\n",
+                                  "3.30 1.20 27 100 0.50 1.650 - 0.87 49.9 ok\n",
+                                  "3.30 1.20 27 100 0.50\n", ""])
+def test_model_sweep_refuses_bad_rows(tmp_path, body):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" ".join(runs.MODEL_COLUMNS) + "\n" + body)
+    with pytest.raises(runs.RunError):
+        runs.read_model_sweep(str(path))
+
+
+def test_model_sweep_refuses_missing_file():
+    with pytest.raises(runs.RunError):
+        runs.read_model_sweep(os.path.join(CASES, "no_such_file.txt"))

@@ -85,3 +85,33 @@ def load_sweeps(folder, limits_path):
         points = read_sweep(os.path.join(folder, f"clk_{corner}.txt"))
         sweeps[corner] = ([common_mode(point["cmpos"], vddio) for point in points], points)
     return sweeps
+
+
+# MODEL SWEEP
+
+MODEL_COLUMNS = ("vddio_v", "vdd_v", "temp_c", "amplitude_mv", "cmpos", "vcm_v", "rise_ns", "fall_ns",
+                 "duty_pct", "status")
+
+
+def read_model_sweep(path):
+    """Rows of a table written by model/sweep.py; figures are None where the model made no clean cycle."""
+    if not os.path.isfile(path):
+        raise RunError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
+    if not lines or tuple(lines[0]) != MODEL_COLUMNS:
+        raise RunError(f"{path}: not a model sweep table")
+    rows = []
+    for fields in lines[1:]:
+        if len(fields) != len(MODEL_COLUMNS) or fields[-1] not in ("ok", "held", "unknown"):
+            raise RunError(f"{path}: garbled row: {' '.join(fields)}")
+        row = {"status": fields[-1]}
+        try:
+            for name, field in zip(MODEL_COLUMNS[:-1], fields):
+                row[name] = None if field == "-" and row["status"] != "ok" else float(field)
+        except ValueError:
+            raise RunError(f"{path}: garbled row: {' '.join(fields)}")
+        rows.append(row)
+    if not rows:
+        raise RunError(f"{path}: no rows")
+    return rows
