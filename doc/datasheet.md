@@ -55,7 +55,7 @@ The rows are judged at five corners. The common mode is set by cmpos, with vcm =
 
 ## Electrical characteristics
 
-Every figure below comes from the whole CI run of commit 9547d82 in a clean clone by `.ci/run`, which runs `signoff run signoff/drico.toml`, `signoff run signoff/drico_schematic.toml` and `signoff run signoff/drico_core.toml`. The Run column names the configuration. In signoff/drico.toml the core (both stages and the combiner) is drawn and extracted with capacitance only, while drico_term, drico_lsdrv and the clock buffer are schematic. Those rows are marked "extracted core", although signoff prints "met on the schematic" for them. The clock bench runs at 100 MHz with 100 mVppd at the terminated pins unless noted, and judges 12 cycles after 4 settling cycles. Delay is taken from the pin differential crossing to CLK_OUT at VDD/2, worse edge, and the duty cycle is that of the cycle farthest from 50%.
+Every figure below except the model's comes from the whole CI run of commit 9547d82 in a clean clone by `.ci/run`, which runs `signoff run signoff/drico.toml`, `signoff run signoff/drico_schematic.toml` and `signoff run signoff/drico_core.toml`. The Run column names the configuration. In signoff/drico.toml the core (both stages and the combiner) is drawn and extracted with capacitance only, while drico_term, drico_lsdrv and the clock buffer are schematic. Those rows are marked "extracted core", although signoff prints "met on the schematic" for them. The clock bench runs at 100 MHz with 100 mVppd at the terminated pins unless noted, and judges 12 cycles after 4 settling cycles. Delay is taken from the pin differential crossing to CLK_OUT at VDD/2, worse edge, and the duty cycle is that of the cycle farthest from 50%.
 
 | Parameter | Limit | Figure | Worst at | Netlist | Run |
 |---|---|---|---|---|---|
@@ -73,7 +73,7 @@ Every figure below comes from the whole CI run of commit 9547d82 in a clean clon
 | Duty cycle at the handover (duty_handover) | 47 to 53% | 49.959 to 50.058% | ss_cold, cmpos 0.25 | extracted core | drico |
 | Delay at the handover (delay_handover) | at most 1.5 ns | 0.868 to 1.339 ns | ss_hot, cmpos 0.7 | extracted core | drico |
 | Loop phase margin at the handover (loop_margin_handover) | at least 60° | 64.0 to 72.0° | ss_cold, cmpos 0.25 | extracted core | drico |
-| Model delay against the transistors (model_delay) | at most 10% | see Model | | model | drico |
+| Model delay against the transistors (model_delay) | at most 10% | 0.01 to 4.41% | ss_hot, cmpos 0.5 | model against extracted core | model bench, see Model |
 | CLK_OUT 20 to 80% edge (clock_edge, stretch) | at most 150 ps | 47 to 99 ps | ss_hot | schematic | drico_schematic |
 | Core delay, pin crossing to Y/YB crossing (core_delay) | at most 1.5 ns | 0.547 / 0.791 / 0.558 ns at tt / ss_hot / ff_hot | ss_hot | extracted core | drico_core |
 
@@ -133,7 +133,35 @@ The jitter figure is an estimate from .noise, because ngspice has no periodic no
 
 ## Model
 
-The real-number model and its agreement with the transistors are described below. The model is written in SystemVerilog and maps input amplitude, common mode, supply and temperature to CLK_OUT edges, with its parameters fitted from block runs at each corner. Its delay is compared with that of the whole receiver on the extracted core at every corner, against the 10% limit of the model_delay row.
+model/drico.sv holds module `drico`, a real-number model of the receiver for chip-level simulation in SystemVerilog. It takes the pins and supplies as reals and the straps as logic, and drives CLK_OUT with one edge for each input crossing:
+
+| Port | Type | Function |
+|---|---|---|
+| INP, INN | input real | Pin voltages (V) |
+| VDDIO, VDD | input real | Supplies (V) |
+| TEMP | input real | Junction temperature (°C) |
+| TERM_EN, ACC_EN | input logic | Straps. Either unknown drives CLK_OUT unknown |
+| CLK_OUT | output logic | High while INP is above INN, after the modelled delay |
+
+The parameters of one corner are read from a file at time zero, given by the PARAMS parameter or by `+drico_params=FILE`. model/params holds the files of the five corners, fitted on the extracted core by `make model-params`. A missing, short or garbled file stops the simulation.
+
+The delay of each edge is the mean of one stage's rising and falling delays, plus the combiner's and the level shifter's delays for that edge, plus the time that the input takes past its crossing to reach the overdrive that the stage needs. That overdrive depends on which input pairs conduct at the common mode. VDDIO, VDD and temperature enter as first-order terms about the fit point. Below 50 mVppd at the pins CLK_OUT holds, and with VDDIO below 2.5 V or VDD below 1.08 V it is unknown. The model reads the pins as piecewise linear between updates, so they must be updated every 10 ps or finer through each edge. It has no input loading, mismatch, offset or noise. The equations and the fit are in doc/notes/model-fit.md.
+
+The model_delay row compares the model with the whole receiver on the extracted core. At each corner the command bench fits the parameters from runs of drico_core into drico_lsdrv at 60 and 200 mVppd and cmpos 0.15 to 0.85, then plays the receiver's pin waveform at 100 mVppd and cmpos 0, 0.5 and 1 into the model in Icarus. From `signoff sim signoff/drico.toml model --corner CORNER --at cmpos=0,0.5,1` at every corner:
+
+| Corner | Model against transistors, worse edge (model_delay) | Worst at |
+|---|---|---|
+| tt | 0.04 to 1.92% | cmpos 0.5 |
+| ss_cold | 1.05 to 2.35% | cmpos 0.5 |
+| ss_hot | 0.01 to 4.41% | cmpos 0.5 |
+| ff_hot | 1.10 to 3.36% | cmpos 0 |
+| fs_cold | 0.15 to 2.30% | cmpos 0.5 |
+
+The limit is 10%, and the worst figure, 4.41% at ss_hot and cmpos 0.5, is within the 5% goal as well.
+
+![Model delay against common mode, amplitude, supplies and temperature](model_sweep.png)
+
+*Delay of the model with the typical parameters over common mode and amplitude (left) and over temperature and supplies (right). From `make model-sweep` (model/sweep.py, doc/plots/model_sweep.py), whose whole grid of 540 points is in doc/model/sweep_tt.txt. At 40 mVppd, below the least input, the model holds CLK_OUT, and the table lists those points as held.*
 
 ## Exceptions and open rows
 

@@ -1,0 +1,58 @@
+# Real-number model and its fit
+
+model/drico.sv is the receiver for chip-level simulation: module `drico`, with the pins of the transistor cell plus a real `TEMP`. It reads the pins as reals and makes one CLK_OUT edge for each input crossing. The delay of an edge is
+
+    delay = [ (stage_rise + stage_fall)/2 + merge_edge + overdrive(cm)/slope ] * supply_io * thermal
+            + lsdrv_edge * supply_core * thermal
+
+    overdrive(cm) = 1 / ( w_n(cm)/overdrive_n + w_p(cm)/overdrive_p )
+    w_n = 1/(1 + exp(-(cm - cm_n_on)/width)),  w_p = 1/(1 + exp(-(VDDIO - cm - headroom_p)/width))
+    supply_io = 1 + k_vddio (VDDIO - vddio_fit), supply_core = 1 + k_vdd (VDD - vdd_fit)
+    thermal = 1 + k_temp (TEMP - temp_fit)
+
+Each term stands for a part of the circuit:
+
+- Both stages make every edge, one rising and one falling, so the edge takes the mean of the stage's own rising and falling delays. The stage's split does not reach CLK_OUT.
+- After the pins cross, the input must still move by the overdrive that the stage needs to slew its output. The input takes overdrive/slope to get there, so a smaller or slower input is later.
+- The overdrive depends on which input pairs conduct. The NMOS pair turns on above cm_n_on, the PMOS pair turns off within headroom_p of VDDIO, and in between both add their gain. The handover width is fixed at 80 mV, which is about the width of the steps in doc/sweeps.
+- merge_edge is the combiner's time from the A/B crossing to Y, and lsdrv_edge the level shifter's, each for its own edge.
+- The supply and temperature terms are first order about the fit point.
+
+Below the least input (50 mVppd at the pins, whose 25 mV peak is about four times the largest offset sigma of 6.05 mV) the model holds CLK_OUT, and with VDDIO below 2.5 V, VDD below 1.08 V or a strap unknown it drives X. The model reads the pins as piecewise linear between their updates, so a driver must update them through each edge (every 10 ps or finer). A value held for a long time and then changed reads as a slow ramp.
+
+## Fit
+
+model/fit.py is the command bench `model`. At the corner that signoff gives it, it runs drico_core into drico_lsdrv and one sg13g2_buf_16, through 50 ohm a side with 100 ohm across the pins:
+
+- at 60 and 200 mVppd and cmpos 0.15, 0.35, 0.65 and 0.85 (8 runs);
+- at 200 mVppd and cmpos 0.35 with VDDIO moved by 0.4 V, and again with VDD moved by 0.08 V, inside their ranges;
+- at the same point 30 °C away, inside −40 to 105 °C.
+
+Each run is 13.2 ns long and judges the rising crossing at 6.2 ns and the falling one at 11.2 ns, after one earlier edge. The stage delays are read at VDDIO/2 on A and B, the core delay at the Y/YB crossing and the lsdrv delay at CLK_OUT = VDD/2. The handover points are searched on a 50 mV grid, the overdrives by Gauss-Newton and the merge delays by least squares. The supply and temperature coefficients come from the ratio of the moved runs to the model.
+
+In signoff/drico.toml the bench then runs the whole receiver (drico_term, the extracted core, drico_lsdrv, wire loads and the buffer) at the row's cmpos with 100 mVppd, plays its pin waveform into the model in Icarus (model/replay_tb.sv) and prints delay_error_pct, the worse edge of |model − circuit| / circuit. No fit point is at 100 mVppd or at cmpos 0, 0.5 or 1. In signoff/drico_schematic.toml it fits on the schematic leaves only and prints range_delay_ns, the model's worst delay over cmpos 0 to 1 in steps of 0.05 at 100 mVppd.
+
+## Results
+
+`signoff sim signoff/drico.toml model --corner CORNER --at cmpos=0,0.5,1 -j 3` at every corner:
+
+| Corner | delay_error_pct at cmpos 0 / 0.5 / 1 | circuit delay at cmpos 0.5 (ns) | model (ns) | fit rms (ps) |
+|---|---|---|---|---|
+| tt | 0.09 / 1.92 / 0.04 | 0.856 | 0.871 | 3.5 |
+| ss_cold | 1.86 / 2.35 / 1.05 | 1.008 | 1.031 | 5.0 |
+| ss_hot | 0.01 / 4.41 / 0.79 | 1.255 | 1.310 | 2.9 |
+| ff_hot | 3.36 / 2.81 / 1.10 | 0.860 | 0.884 | 0.9 |
+| fs_cold | 1.37 / 2.30 / 0.15 | 0.902 | 0.922 | 8.0 |
+
+The model is within 4.5% of the transistors everywhere, inside the 10% limit and the 5% goal. It is worst at mid range, where the circuit is faster than the fit's handover predicts, because both pairs conduct at cmpos 0.5 more fully than at the fit's points 0.35 and 0.65. A run of the bench takes about 35 s of CPU, fit and check together.
+
+On the schematic leaves (`signoff sim signoff/drico_schematic.toml model --corner CORNER`), range_delay_ns is 0.865, 1.003, 1.274, 0.879 and 0.899 ns at tt, ss_cold, ss_hot, ff_hot and fs_cold.
+
+model/params holds the parameters of each corner from `make model-params`, and doc/model/sweep_tt.txt the model over a grid of amplitude, common mode, VDDIO, VDD and temperature from `make model-sweep`, with the typical parameters. The 135 points at 40 mVppd, below the least input, hold CLK_OUT and are listed as held.
+
+## Failures on the way
+
+- All ten fit points in one ngspice deck took 130 s, against 2.9 s for one point alone. The steps of every copy constrain the others. Each point is now a deck of its own, run one after the other in the same folder.
+- The first model took its slope from the two input events around the crossing. A pin waveform with only its corners as events read a 5 ns hold as a ramp, and in the hand-set test every edge after the first came out 0.5 ns early. The tests now write their pins at 5 ps steps through each edge, and the limitation is stated above.
+- The stage split at VDDIO/2 reached 100 to 215 ps on the healthy extracted core (ss_cold, ff_hot, fs_cold) and up to 175 ps at 200 mVppd about the output's own midpoint. The stage's rising edge is slower at large inputs, and the twin stages hide it from CLK_OUT. A row on the fitted split would not have separated a slip from the healthy circuit, so the planted stage slip is judged by the model's delay (doc/notes/stage-slip-fault.md).
+- Verilator's `$sscanf` returns −1, not 2, when a third conversion finds the end of the line, and Icarus cannot compare strings in a `case` or use `inside`. The parameter reader splits each line into words, checks the value's characters and refuses a third word.
