@@ -86,7 +86,7 @@ The plan was read three times against the specification and the locked limits by
      - Once drico_core is the listed leaf, its loop-break ports are joined inside it, the loop bench cannot open a loop, the planted stage and combiner faults no longer reach the rows, and the mismatch rows run extracted while the specification asks for the schematic.
      - moderate
      - When the layout lands, a second configuration of kind models keeps drico_stage and drico_combiner as schematic leaves and runs the loop, mismatch and block benches and both circuit faults. drico.toml keeps the extracted-core rows.
-     - the loop-break ports are ports of drico_core, joined by wire in spice/drico.spice, and bench/loop.sp opens each loop on four copies of the extracted core in signoff/drico.toml; signoff/drico_schematic.toml keeps the schematic leaves for the block benches, duty cycle and offset under mismatch on the schematic and the strong-latch fault; the stage-slip fault waits for the model
+     - the loop-break ports are ports of drico_core, joined by wire in spice/drico.spice, and bench/loop.sp opens each loop on four copies of the extracted core in signoff/drico.toml; signoff/drico_schematic.toml keeps the schematic leaves for the block benches, duty cycle and offset under mismatch on the schematic, the strong-latch fault, and the stage-slip fault, which the model fitted on the schematic leaves catches in row model_range_delay
    * - DR16 single-ended gain at a CM end
      - cmpos 0, every corner. With only the PMOS pair on, S and SB each sink half a tail as DC and swing by only part of it, so S stays 0.1 to 0.3 V below the trip of an inverter matched to its load and OUT sticks.
      - serious

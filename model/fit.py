@@ -185,16 +185,27 @@ def next_crossing(t, v, level, direction, after):
     return later[0]
 
 
+def swing_middle(t, v, start):
+    values = [value for time, value in zip(t, v) if time >= start]
+    if not values:
+        raise MeasureError("no samples in the judged cycle")
+    return 0.5 * (max(values) + min(values))
+
+
 def point_delays(t, inp, inn, a, b, y, yb, clk, vddio, vdd, judged=JUDGED):
     """Block delays of one point for the rising (+1) and falling (-1) input edge, in seconds."""
     vd = [p - n for p, n in zip(inp, inn)]
     dy = [p - n for p, n in zip(y, yb)]
     edges = input_crossings(t, vd, judged)
     delays = {}
+    # The stage outputs are clamped about the combiner's trip, which need not be VDDIO/2, so each
+    # is timed at the middle of its own swing over the judged cycle
+    start = min(when for when, _ in edges.values()) - PERIOD / 4
+    a_mid, b_mid = swing_middle(t, a, start), swing_middle(t, b, start)
     for direction, (when, slope) in edges.items():
         # Stage A follows the pins and stage B is swapped, so on a rising input A rises and B falls
-        a_cross = next_crossing(t, a, vddio / 2, direction, when)
-        b_cross = next_crossing(t, b, vddio / 2, -direction, when)
+        a_cross = next_crossing(t, a, a_mid, direction, when)
+        b_cross = next_crossing(t, b, b_mid, -direction, when)
         y_cross = next_crossing(t, dy, 0.0, direction, when)
         clk_cross = next_crossing(t, clk, vdd / 2, direction, when)
         delays[direction] = {

@@ -42,7 +42,7 @@ def ramp_wave(t, edges, low, high, start_high=False):
     return values
 
 
-def synthetic_point(rise_delays, fall_delays, vddio=3.3, vdd=1.2):
+def synthetic_point(rise_delays, fall_delays, vddio=3.3, vdd=1.2, stage_levels=None):
     """Pins start high, fall at 1.2 ns, rise at 6.2 ns, fall at 11.2 ns."""
     t = [i * 2e-12 for i in range(7000)]
     pin_edges = [1.2e-9, 6.2e-9, 11.2e-9]
@@ -54,8 +54,9 @@ def synthetic_point(rise_delays, fall_delays, vddio=3.3, vdd=1.2):
         edges = [1.2e-9 + fall_delays[key], rise_at + rise_delays[key], fall_at + fall_delays[key]]
         return ramp_wave(t, edges, low, high, start_high=not invert)
 
-    a = follow("stage_a", 0.0, vddio)
-    b = follow("stage_b", 0.0, vddio, invert=True)
+    low, high = stage_levels or (0.0, vddio)
+    a = follow("stage_a", low, high)
+    b = follow("stage_b", low, high, invert=True)
     y = follow("core", 0.0, vddio)
     yb = follow("core", 0.0, vddio, invert=True)
     clk = follow("total", 0.0, vdd)
@@ -71,6 +72,14 @@ def test_point_delays_known_answer():
             assert delays[direction][key] == pytest.approx(expected[key], abs=2e-12)
         assert delays[direction]["lsdrv"] == pytest.approx(expected["total"] - expected["core"], abs=2e-12)
         assert delays[direction]["slope"] == pytest.approx(0.2 / 10e-12, rel=0.05)
+
+
+def test_stage_clamped_below_half_supply():
+    rise = {"stage_a": 0.30e-9, "stage_b": 0.32e-9, "core": 0.55e-9, "total": 0.80e-9}
+    fall = {"stage_a": 0.40e-9, "stage_b": 0.42e-9, "core": 0.65e-9, "total": 0.95e-9}
+    delays = fit.point_delays(*synthetic_point(rise, fall, stage_levels=(1.0, 1.4)), 3.3, 1.2)
+    assert delays[+1]["stage_a"] == pytest.approx(0.30e-9, abs=2e-12)
+    assert delays[-1]["stage_b"] == pytest.approx(0.42e-9, abs=2e-12)
 
 
 def test_point_delays_other_order():

@@ -21,7 +21,7 @@ INN --+---| CM divider |   | gain pair, clamp  |     | matched    |     |  lv la
 
 The datasheet for integration, with pins, operating conditions, characteristics and plots, is doc/datasheet.md.
 
-Every figure below comes from three runs at commit 3dc3b09, each named in the tables: `signoff run signoff/drico.toml` (the receiver with drico_core drawn and extracted, capacitance only, and drico_term, drico_lsdrv and the clock buffer as schematic), `signoff run signoff/drico_schematic.toml` (the schematic leaves) and `signoff run signoff/drico_core.toml` (the drawn core alone). The clock bench runs at 100 MHz with 100 mVppd at the pins unless noted. Both receiver configurations ended SIGNOFF OPEN, with every failed item on the pending list, and drico_core.toml ended SIGNOFF PASS.
+The circuit's figures below come from three runs at commit 3dc3b09, whose circuit is unchanged since, each named in the tables: `signoff run signoff/drico.toml` (the receiver with drico_core drawn and extracted, capacitance only, and drico_term, drico_lsdrv and the clock buffer as schematic), `signoff run signoff/drico_schematic.toml` (the schematic leaves) and `signoff run signoff/drico_core.toml` (the drawn core alone). The clock bench runs at 100 MHz with 100 mVppd at the pins unless noted. Both receiver configurations ended SIGNOFF OPEN, with every failed item on the pending list, and drico_core.toml ended SIGNOFF PASS.
 
 Rows of the specification and the project's own rows on the whole receiver, from `signoff run signoff/drico.toml` (extracted core):
 
@@ -37,7 +37,7 @@ Rows of the specification and the project's own rows on the whole receiver, from
 | current at the common-mode ends (stretch) | 1.2 mA | 1.158 and 1.203 mA | tt, cmpos 1 | missed by 3 uA, reported |
 | startup, bad cycles from the third | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | met |
 | loop_margin | 60 deg | 64.2 deg | ss_cold, cmpos 0 | met |
-| model_delay | 10% | none | | model not built, pending |
+| model_delay, model against the transistors | 10% | 0.01 to 4.41% | ss_hot, cmpos 0.5 | met, and inside the 5% goal (model bench, see Model below) |
 | jitter, estimate from .noise (stretch) | 1 ps | 1.32 to 2.70 ps | tt, cmpos 0 | missed, reported |
 | toggle_250, bad cycles (stretch) | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | met |
 | toggle_unterminated (project) | 0 | 0 | every corner, TERM_EN low, 200 mVppd at the pins | met |
@@ -68,7 +68,9 @@ Mismatch, toggling and block budgets on the schematic leaves, from `signoff run 
 | termination over the common-mode range (stretch) | 80 to 120 ohm | 86.3 to 113.3 ohm | ff_hot and ss_hot | met |
 | AC-coupling bias against VDDIO/2 (stretch) | ±5% | -0.04 to +0.32% | ff_hot | met |
 | AC-coupling divider current (stretch) | 40 uA | 10.7 to 35.5 uA | ff_hot | met |
+| model_range_delay, the fitted model's delay over cmpos 0 to 1 at 100 mVppd (project) | 1.5 ns | 0.865 to 1.274 ns | ss_hot | met (model bench, see Model below) |
 | strong_latch fault (latch devices 6 um at minimum length) | caught | caught by combiner_edges | | met |
+| stage_slip fault (both Vgs/R reference resistors at twice their length) | caught | caught by model_range_delay | | met |
 
 The drawn core alone, from `signoff run signoff/drico_core.toml`: DRC and LVS clean, core_delay 0.547 / 0.791 / 0.558 ns extracted at tt / ss_hot / ff_hot against 1.5 ns, and the missing-contact fault caught by LVS.
 
@@ -76,7 +78,7 @@ The duty cycle stays within 0.1% of 50% at every corner and common mode, because
 
 ## Running it
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), xschem, ngspice, Magic, Netgen, a Python with the klayout module in `$PYTHON_EXE`, Python 3 with pytest, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), and nothing else.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), xschem, ngspice, Magic, Netgen, Icarus Verilog, Verilator, a Python with the klayout module in `$PYTHON_EXE`, Python 3 with pytest and numpy, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), and nothing else.
 
 Build the netlists and run the clock bench on the schematic at typical, at cmpos 0, 0.5 and 1:
 
@@ -90,13 +92,13 @@ Run the tests: the netlists and the drawn core from source, the measurement test
 make check
 ```
 
-CI runs `.ci/run`, which installs what the checks use, runs `make check` and prints signoff/pending. Four targets are recorded and not run in CI: `make sweep-cmpos` (clk and loop over 17 common modes at every corner, doc/sweeps/), `make crossings` (block benches at the crossings of the ranges that are not corners, figures in each block's design note), `make layout-plot` (doc/drico_core_layout.png) and `make plots` (the datasheet's plots, which need matplotlib).
+CI runs `.ci/run`, which installs what the checks use, runs `make check` and prints signoff/pending. Six targets are recorded and not run in CI: `make sweep-cmpos` (clk and loop over 17 common modes at every corner, doc/sweeps/), `make crossings` (block benches at the crossings of the ranges that are not corners, figures in each block's design note), `make layout-plot` (doc/drico_core_layout.png), `make plots` (the datasheet's plots, which need matplotlib), `make model-params` (the model's parameters of each corner, model/params/) and `make model-sweep` (the model over amplitude, common mode, supplies and temperature, doc/model/ and doc/model_sweep.png).
 
 | Configuration | Kind | What it judges |
 |---|---|---|
 | signoff/drico.toml | models, with the locked limits | every locked row and the project's mode and handover rows on the whole receiver, with drico_core drawn and extracted |
 | signoff/drico_core.toml | analog | DRC, LVS and capacitance extraction of drico_core, its delay on a short bench, and the missing-contact fault |
-| signoff/drico_schematic.toml | models | the schematic leaves: block budgets at the five corners and at the two crossings where the stage clamp once rang, duty cycle and offset under mismatch on the schematic, the combiner's toggling rows and the strong-latch fault |
+| signoff/drico_schematic.toml | models | the schematic leaves: block budgets at the five corners and at the two crossings where the stage clamp once rang, duty cycle and offset under mismatch on the schematic, the combiner's toggling rows, the model fitted on the schematic leaves, and the strong-latch and stage-slip faults |
 
 ## Blocks
 
@@ -130,6 +132,14 @@ layout/drico_core.tcl draws drico_core in Magic with the kit's device generators
 
 The specification asks for LU.b (every N+ area within 20 µm of a substrate tie) and the wide-line spacing rules to be measured by a script of the project's own as well. The DRC logs that signoff writes for drico_core (build/signoff/drico_core/drc/) show that the kit deck ran LU.b in its front-end pass and M1.e, M1.f to M5.e, M5.f and TM1.b, TM2.b and TM2.bR in its back-end pass, with no violation; the core has no TopMetal. Because signoff makes that check, the project has no script of its own for them, and this is the one exception to the specification's request.
 
+## Model
+
+model/drico.sv is a real-number model of the receiver in SystemVerilog, module `drico`, for chip-level simulation. It maps the pins' amplitude and common mode, both supplies and the temperature to CLK_OUT edges with a few equations that follow the circuit: the mean of the stage's two edges, the time the input needs past its crossing to reach the stage's overdrive, which depends on which input pairs conduct, the combiner's and level shifter's delays, and first-order supply and temperature terms. It holds CLK_OUT below 50 mVppd at the pins and drives X with a supply below its range or a strap unknown. Its parameters for each corner are in model/params (`make model-params`), and the datasheet (doc/datasheet.md) gives its ports and limits.
+
+model/fit.py is the command bench `model`. At each corner it fits the parameters from runs of drico_core into drico_lsdrv at 60 and 200 mVppd and cmpos 0.15 to 0.85, with VDDIO, VDD and temperature moved once each. In signoff/drico.toml it then plays the whole receiver's pin waveform at 100 mVppd and cmpos 0, 0.5 and 1 into the model in Icarus (model/replay_tb.sv) and prints delay_error_pct for the model_delay row. In signoff/drico_schematic.toml it fits on the schematic leaves and prints range_delay_ns, the model's worst delay over the common-mode range, which catches the planted stage slip. doc/notes/model-fit.md holds the equations, the fit and its results.
+
+tests/test_model.py runs the model in Icarus and Verilator against hand-set parameters with a known delay, with the input rising or falling first, below the least input, at low supply, with an unknown strap and with missing, short, repeated or garbled parameter files. tests/test_model_fit.py checks the fit's measurements on waveforms with known crossings and the fit itself on data made by the model's own equations.
+
 ## Benches
 
 Every bench is a plain ngspice deck in bench/ with one thread. bench/measure.py turns the waveforms that the clock, ramp, start-up, loop and noise decks write into the figures of the rows, and tests/test_measure.py checks it on signals with known answers and on broken input. tests/test_merge_fingers.py does the same for layout/merge_fingers.py, and tests/test_plots.py for the readers behind the datasheet's plots (doc/plots/).
@@ -143,6 +153,7 @@ Every bench is a plain ngspice deck in bench/ with one thread. bench/measure.py 
 | noise | .noise of A−B at the trip point, referred to the pins by the low-frequency gain and divided by the 0.3 mV/ps input slope | jitter_ps (an estimate from .noise) |
 | core | drico_core alone, three cycles at VDDIO/2 | delay_ns to the Y/YB crossing |
 | stage, combiner, hysteresis, lsdrv, term | block budgets, two drico_stage instances driving the combiner | swing, delay, split, S and SB levels, Y crossings, hysteresis, termination, divider |
+| model | command bench (model/fit.py): block runs at the corner, the fit, then the model in Icarus against the whole receiver | delay_error_pct, range_delay_ns, fit_rms_ps |
 
 The clk bench takes two more parameters for the project's own rows: termination = 0 pulls TERM_EN low, and coupling = 1 couples the pins through 10 nF with ACC_EN high and 100 Ω across the pins outside the chip. The clk bench steps at 20 ps at most, which moves its figures by about 2 ps against 10 ps and 3 ps against 5 ps, and takes about a third of the time of 5 ps (doc/notes/bench-clk-step.md).
 
