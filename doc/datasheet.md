@@ -165,7 +165,7 @@ The limit is 10%, and the worst figure, 4.41% at ss_hot and cmpos 0.5, is within
 
 ## Exceptions and open rows
 
-The receiver's configurations end SIGNOFF OPEN, with every failed item on the pending list (signoff/pending), and drico_core ends SIGNOFF PASS. Apart from the model, these figures are not met:
+The receiver's configurations end SIGNOFF OPEN, with every failed item on the pending list (signoff/pending), and drico_core ends SIGNOFF PASS. These figures are not met:
 
 - Y swing of the combiner (combiner_toggle, schematic): 83.2% of VDDIO at ff_hot, cmpos 0, against 90%. The clamp is strongest at ff_hot and leaves the squaring inverters ratioed. Y still comes within about 0.3 V of each rail, which keeps the level shifter's pull-downs off, and combiner_edges shows exactly four Y crossings in two cycles at every corner. A second inverter would make Y full swing at a cost of 0.24 ns (doc/notes/combiner-squaring.md).
 - Combiner delay, a stretch budget: 0.354 ns at ss_hot, cmpos 1, against 0.25 ns, and 0.26 ns at ff_hot.

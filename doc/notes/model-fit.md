@@ -28,7 +28,7 @@ model/fit.py is the command bench `model`. At the corner that signoff gives it, 
 - at 200 mVppd and cmpos 0.35 with VDDIO moved by 0.4 V, and again with VDD moved by 0.08 V, inside their ranges;
 - at the same point 30 °C away, inside −40 to 105 °C.
 
-Each run is 13.2 ns long and judges the rising crossing at 6.2 ns and the falling one at 11.2 ns, after one earlier edge. The stage delays are read at VDDIO/2 on A and B, the core delay at the Y/YB crossing and the lsdrv delay at CLK_OUT = VDD/2. The handover points are searched on a 50 mV grid, the overdrives by Gauss-Newton and the merge delays by least squares. The supply and temperature coefficients come from the ratio of the moved runs to the model.
+Each run is 13.2 ns long and judges the rising crossing at 6.2 ns and the falling one at 11.2 ns, after one earlier edge. The stage delays are read on A and B at the middle of each output's own swing over the judged cycle, because the clamp centres them on the combiner's trip and not on VDDIO/2. The core delay is read at the Y/YB crossing and the lsdrv delay at CLK_OUT = VDD/2. Only the mean of the two stage edges enters the model, so the stage's threshold moves delay between the stage and merge terms and leaves the model's edges where they are. The handover points are searched on a 50 mV grid, the overdrives by Gauss-Newton and the merge delays by least squares. The supply and temperature coefficients come from the ratio of the moved runs to the model.
 
 In signoff/drico.toml the bench then runs the whole receiver (drico_term, the extracted core, drico_lsdrv, wire loads and the buffer) at the row's cmpos with 100 mVppd, plays its pin waveform into the model in Icarus (model/replay_tb.sv) and prints delay_error_pct, the worse edge of |model − circuit| / circuit. No fit point is at 100 mVppd or at cmpos 0, 0.5 or 1. In signoff/drico_schematic.toml it fits on the schematic leaves only and prints range_delay_ns, the model's worst delay over cmpos 0 to 1 in steps of 0.05 at 100 mVppd.
 
@@ -46,7 +46,17 @@ In signoff/drico.toml the bench then runs the whole receiver (drico_term, the ex
 
 The model is within 4.5% of the transistors everywhere, inside the 10% limit and the 5% goal. It is worst at mid range, where the circuit is faster than the fit's handover predicts, because both pairs conduct at cmpos 0.5 more fully than at the fit's points 0.35 and 0.65. A run of the bench takes about 35 s of CPU, fit and check together.
 
-On the schematic leaves (`signoff sim signoff/drico_schematic.toml model --corner CORNER`), range_delay_ns is 0.865, 1.003, 1.274, 0.879 and 0.899 ns at tt, ss_cold, ss_hot, ff_hot and fs_cold.
+On the schematic leaves, range_delay_ns catches the planted stage slip (tests/faults/stage_slip.patch, both Vgs/R reference resistors at twice their length, doc/notes/stage-slip-fault.md). From `signoff sim signoff/drico_schematic.toml model --corner CORNER` at bc80256, without and with the patch applied to a copy:
+
+| Corner | range_delay_ns, healthy | with the slip |
+|---|---|---|
+| tt | 0.865 | 1.141 |
+| ss_cold | 1.003 | 1.253 |
+| ss_hot | 1.274 | 1.695 |
+| ff_hot | 0.879 | 1.318 |
+| fs_cold | 0.899 | 1.133 |
+
+The slip moves the fitted delay by 25 to 50% at every corner and takes it over the 1.5 ns limit at ss_hot.
 
 model/params holds the parameters of each corner from `make model-params`, and doc/model/sweep_tt.txt the model over a grid of amplitude, common mode, VDDIO, VDD and temperature from `make model-sweep`, with the typical parameters. The 135 points at 40 mVppd, below the least input, hold CLK_OUT and are listed as held.
 
@@ -54,5 +64,6 @@ model/params holds the parameters of each corner from `make model-params`, and d
 
 - All ten fit points in one ngspice deck took 130 s, against 2.9 s for one point alone. The steps of every copy constrain the others. Each point is now a deck of its own, run one after the other in the same folder.
 - The first model took its slope from the two input events around the crossing. A pin waveform with only its corners as events read a 5 ns hold as a ramp, and in the hand-set test every edge after the first came out 0.5 ns early. The tests now write their pins at 5 ps steps through each edge, and the limitation is stated above.
-- The stage split at VDDIO/2 reached 100 to 215 ps on the healthy extracted core (ss_cold, ff_hot, fs_cold) and up to 175 ps at 200 mVppd about the output's own midpoint. The stage's rising edge is slower at large inputs, and the twin stages hide it from CLK_OUT. A row on the fitted split would not have separated a slip from the healthy circuit, so the planted stage slip is judged by the model's delay (doc/notes/stage-slip-fault.md).
+- The stage split at VDDIO/2 reached 100 to 215 ps on the healthy extracted core at ss_cold, ff_hot and fs_cold (stage_split_ps, which the bench printed at 3372643 and no longer prints), and up to 175 ps at 200 mVppd about each output's own midpoint (a one-off script on the same runs' waveforms, not kept). The stage's rising edge is slower at large inputs, and the twin stages hide it from CLK_OUT. A row on the fitted split would not have separated a slip from the healthy circuit, so the planted stage slip is judged by the model's delay.
+- With the slip applied, the first fit stopped at ff_hot and fs_cold, because the slowed stage's clamped output no longer crossed VDDIO/2. signoff counts a run that gives no value as an error of the row, not as a caught fault, and `signoff run signoff/drico_schematic.toml --only faults` reported the slip as not caught even though ss_hot gave 1.695 ns. The stage delays are now timed at each output's own midpoint, and every corner gives a value.
 - Verilator's `$sscanf` returns −1, not 2, when a third conversion finds the end of the line, and Icarus cannot compare strings in a `case` or use `inside`. The parameter reader splits each line into words, checks the value's characters and refuses a third word.
