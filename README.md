@@ -161,10 +161,7 @@ The clk bench takes two more parameters for the project's own rows: termination 
 
 The figures above took 121 CPU-minutes in the three sign-off runs at 3dc3b09 (7,239 s of user time from `/usr/bin/time`: 4,034 s for drico.toml, 3,086 s for drico_schematic.toml, 119 s for drico_core.toml), run side by side on 8 cores in 17 minutes. The whole CI run of commit 0c673ae, in a fresh clone with an empty HOME (`/usr/bin/time -v bash .ci/run`, 8 cores), took 16 min 22 s of wall time and 122.7 CPU-minutes (7,334 s user and 30 s system), under the 150 CPU-minutes and about 30 minutes allowed, and printed the same figures. On 2 cores it would take about an hour. The clk runs, 240 of them at about 18 s each, take most of it.
 
-These parts are not built yet and are listed in signoff/pending:
-
-- the real-number SystemVerilog model, its fitting bench and the model_delay row;
-- the planted stage slip that must move the model's delay.
+Every part of the specification is built: the four blocks, the drawn core, the real-number model with its fit, and the three planted faults (strong_latch and stage_slip in signoff/drico_schematic.toml, core_missing_contact in signoff/drico_core.toml). The model agrees with the transistors within 4.41% at every corner (model_delay, limit 10%, goal 5%), from `signoff sim signoff/drico.toml model --corner CORNER --at cmpos=0,0.5,1` at every corner at bc80256 (doc/notes/model-fit.md).
 
 These figures are not met and are listed in signoff/pending with their reasons:
 

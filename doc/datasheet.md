@@ -147,7 +147,7 @@ The parameters of one corner are read from a file at time zero, given by the PAR
 
 The delay of each edge is the mean of one stage's rising and falling delays, plus the combiner's and the level shifter's delays for that edge, plus the time that the input takes past its crossing to reach the overdrive that the stage needs. That overdrive depends on which input pairs conduct at the common mode. VDDIO, VDD and temperature enter as first-order terms about the fit point. Below 50 mVppd at the pins CLK_OUT holds, and with VDDIO below 2.5 V or VDD below 1.08 V it is unknown. The model reads the pins as piecewise linear between updates, so they must be updated every 10 ps or finer through each edge. It has no input loading, mismatch, offset or noise. The equations and the fit are in doc/notes/model-fit.md.
 
-The model_delay row compares the model with the whole receiver on the extracted core. At each corner the command bench fits the parameters from runs of drico_core into drico_lsdrv at 60 and 200 mVppd and cmpos 0.15 to 0.85, then plays the receiver's pin waveform at 100 mVppd and cmpos 0, 0.5 and 1 into the model in Icarus. From `signoff sim signoff/drico.toml model --corner CORNER --at cmpos=0,0.5,1` at every corner:
+The model_delay row compares the model with the whole receiver on the extracted core. At each corner the command bench fits the parameters from runs of drico_core into drico_lsdrv at 60 and 200 mVppd and cmpos 0.15 to 0.85, then plays the receiver's pin waveform at 100 mVppd and cmpos 0, 0.5 and 1 into the model in Icarus. From `signoff sim signoff/drico.toml model --corner CORNER --at cmpos=0,0.5,1` at every corner, at commit bc80256:
 
 | Corner | Model against transistors, worse edge (model_delay) | Worst at |
 |---|---|---|

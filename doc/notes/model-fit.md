@@ -34,7 +34,7 @@ In signoff/drico.toml the bench then runs the whole receiver (drico_term, the ex
 
 ## Results
 
-`signoff sim signoff/drico.toml model --corner CORNER --at cmpos=0,0.5,1 -j 3` at every corner:
+`signoff sim signoff/drico.toml model --corner CORNER --at cmpos=0,0.5,1 -j 3` at every corner, at bc80256:
 
 | Corner | delay_error_pct at cmpos 0 / 0.5 / 1 | circuit delay at cmpos 0.5 (ns) | model (ns) | fit rms (ps) |
 |---|---|---|---|---|
