@@ -2,7 +2,7 @@
 
 Every current in drico_stage except the clamp's comes from the two Vgs/R references. RN (rppd 0.5/160 um, 83 kOhm) sets nb, which drives the NMOS tail MTN, the gain tail MGT and MYS. RP (rppd 0.5/180 um, 94 kOhm) sets pb, which drives the PMOS tail MTP, MIB and MZS. The planted slip in tests/faults/stage_slip.patch draws both resistors at twice their length (320 and 360 um). This is the length one gets by sizing the resistors for a 1 um wide rppd and then drawing them at 0.5 um. Both reference currents fall, every tail and mirror follows them, and the whole stage slows down while it keeps its symmetry. The patch is applied to a copy of the schematic and is never a switch in the product.
 
-The slip is meant to be caught on the fitted real-number model. The receiver delay that the model predicts over the whole common-mode range at 100 mVppd at the pins is judged against the 1.5 ns receiver delay limit, on the schematic leaves at every corner of signoff/drico_schematic.toml. The healthy receiver is slowest at ss_hot, where it takes 1.27 ns at cmpos 1 in the runs below. The fit runs drico_core into drico_lsdrv at 60 and 200 mVppd at the pins and at cmpos 0.15, 0.35, 0.65 and 0.85, so a slipped stage must still toggle at those points.
+The slip is meant to be caught on the fitted real-number model. The receiver delay that the model predicts over the whole common-mode range at 100 mVppd at the pins is judged against the 1.5 ns receiver delay limit, on the schematic leaves at the five corners of the specification in signoff/drico_schematic.toml (row model_range_delay). The healthy receiver is slowest at ss_hot, where it takes 1.27 ns at cmpos 1 in the runs below. The fit runs drico_core into drico_lsdrv at 60 and 200 mVppd at the pins and at cmpos 0.15, 0.35, 0.65 and 0.85, so a slipped stage must still toggle at those points.
 
 ## Slowing the stage
 
@@ -64,9 +64,11 @@ We chose rn_rp_long. It slows the receiver at every common mode and every corner
 
 rn_long is the one-resistor form of the same slip. It reaches 1.65 ns at cmpos 0.85 and 1 but only 1.51 to 1.54 ns at cmpos 0 and 0.15, just over the limit, so it would be caught on half the range. mn1_double and mp3_double weaken the same reference in other ways and give the figures of rn_long within 20 ps.
 
+With the model fitted on the slipped schematic, range_delay_ns reads 1.141, 1.253, 1.695, 1.318 and 1.133 ns at tt, ss_cold, ss_hot, ff_hot and fs_cold, against 0.865 to 1.274 ns healthy, so model_range_delay fails at ss_hot (`signoff sim signoff/drico_schematic.toml model --corner CORNER` at bc80256 on a copy with the patch applied, doc/notes/model-fit.md).
+
 ## Why the split is not the guard
 
-The first round, below, looked for a one-sided mirror slip and judged it on the stage's own rise and fall split. We dropped that guard. The twin stages hide a one-sided slip from the receiver, whose duty cycle and delay barely move (first-round table). At 200 mVppd, one of the two amplitudes of the model fit, the healthy stage's own split already reaches 100 to 170 ps in the fit's block runs, so a split figure cannot tell a slipped stage from a healthy one. The stage bench also reports the slipped end points as not measured, because their offset lies outside its DC sweep. The slip of this round is symmetric and does not rely on the split, and the delay it adds reaches CLK_OUT.
+The first round, below, looked for a one-sided mirror slip and judged it on the stage's own rise and fall split. We dropped that guard. The twin stages hide a one-sided slip from the receiver, whose duty cycle and delay barely move (first-round table). At 200 mVppd, one of the two amplitudes of the model fit, the healthy stage's own split already reaches up to 175 ps in the fit's block runs on the extracted core (doc/notes/model-fit.md), so a split figure cannot tell a slipped stage from a healthy one. The stage bench also reports the slipped end points as not measured, because their offset lies outside its DC sweep. The slip of this round is symmetric and does not rely on the split, and the delay it adds reaches CLK_OUT.
 
 ## First round: one-sided mirror slip
 
