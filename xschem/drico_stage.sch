@@ -102,8 +102,8 @@ C {devices/ipin.sym} 460 -200 0 0 {name=p3 lab=NTAIL}
 N 460 -200 520 -200 {lab=NTAIL}
 N 560 -170 560 300 {lab=nb}
 N 560 300 560 740 {lab=nb}
-C {sg13g2_pr/rppd.sym} 560 770 0 0 {name=RN w=0.5u l=160u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {83k, 9 uA flat over corners} 545 745 0 1 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 560 770 0 0 {name=RN w=0.5u l=163u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {84.5k, 9 uA flat, trimmed for current} 545 745 0 1 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 300 0 0 {name=MN1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 300 0 1 {name=l9 sig_type=std_logic lab=VSS}
 T {unit of every nb mirror} 790 345 0 0 0.12 0.12 {}
@@ -143,8 +143,8 @@ T {start-up pull-down} 1270 45 0 1 0.12 0.12 {}
 N 1320 0 1440 0 {lab=ps}
 N 1280 -30 1280 -70 {lab=PBIAS}
 N 1280 30 1280 800 {lab=VSS}
-C {sg13g2_pr/rppd.sym} 1700 -770 0 1 {name=RP w=0.5u l=180u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {94k, 9 uA flat over corners} 1715 -750 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 1700 -770 0 1 {name=RP w=0.5u l=183.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {96k, 9 uA flat, trimmed with RN} 1715 -750 0 0 0.12 0.12 {}
 N 1700 -740 1700 -600 {lab=pb}
 N 1700 -600 1700 -430 {lab=pb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -400 0 0 {name=MP2 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

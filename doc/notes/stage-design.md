@@ -28,7 +28,7 @@ Note that the clamp sets its own current at the inverter trip and does not track
 
 ## Self-bias
 
-Each pair has its own reference, set by the stage's own nodes with no outside bias. In the NMOS reference the follower MN2 puts Vgs(MN1) across RN (rppd, 83 kOhm). Its current returns through MP3 and MP4 to the drain of MN1 at a quarter of the value, and the loop settles where MN1 carries that current. The PMOS reference is the mirror image (MP1, MP2, RP of 94 kOhm, MN3, MN4). MN1 and MP1 are the units of the bias mirrors. nb drives MTN, MGT and MYS, and pb drives MTP, MIB and MZS.
+Each pair has its own reference, set by the stage's own nodes with no outside bias. In the NMOS reference the follower MN2 puts Vgs(MN1) across RN (rppd, 84.5 kOhm). Its current returns through MP3 and MP4 to the drain of MN1 at a quarter of the value, and the loop settles where MN1 carries that current. The PMOS reference is the mirror image (MP1, MP2, RP of 96 kOhm, MN3, MN4). MN1 and MP1 are the units of the bias mirrors. RN and RP were lengthened by 2% after the figures below were run, to hold the supply current at the top of the common-mode range (supply-current-trim). nb drives MTN, MGT and MYS, and pb drives MTP, MIB and MZS.
 
 The currents follow Vth/R and do not depend on VDDIO (stage-bias-tracking). In a hand op at cmpos 0.5 the NMOS reference fell by 13% and the PMOS reference by 20% at ss_hot against tt, and every mirrored current followed its reference (stage-gain-limited-swing).
 

@@ -1,6 +1,8 @@
 # Planted stage slip: RN and RP at twice their length
 
-Every current in drico_stage except the clamp's comes from the two Vgs/R references. RN (rppd 0.5/160 um, 83 kOhm) sets nb, which drives the NMOS tail MTN, the gain tail MGT and MYS. RP (rppd 0.5/180 um, 94 kOhm) sets pb, which drives the PMOS tail MTP, MIB and MZS. The planted slip in tests/faults/stage_slip.patch draws both resistors at twice their length (320 and 360 um). This is the length one gets by sizing the resistors for a 1 um wide rppd and then drawing them at 0.5 um. Both reference currents fall, every tail and mirror follows them, and the whole stage slows down while it keeps its symmetry. The patch is applied to a copy of the schematic and is never a switch in the product.
+Every current in drico_stage except the clamp's comes from the two Vgs/R references. RN (rppd 0.5/163 um, 84.5 kOhm) sets nb, which drives the NMOS tail MTN, the gain tail MGT and MYS. RP (rppd 0.5/183.5 um, 96 kOhm) sets pb, which drives the PMOS tail MTP, MIB and MZS. The planted slip in tests/faults/stage_slip.patch draws both resistors at twice their length (326 and 367 um). This is the length one gets by sizing the resistors for a 1 um wide rppd and then drawing them at 0.5 um. Both reference currents fall, every tail and mirror follows them, and the whole stage slows down while it keeps its symmetry. The patch is applied to a copy of the schematic and is never a switch in the product.
+
+The candidate runs below were made before RN and RP were trimmed from 160 and 180 um to their present lengths (supply-current-trim.md), with the slips sized from the old lengths. The figures of the present patch are given at the end of the choice.
 
 The slip is meant to be caught on the fitted real-number model. The receiver delay that the model predicts over the whole common-mode range at 100 mVppd at the pins is judged against the 1.5 ns receiver delay limit, on the schematic leaves at the five corners of the specification in signoff/drico_schematic.toml (row model_range_delay). The healthy receiver is slowest at ss_hot, where it takes 1.27 ns at cmpos 1 in the runs below. The fit runs drico_core into drico_lsdrv at 60 and 200 mVppd at the pins and at cmpos 0.15, 0.35, 0.65 and 0.85, so a slipped stage must still toggle at those points.
 
@@ -64,7 +66,7 @@ We chose rn_rp_long. It slows the receiver at every common mode and every corner
 
 rn_long is the one-resistor form of the same slip. It reaches 1.65 ns at cmpos 0.85 and 1 but only 1.51 to 1.54 ns at cmpos 0 and 0.15, just over the limit, so it would be caught on half the range. mn1_double and mp3_double weaken the same reference in other ways and give the figures of rn_long within 20 ps.
 
-With the model fitted on the slipped schematic, range_delay_ns reads 1.141, 1.253, 1.695, 1.318 and 1.133 ns at tt, ss_cold, ss_hot, ff_hot and fs_cold, against 0.865 to 1.274 ns healthy, so model_range_delay fails at ss_hot (`signoff sim signoff/drico_schematic.toml model --corner CORNER` at bc80256 on a copy with the patch applied, doc/notes/model-fit.md).
+With the model fitted on the slipped schematic, range_delay_ns reads 1.141, 1.253, 1.695, 1.318 and 1.133 ns at tt, ss_cold, ss_hot, ff_hot and fs_cold, against 0.865 to 1.274 ns healthy, so model_range_delay fails at ss_hot (`signoff sim signoff/drico_schematic.toml model --corner CORNER` at bc80256 on a copy with the patch applied, doc/notes/model-fit.md). With the trimmed resistors and the patch doubling them to 326 and 367 um, the same command reads 1.712 ns at ss_hot, and the receiver takes 1.66 to 1.71 ns there at cmpos 0, 0.15, 0.85 and 1 (supply-current-trim.md).
 
 ## Why the split is not the guard
 
