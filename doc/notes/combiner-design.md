@@ -50,46 +50,46 @@ Not run yet: mismatch samples, and the corner figures above with the combiner dr
 
 ## Crossings
 
-bench/combiner.sp now drives A and B from two drico_stage, stage A on (INP, INN) and stage B on (INN, INP). We ran it once at the crossings of bench/crossings.toml, at commit 6ebc00c with the 1/3 µm squaring inverters and the stage with MIB at 16 units and the damped clamp, with
+bench/combiner.sp now drives A and B from two drico_stage, stage A on (INP, INN) and stage B on (INN, INP). We ran it once at the crossings of bench/crossings.toml, at commit 02e9ec4 (the stage references trimmed to 163 and 183.5 um) with rshunt=1e12 in the [spice] options of bench/crossings.toml, with
 
 ```
-signoff sim bench/crossings.toml stage combiner -j 2
+signoff sim bench/crossings.toml stage combiner -j 3
 ```
 
 on the schematic, at cmpos 0, 0.5 and 1. y_swing_pct is the Y swing over the judged cycles against VDDIO, and y_crossings counts the Y crossings of VDDIO/2 in the two judged cycles.
 
 | Crossing (VDDIO / VDD) | cmpos | delay_ns | split_ps | y_swing_pct | y_crossings | trip_v | supply_ua |
 |---|---|---|---|---|---|---|---|
-| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 0 | 0.216 | 0.5 | 100.2 | 4 | 1.244 | 54 |
-| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 0.5 | 0.176 | 0.5 | 100.2 | 4 | 1.244 | 28 |
-| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 1 | 0.209 | 0.5 | 100.2 | 4 | 1.244 | 46 |
-| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 0 | 0.215 | 0.3 | 100.2 | 4 | 1.244 | 55 |
-| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 0.5 | 0.176 | 0.2 | 100.2 | 4 | 1.244 | 28 |
-| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 1 | 0.208 | 0.2 | 100.2 | 4 | 1.244 | 46 |
-| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 0 | 0.199 | 0.4 | 95.0 | 4 | 1.725 | 294 |
-| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 0.5 | 0.169 | 0.3 | 99.1 | 4 | 1.725 | 247 |
-| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 1 | 0.196 | 0.4 | 95.9 | 4 | 1.725 | 279 |
-| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 0 | 0.308 | 0.7 | 94.8 | 4 | 1.279 | 96 |
-| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 0.5 | 0.241 | 0.6 | 99.2 | 4 | 1.279 | 62 |
-| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 1 | 0.303 | 0.7 | 95.1 | 4 | 1.279 | 93 |
-| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 0 | 0.232 | 0.8 | 100.3 | 4 | 1.199 | 32 |
-| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 0.5 | 0.196 | 0.7 | 100.2 | 4 | 1.199 | 16 |
-| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 1 | 0.235 | 0.8 | 100.2 | 4 | 1.199 | 32 |
-| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 0 | 0.341 | 0.9 | 98.2 | 4 | 1.274 | 48 |
-| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 0.5 | 0.291 | 0.8 | 99.6 | 4 | 1.274 | 33 |
+| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 0 | 0.218 | 0.5 | 100.2 | 4 | 1.244 | 56 |
+| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 0.5 | 0.178 | 0.5 | 100.2 | 4 | 1.244 | 29 |
+| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 1 | 0.211 | 0.5 | 100.2 | 4 | 1.244 | 47 |
+| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 0 | 0.217 | 0.3 | 100.2 | 4 | 1.244 | 56 |
+| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 0.5 | 0.177 | 0.2 | 100.2 | 4 | 1.244 | 29 |
+| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 1 | 0.210 | 0.2 | 100.2 | 4 | 1.244 | 47 |
+| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 0 | 0.201 | 0.4 | 94.7 | 4 | 1.725 | 296 |
+| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 0.5 | 0.171 | 0.2 | 99.0 | 4 | 1.725 | 251 |
+| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 1 | 0.198 | 0.4 | 95.7 | 4 | 1.725 | 282 |
+| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 0 | 0.311 | 0.7 | 94.5 | 4 | 1.279 | 97 |
+| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 0.5 | 0.244 | 0.6 | 99.1 | 4 | 1.279 | 64 |
+| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 1 | 0.306 | 0.7 | 94.9 | 4 | 1.279 | 94 |
+| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 0 | 0.234 | 0.8 | 100.3 | 4 | 1.199 | 33 |
+| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 0.5 | 0.197 | 0.7 | 100.2 | 4 | 1.199 | 17 |
+| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 1 | 0.237 | 0.8 | 100.2 | 4 | 1.199 | 32 |
+| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 0 | 0.344 | 0.9 | 98.1 | 4 | 1.274 | 48 |
+| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 0.5 | 0.292 | 0.8 | 99.6 | 4 | 1.274 | 33 |
 | ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 1 | 0.367 | 1.0 | 96.4 | 4 | 1.274 | 53 |
-| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 0 | 0.192 | 1.4 | 93.5 | 4 | 1.801 | 369 |
-| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 0.5 | 0.168 | 1.1 | 97.6 | 4 | 1.801 | 330 |
-| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 1 | 0.187 | 1.3 | 94.8 | 4 | 1.801 | 350 |
-| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 0 | 0.275 | 1.5 | 83.6 | 4 | 1.868 | 318 |
-| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 0.5 | 0.219 | 1.4 | 93.7 | 4 | 1.868 | 263 |
-| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 1 | 0.266 | 1.5 | 85.7 | 4 | 1.868 | 308 |
+| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 0 | 0.194 | 1.4 | 93.2 | 4 | 1.801 | 372 |
+| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 0.5 | 0.170 | 1.0 | 97.4 | 4 | 1.801 | 334 |
+| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 1 | 0.189 | 1.3 | 94.5 | 4 | 1.801 | 353 |
+| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 0 | 0.278 | 1.5 | 83.0 | 4 | 1.868 | 319 |
+| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 0.5 | 0.221 | 1.4 | 93.4 | 4 | 1.868 | 266 |
+| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 1 | 0.269 | 1.5 | 85.2 | 4 | 1.868 | 310 |
 
 The budgets are 0.25 ns of delay (combiner_delay), 60 ps of split (combiner_split), exactly four Y crossings (combiner_edges) and at least 90% of Y swing (combiner_toggle). Every point has exactly four Y crossings and a split of at most 1.5 ps. These points miss:
 
-- combiner_delay at ff_hot_low: 0.308 ns at cmpos 0 and 0.303 ns at cmpos 1.
-- combiner_delay at ss_bcs_hot: 0.341 ns at cmpos 0, 0.291 ns at cmpos 0.5 and 0.367 ns at cmpos 1.
-- combiner_delay at ff_wcs_hot: 0.275 ns at cmpos 0 and 0.266 ns at cmpos 1.
-- combiner_toggle at ff_wcs_hot: 83.6% at cmpos 0 and 85.7% at cmpos 1. The stage output reaches only 367 to 418 mV past the trip there, so the squaring inverters stay ratioed (combiner-squaring).
+- combiner_delay at ff_hot_low: 0.311 ns at cmpos 0 and 0.306 ns at cmpos 1.
+- combiner_delay at ss_bcs_hot: 0.344 ns at cmpos 0, 0.292 ns at cmpos 0.5 and 0.367 ns at cmpos 1.
+- combiner_delay at ff_wcs_hot: 0.278 ns at cmpos 0 and 0.269 ns at cmpos 1.
+- combiner_toggle at ff_wcs_hot: 83.0% at cmpos 0 and 85.2% at cmpos 1. The stage output reaches only 356 to 406 mV past the trip there, so the squaring inverters stay ratioed (combiner-squaring).
 
-Against the earlier run, with 1.5/4.5 µm inverters and MIB at 8 units, these delays are 40 to 55 ps longer, which is about what the smaller inverters cost at ss_hot (combiner-squaring). The hot crossings, where the stage swings least past the trip, are the slowest. The cold 3.6 V points that failed before on the ringing stage output are now met. The combiner draws 250 to 370 µA at the 3.6 V crossings, against 16 to 96 µA at 2.5 V. The 0.1 mA combiner budget of the architecture is set at tt and 1.65 V, which these crossings do not test. These points are listed and not mended.
+A first run without rshunt could not find the operating point at sf_cold, cmpos 0.5, and ss_bcs_cold, cmpos 0. Both decks ran in plain ngspice with rshunt=1e12 added and gave four Y crossings and 100.2% of Y swing, and the options of bench/crossings.toml now carry it. Against the run at 6ebc00c, before the trim, these delays are at most 3 ps longer. The run before that, with 1.5/4.5 µm inverters and MIB at 8 units, was 40 to 55 ps faster, which is about what the smaller inverters cost at ss_hot (combiner-squaring). The hot crossings, where the stage swings least past the trip, are the slowest. The cold 3.6 V points that failed before on the ringing stage output are now met. The combiner draws 251 to 372 µA at the 3.6 V crossings, against 17 to 97 µA at 2.5 V. The 0.1 mA combiner budget of the architecture is set at tt and 1.65 V, which these crossings do not test. These points are listed and not mended.

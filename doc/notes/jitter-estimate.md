@@ -64,7 +64,7 @@ No bad cycle occurred in any run. At tt, cmpos 0 the delay was 0.917, 1.129, 0.9
 - RD at three times its length raises the DC gain by 3.6 dB and lowers the peak to twice the DC gain. It costs 0.05 ns at ss_hot and saves 52 uA at tt, cmpos 0.5. The bench figure falls by 30%, but the slope figure only by 11% at cmpos 0, because A − B reaches 10.9 times the pin slope against a DC gain of 14.0.
 - The wider tails on top of RD lower the noise density by 10%, speed the receiver up and take 139 uA more, which misses the 1.2 mA limit by 12 uA.
 
-Attempts 1 and 3 each break one limit. Attempt 2 keeps delay, duty and current within their limits and is the best figure that does, 1.89 ps at cmpos 0, but no attempt reaches 1 ps at cmpos 0 or 1. The stage bench, the crossings where the clamp once rang, the mismatch rows, the loop margin, the start-up and the other corners were not run on any attempt. The circuit stays at a55b301.
+Attempts 1 and 3 each break one limit. Attempt 2 keeps delay, duty and current within their limits and is the best figure that does, 1.89 ps at cmpos 0, but no attempt reaches 1 ps at cmpos 0 or 1. The stage bench, the crossings where the clamp once rang, the mismatch rows, the loop margin, the start-up and the other corners were not run on any attempt. None of them was kept. The references were later trimmed 2% longer for the supply current (supply-current-trim.md), which this note did not rerun.
 
 ## Conclusion
 

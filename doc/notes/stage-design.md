@@ -107,43 +107,43 @@ All three rows are met. The offset sigma is above the 5 mV target at both common
 
 ## Crossings
 
-We ran the stage bench once at the crossings of bench/crossings.toml, at commit 6ebc00c (MIB at 16 units, MX at 0.9 um, the clamp with RD and 1.25 times its former width, 1/3 um squaring inverters in the combiner), with
+We ran the stage bench once at the crossings of bench/crossings.toml, at commit 02e9ec4 (RN and RP trimmed to 163 and 183.5 um) with rshunt=1e12 added to the [spice] options of bench/crossings.toml, as in the sign-off configurations, with
 
 ```
-signoff sim bench/crossings.toml stage combiner -j 2
+signoff sim bench/crossings.toml stage combiner -j 3
 ```
 
-on the schematic. Note that bench/crossings.toml keeps its own [spice] options (method=gear reltol=1e-4), without the rshunt of the sign-off configurations. The threshold is trip_v, the squaring trip of a combiner copy, and the S crossing is the time from the pin crossing to the S and SB crossing.
+on the schematic. Without rshunt the combiner bench could not find its operating point at sf_cold, cmpos 0.5, and ss_bcs_cold, cmpos 0 (combiner-design). The threshold is trip_v, the squaring trip of a combiner copy, and the S crossing is the time from the pin crossing to the S and SB crossing.
 
 | Crossing (VDDIO / VDD) | cmpos | delay_ns | tpLH / tpHL (ns) | split_ps | swing past trip (mV) | trip_v | S crossing (ns) | supply_ua |
 |---|---|---|---|---|---|---|---|---|
-| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 0 | 0.365 | 0.365 / 0.356 | 8.8 | +724 / −698 | 1.244 | 0.312 | 388 |
-| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 0.5 | 0.375 | 0.375 / 0.355 | 20.5 | +1029 / −871 | 1.244 | 0.306 | 404 |
-| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 1 | 0.364 | 0.364 / 0.352 | 12.2 | +800 / −681 | 1.244 | 0.320 | 417 |
-| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 0 | 0.365 | 0.365 / 0.356 | 8.8 | +724 / −698 | 1.244 | 0.312 | 388 |
-| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 0.5 | 0.375 | 0.375 / 0.355 | 20.5 | +1029 / −871 | 1.244 | 0.306 | 404 |
-| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 1 | 0.364 | 0.364 / 0.352 | 12.2 | +800 / −681 | 1.244 | 0.320 | 417 |
-| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 0 | 0.311 | 0.311 / 0.301 | 9.6 | +702 / −647 | 1.725 | 0.282 | 527 |
-| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 0.5 | 0.332 | 0.331 / 0.307 | 24.6 | +1052 / −945 | 1.725 | 0.278 | 544 |
-| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 1 | 0.323 | 0.323 / 0.312 | 11.9 | +764 / −689 | 1.725 | 0.306 | 565 |
-| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 0 | 0.457 | 0.457 / 0.443 | 14.2 | +411 / −401 | 1.279 | 0.384 | 336 |
-| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 0.5 | 0.440 | 0.440 / 0.419 | 21.4 | +736 / −609 | 1.279 | 0.368 | 345 |
-| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 1 | 0.446 | 0.446 / 0.430 | 15.8 | +437 / −397 | 1.279 | 0.379 | 351 |
-| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 0 | 0.354 | 0.354 / 0.343 | 11.1 | +773 / −725 | 1.199 | 0.287 | 434 |
-| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 0.5 | 0.367 | 0.367 / 0.352 | 15.8 | +1036 / −827 | 1.199 | 0.296 | 451 |
-| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 1 | 0.358 | 0.358 / 0.345 | 13.2 | +760 / −635 | 1.199 | 0.296 | 463 |
-| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 0 | 0.449 | 0.449 / 0.425 | 24.1 | +488 / −480 | 1.274 | 0.343 | 400 |
-| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 0.5 | 0.443 | 0.443 / 0.419 | 23.5 | +708 / −580 | 1.274 | 0.342 | 409 |
-| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 1 | 0.445 | 0.445 / 0.416 | 29.0 | +414 / −379 | 1.274 | 0.340 | 417 |
-| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 0 | 0.333 | 0.333 / 0.317 | 15.3 | +636 / −597 | 1.801 | 0.304 | 507 |
-| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 0.5 | 0.345 | 0.345 / 0.318 | 27.0 | +913 / −846 | 1.801 | 0.295 | 523 |
-| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 1 | 0.341 | 0.341 / 0.322 | 19.3 | +717 / −655 | 1.801 | 0.323 | 542 |
-| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 0 | 0.426 | 0.426 / 0.404 | 22.1 | +367 / −367 | 1.868 | 0.380 | 419 |
-| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 0.5 | 0.412 | 0.412 / 0.385 | 27.0 | +707 / −670 | 1.868 | 0.365 | 429 |
-| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 1 | 0.415 | 0.415 / 0.393 | 22.1 | +418 / −408 | 1.868 | 0.381 | 439 |
+| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 0 | 0.367 | 0.367 / 0.358 | 8.8 | +711 / −687 | 1.244 | 0.314 | 381 |
+| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 0.5 | 0.377 | 0.377 / 0.356 | 20.7 | +1021 / −867 | 1.244 | 0.306 | 397 |
+| sf_cold (sf, −40 °C, 2.5 / 1.08 V) | 1 | 0.366 | 0.366 / 0.354 | 12.3 | +789 / −678 | 1.244 | 0.322 | 410 |
+| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 0 | 0.367 | 0.367 / 0.358 | 8.8 | +711 / −687 | 1.244 | 0.314 | 381 |
+| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 0.5 | 0.377 | 0.377 / 0.356 | 20.7 | +1021 / −867 | 1.244 | 0.306 | 397 |
+| sf_cold_core_high (sf, −40 °C, 2.5 / 1.32 V) | 1 | 0.366 | 0.366 / 0.354 | 12.3 | +788 / −678 | 1.244 | 0.322 | 410 |
+| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 0 | 0.312 | 0.312 / 0.303 | 9.7 | +688 / −634 | 1.725 | 0.283 | 520 |
+| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 0.5 | 0.333 | 0.333 / 0.308 | 24.7 | +1032 / −928 | 1.725 | 0.279 | 537 |
+| fs_cold_io_high (fs, −40 °C, 3.6 / 1.08 V) | 1 | 0.325 | 0.325 / 0.313 | 12.1 | +750 / −677 | 1.725 | 0.307 | 557 |
+| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 0 | 0.460 | 0.460 / 0.446 | 14.3 | +400 / −392 | 1.279 | 0.386 | 330 |
+| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 0.5 | 0.442 | 0.442 / 0.421 | 21.5 | +723 / −605 | 1.279 | 0.370 | 339 |
+| ff_hot_low (ff, 105 °C, 2.5 / 1.08 V) | 1 | 0.448 | 0.448 / 0.432 | 15.9 | +428 / −392 | 1.279 | 0.382 | 345 |
+| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 0 | 0.356 | 0.356 / 0.345 | 11.0 | +760 / −716 | 1.199 | 0.289 | 425 |
+| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 0.5 | 0.369 | 0.369 / 0.353 | 16.0 | +1031 / −827 | 1.199 | 0.298 | 443 |
+| ss_bcs_cold (ss, bcs, −40 °C, 2.5 / 1.08 V) | 1 | 0.360 | 0.360 / 0.347 | 13.2 | +755 / −635 | 1.199 | 0.298 | 455 |
+| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 0 | 0.451 | 0.451 / 0.427 | 23.8 | +479 / −474 | 1.274 | 0.345 | 392 |
+| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 0.5 | 0.444 | 0.444 / 0.421 | 23.3 | +706 / −582 | 1.274 | 0.343 | 401 |
+| ss_bcs_hot (ss, bcs, 105 °C, 2.5 / 1.08 V) | 1 | 0.448 | 0.448 / 0.419 | 28.3 | +414 / −381 | 1.274 | 0.342 | 409 |
+| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 0 | 0.335 | 0.335 / 0.319 | 15.6 | +621 / −585 | 1.801 | 0.306 | 501 |
+| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 0.5 | 0.346 | 0.346 / 0.319 | 27.2 | +896 / −831 | 1.801 | 0.296 | 517 |
+| ff_wcs_cold (ff, wcs, −40 °C, 3.6 / 1.32 V) | 1 | 0.343 | 0.343 / 0.323 | 19.7 | +702 / −642 | 1.801 | 0.325 | 535 |
+| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 0 | 0.429 | 0.429 / 0.406 | 22.9 | +356 / −357 | 1.868 | 0.382 | 413 |
+| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 0.5 | 0.415 | 0.415 / 0.387 | 27.5 | +690 / −656 | 1.868 | 0.368 | 423 |
+| ff_wcs_hot (ff, wcs, 105 °C, 3.6 / 1.32 V) | 1 | 0.418 | 0.418 / 0.395 | 22.8 | +406 / −398 | 1.868 | 0.383 | 433 |
 
-The budgets are 0.5 ns of delay (stage_delay), 100 ps of split (stage_split) and 300 mV of swing past the threshold each way (stage_swing_high, stage_swing_low). Every point meets all three. The slowest edge is 0.457 ns (ff_hot_low, cmpos 0), the largest split 29.0 ps (ss_bcs_hot, cmpos 1) and the smallest swing 367 mV (ff_wcs_hot, cmpos 0). Rise is slower than fall at every point.
+The budgets are 0.5 ns of delay (stage_delay), 100 ps of split (stage_split) and 300 mV of swing past the threshold each way (stage_swing_high, stage_swing_low). Every point meets all three. The slowest edge is 0.460 ns (ff_hot_low, cmpos 0), the largest split 28.3 ps (ss_bcs_hot, cmpos 1) and the smallest swing 356 mV (ff_wcs_hot, cmpos 0). Against the run at 6ebc00c, before the trim and without rshunt, the delays are 1 to 3 ps longer. Rise is slower than fall at every point.
 
 - The three points at VDDIO 3.6 V and −40 °C that rang through the trip before RD (fs_cold_io_high at cmpos 0 and 0.5, ff_wcs_cold at cmpos 0.5) now give plain edge times, and the combiner bench counts exactly four Y crossings there (stage-ringing).
-- The S crossing comes 0.28 to 0.38 ns after the pins, so the preamplifier still takes most of the delay.
+- The S crossing comes 0.28 to 0.39 ns after the pins, so the preamplifier still takes most of the delay.
 - sf_cold_core_high gives the same figures as sf_cold, because the stage sits on VDDIO alone.
