@@ -33,7 +33,8 @@ cload load 0 200f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5n $&tstop_c 0 0.5n
+* At most 0.3 ns a step: at 0.5 ns one mismatch sample stopped with a timestep too small at its trip
+tran 0.5n $&tstop_c 0 0.3n
 wrdata ramp.txt v(inp) v(inn) v(clk_out)
 .endc
 .end

@@ -81,11 +81,11 @@ The handover rows sit where the NMOS input pair turns on (cmpos 0.25) and the PM
 
 ![Delay and duty cycle against input common mode](delay_duty_vs_cm.png)
 
-*Delay (worse edge) and duty cycle against input common mode at the five corners, on the schematic leaves with no mismatch. From the recorded `make sweep-cmpos JOBS=2` run at commit 6ebc00c, whose circuit is that of 9547d82, with the clock bench at a 10 ps step (doc/sweeps). Drawn by `make plots` (doc/plots/delay_duty_vs_cm.py).*
+*Delay (worse edge) and duty cycle against input common mode at the five corners, on the schematic leaves with no mismatch. From the recorded `make sweep-cmpos JOBS=3` run at commit 02e9ec4, with the clock bench at its 20 ps step (doc/sweeps). Drawn by `make plots` (doc/plots/delay_duty_vs_cm.py).*
 
 ![CLK_OUT, pins and stage outputs at ss_hot](clk_out_waveform.png)
 
-*Pins, stage outputs A and B, and CLK_OUT over the last 2.5 cycles at ss_hot, cmpos 1 (2.2 V common mode), on the receiver with the extracted core. From `signoff sim signoff/drico.toml clk --corner ss_hot --at cmpos=1 --at fclk_mhz=100 --at termination=1 --at coupling=0 --samples 0` at 9547d82, run by `make plots` into build/plots. The run reads 1.346 ns delay, 50.038% duty and a 100 ps CLK_OUT edge, as in the CI run. A and B overshoot after each edge until the stage clamp, whose gate lags, takes hold.*
+*Pins, stage outputs A and B, and CLK_OUT over the last 2.5 cycles at ss_hot, cmpos 1 (2.2 V common mode), on the receiver with the extracted core. From `signoff sim signoff/drico.toml clk --corner ss_hot --at cmpos=1 --at fclk_mhz=100 --at termination=1 --at coupling=0 --samples 0` at 37994a8, run by `make plots` into build/plots. The run reads 1.352 ns delay, 50.036% duty and a 101 ps CLK_OUT edge. A and B overshoot after each edge until the stage clamp, whose gate lags, takes hold.*
 
 ## Input modes
 
@@ -107,11 +107,11 @@ With 10 nF per pin the bias settles within about 8 ms of ACC_EN or power-up (doc
 
 ## Supply current
 
-The current limit of 1.2 mA applies at tt with 1.65 V common mode, where the receiver on the extracted core draws 1.125 mA. At tt the current rises toward the top of the common-mode range and reaches 1.203 mA at cmpos 1 (current_range, a stretch row, missed by 3 µA). The VDD part is 20 to 70 µA, and the rest is drawn from VDDIO. At ff_hot (3.6 V, 1.32 V) the sweep reads 1.30 to 1.40 mA, and at the 2.5 V corners 0.71 to 0.90 mA. The clock buffer on CLK_OUT has its own supply in the bench and is not counted.
+The current limit of 1.2 mA applies at tt with 1.65 V common mode, where the receiver on the extracted core draws 1.125 mA. At tt the current rises toward the top of the common-mode range and reaches CURRENT_TOP mA at cmpos 1 (current_range, a stretch row). The two stage references were lengthened by 2% to hold that end under 1.2 mA (doc/notes/supply-current-trim.md). The VDD part is 20 to 72 µA, and the rest is drawn from VDDIO. At ff_hot (3.6 V, 1.32 V) the sweep reads 1.29 to 1.39 mA, and at the 2.5 V corners 0.70 to 0.88 mA. The clock buffer on CLK_OUT has its own supply in the bench and is not counted.
 
 ![Supply current against input common mode](current_vs_cm.png)
 
-*Current into VDDIO and VDD together (solid) and into VDDIO alone (dashed), left, and into VDD, right, against input common mode at the five corners, schematic leaves, no mismatch. From the same `make sweep-cmpos JOBS=2` run at 6ebc00c (doc/sweeps), drawn by `make plots` (doc/plots/current_vs_cm.py).*
+*Current into VDDIO and VDD together (solid) and into VDDIO alone (dashed), left, and into VDD, right, against input common mode at the five corners, schematic leaves, no mismatch. From the same `make sweep-cmpos JOBS=3` run at 02e9ec4 (doc/sweeps), drawn by `make plots` (doc/plots/current_vs_cm.py).*
 
 ## Offset and duty cycle under mismatch
 
@@ -129,7 +129,7 @@ The offset is largest at the ends of the common-mode range, where one input pair
 
 ## Additive jitter
 
-The jitter figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench holds the pins at the common mode, takes the noise of A − B from 100 kHz to 20 GHz, refers it to the pins by the low-frequency gain and divides it by the 0.3 mV/ps slope of the input at its crossing (100 mVppd with 200 ps 20 to 80% edges). At tt on the extracted core this gives 2.70 ps at cmpos 0, 1.32 ps at cmpos 0.5 and 2.38 ps at cmpos 1, against the 1 ps stretch target (jitter, `signoff run signoff/drico.toml`). The clamp on each stage output lowers the low-frequency gain that the estimate divides by, and we have not separated how much of the figure comes from the method and how much from the circuit.
+The jitter figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench holds the pins at the common mode, takes the noise of A − B from 100 kHz to 20 GHz, refers it to the pins by the low-frequency gain and divides it by the 0.3 mV/ps slope of the input at its crossing (100 mVppd with 200 ps 20 to 80% edges). At tt on the extracted core this gives 2.70 ps at cmpos 0, 1.32 ps at cmpos 0.5 and 2.38 ps at cmpos 1, against the 1 ps stretch target (jitter, `signoff run signoff/drico.toml`). The figure comes from the circuit and not from the referral. At cmpos 0 the A − B crossing in the clock bench is 9.1 times as steep as the pins, which equals the low-frequency gain, and the output noise over that slope gives 2.8 ps. The preamplifier's input-referred noise is about 13 nV/√Hz at the common-mode ends, from its mirrors, switches and loads as much as from the input pair, and the clamp raises the gain of A − B to about three times its DC value near 450 MHz, which widens the noise band. Meeting 1 ps would take about 2.4 times the preamplifier current or about half the bandwidth, which the current and delay limits do not leave. Three stage changes and the analysis are in doc/notes/jitter-estimate.md.
 
 ## Model
 
