@@ -21,7 +21,7 @@ INN --+---| CM divider |   | gain pair, clamp  |     | matched    |     |  lv la
 
 The datasheet for integration, with pins, operating conditions, characteristics and plots, is doc/datasheet.md.
 
-The circuit's figures below come from three runs at commit 3dc3b09, whose circuit is unchanged since, each named in the tables: `signoff run signoff/drico.toml` (the receiver with drico_core drawn and extracted, capacitance only, and drico_term, drico_lsdrv and the clock buffer as schematic), `signoff run signoff/drico_schematic.toml` (the schematic leaves) and `signoff run signoff/drico_core.toml` (the drawn core alone). The clock bench runs at 100 MHz with 100 mVppd at the pins unless noted. Both receiver configurations ended SIGNOFF OPEN, with every failed item on the pending list, and drico_core.toml ended SIGNOFF PASS.
+The circuit's figures below come from the whole CI run of commit 0a9348a in a fresh clone (`.ci/run`), which makes three runs, each named in the tables: `signoff run signoff/drico.toml` (the receiver with drico_core drawn and extracted, capacitance only, and drico_term, drico_lsdrv and the clock buffer as schematic), `signoff run signoff/drico_schematic.toml` (the schematic leaves) and `signoff run signoff/drico_core.toml` (the drawn core alone). The clock bench runs at 100 MHz with 100 mVppd at the pins unless noted. signoff/drico.toml and signoff/drico_core.toml ended SIGNOFF PASS, and signoff/drico_schematic.toml ended SIGNOFF OPEN, with its one failed row, combiner_toggle, on the pending list.
 
 Rows of the specification and the project's own rows on the whole receiver, from `signoff run signoff/drico.toml` (extracted core):
 
@@ -29,52 +29,52 @@ Rows of the specification and the project's own rows on the whole receiver, from
 |---|---|---|---|---|
 | function_tt, bad cycles at tt | 0 | 0 | tt, cmpos 0, 0.5 and 1 | met |
 | toggle, bad cycles | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | met |
-| duty | 47 to 53% | 49.956 to 50.089% | ff_hot, cmpos 0 | met |
-| duty_mismatch, 30 samples at each cmpos | 47 to 53% | 48.842 to 51.536% | tt, cmpos 1 | met, and inside the 48 to 52% target |
-| delay | 1.5 ns | 0.856 to 1.346 ns | ss_hot, cmpos 1 | met |
-| offset sigma, 30 samples | 8 mV | 2.97 to 6.05 mV | tt, cmpos 0 | met |
-| current at 1.65 V common mode | 1.2 mA | 1.125 mA | tt, cmpos 0.5 | met |
-| current at the common-mode ends (stretch) | 1.2 mA | 1.158 and 1.203 mA | tt, cmpos 1 | missed by 3 uA, reported |
+| duty | 47 to 53% | 49.957 to 50.090% | ff_hot, cmpos 0 | met |
+| duty_mismatch, 30 samples at each cmpos | 47 to 53% | 48.756 to 51.314% | tt, cmpos 0 | met, and inside the 48 to 52% target |
+| delay | 1.5 ns | 0.861 to 1.353 ns | ss_hot, cmpos 0 | met |
+| offset sigma, 30 samples | 8 mV | 2.40 to 6.01 mV | tt, cmpos 0 | met |
+| current at 1.65 V common mode | 1.2 mA | 1.113 mA | tt, cmpos 0.5 | met |
+| current at the common-mode ends (stretch) | 1.2 mA | 1.146 and 1.190 mA | tt, cmpos 1 | met, reported |
 | startup, bad cycles from the third | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | met |
-| loop_margin | 60 deg | 64.2 deg | ss_cold, cmpos 0 | met |
-| model_delay, model against the transistors | 10% | 0.01 to 4.41% | ss_hot, cmpos 0.5 | met, and inside the 5% goal (model bench, see Model below) |
-| jitter, estimate from .noise (stretch) | 1 ps | 1.32 to 2.70 ps | tt, cmpos 0 | missed, reported |
+| loop_margin | 60 deg | 64.1 deg | ss_cold, cmpos 0 | met |
+| model_delay, model against the transistors | 10% | 0.04 to 3.56% | ff_hot, cmpos 0 | met, and inside the 5% goal (model bench, see Model below) |
+| jitter, estimate from .noise (stretch) | 1 ps | 1.33 to 2.72 ps | tt, cmpos 0 | missed, reported |
 | toggle_250, bad cycles (stretch) | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | met |
 | toggle_unterminated (project) | 0 | 0 | every corner, TERM_EN low, 200 mVppd at the pins | met |
 | toggle_ac_coupled (project) | 0 | 0 | every corner, TERM_EN low, ACC_EN high | met |
 | toggle_handover (project) | 0 | 0 | every corner, cmpos 0.25 and 0.7 | met |
-| duty_handover (project) | 47 to 53% | 49.959 to 50.058% | ss_cold, cmpos 0.25 | met |
-| delay_handover (project) | 1.5 ns | 0.868 to 1.339 ns | ss_hot, cmpos 0.7 | met |
-| loop_margin_handover (project) | 60 deg | 64.0 deg | ss_cold, cmpos 0.25 | met |
+| duty_handover (project) | 47 to 53% | 49.962 to 50.057% | ss_cold, cmpos 0.25 | met |
+| delay_handover (project) | 1.5 ns | 0.874 to 1.346 ns | ss_hot, cmpos 0.7 | met |
+| loop_margin_handover (project) | 60 deg | 63.9 deg | ss_cold, cmpos 0.25 | met |
 
 Mismatch, toggling and block budgets on the schematic leaves, from `signoff run signoff/drico_schematic.toml`. The block rows run at the five corners and at the crossings fs_cold_io_high and ff_wcs_cold.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| duty_mismatch_schematic, 30 samples at each cmpos | 47 to 53% | 49.299 to 51.675% | tt, cmpos 1 | met |
-| offset_schematic, sigma of 30 samples | 8 mV | 3.27 to 6.06 mV | tt, cmpos 0 | met |
-| merge_skew, A/B crossing split, sigma of 30 samples (stretch) | 60 ps | 26.5 to 39.8 ps | tt, cmpos 1 | met |
+| duty_mismatch_schematic, 30 samples at each cmpos | 47 to 53% | 49.296 to 51.683% | tt, cmpos 1 | met |
+| offset_schematic, sigma of 30 samples | 8 mV | 3.28 to 6.07 mV | tt, cmpos 0 | met |
+| merge_skew, A/B crossing split, sigma of 30 samples (stretch) | 60 ps | 26.4 to 39.7 ps | tt, cmpos 1 | met |
 | combiner_edges, Y crossings in two cycles (project) | exactly 4 | 4 | every corner | met |
-| combiner_toggle, Y swing (project) | 90% of VDDIO | 83.2 to 100.3% | ff_hot, cmpos 0 | missed at ff_hot, pending |
-| stage swing past the combiner trip (stretch) | 300 mV | 364 mV | ff_hot, cmpos 0 | met |
-| stage delay (stretch) | 0.5 ns | 0.311 to 0.493 ns | ss_hot, cmpos 0 | met |
-| stage own split (stretch) | 100 ps | 8.9 to 27.0 ps | ff_wcs_cold, cmpos 0.5 | met |
-| combiner delay (stretch) | 0.25 ns | 0.168 to 0.354 ns | ss_hot, cmpos 1 | missed at ss_hot and ff_hot |
+| combiner_toggle, Y swing (project) | 90% of VDDIO | 82.6 to 100.3% | ff_hot, cmpos 0 | missed at ff_hot, pending |
+| stage swing past the combiner trip (stretch) | 300 mV | 355 mV | ff_hot, cmpos 0 | met |
+| stage delay (stretch) | 0.5 ns | 0.312 to 0.496 ns | ss_hot, cmpos 0 | met |
+| stage own split (stretch) | 100 ps | 9.0 to 27.2 ps | ff_wcs_cold, cmpos 0.5 | met |
+| combiner delay (stretch) | 0.25 ns | 0.170 to 0.356 ns | ss_hot, cmpos 1 | missed at ss_hot and ff_hot |
 | combiner split (stretch) | 60 ps | 0.3 to 1.6 ps | tt, cmpos 0 | met |
-| combiner hysteresis at the pins (stretch) | 10 mV | 0.18 to 0.70 mV | ss_cold, cmpos 0 | met |
+| combiner hysteresis at the pins (stretch) | 10 mV | 0.18 to 0.71 mV | ss_cold, cmpos 0 | met |
 | lsdrv delay (stretch) | 0.3 ns | 0.147 to 0.354 ns | ss_hot | missed at ss_cold and ss_hot |
 | lsdrv split, complementary / 300 ps overlap / 300 ps underlap (stretch) | 40 ps | 7.8 / 12.1 / 10.7 ps at worst | | met |
 | CLK_OUT 20-80% edge (stretch) | 150 ps | 47 to 99 ps | ss_hot | met |
 | termination over the common-mode range (stretch) | 80 to 120 ohm | 86.3 to 113.3 ohm | ff_hot and ss_hot | met |
 | AC-coupling bias against VDDIO/2 (stretch) | ±5% | -0.04 to +0.32% | ff_hot | met |
 | AC-coupling divider current (stretch) | 40 uA | 10.7 to 35.5 uA | ff_hot | met |
-| model_range_delay, the fitted model's delay over cmpos 0 to 1 at 100 mVppd (project) | 1.5 ns | 0.865 to 1.274 ns | ss_hot | met (model bench, see Model below) |
+| model_range_delay, the fitted model's delay over cmpos 0 to 1 at 100 mVppd (project) | 1.5 ns | 0.870 to 1.282 ns | ss_hot | met (model bench, see Model below) |
 | strong_latch fault (latch devices 6 um at minimum length) | caught | caught by combiner_edges | | met |
 | stage_slip fault (both Vgs/R reference resistors at twice their length) | caught | caught by model_range_delay | | met |
 
-The drawn core alone, from `signoff run signoff/drico_core.toml`: DRC and LVS clean, core_delay 0.547 / 0.791 / 0.558 ns extracted at tt / ss_hot / ff_hot against 1.5 ns, and the missing-contact fault caught by LVS.
+The drawn core alone, from `signoff run signoff/drico_core.toml`: DRC and LVS clean, core_delay 0.550 / 0.795 / 0.561 ns extracted at tt / ss_hot / ff_hot against 1.5 ns, and the missing-contact fault caught by LVS.
 
-The duty cycle stays within 0.1% of 50% at every corner and common mode, because each CLK_OUT edge is made by one stage's pull-up and the other stage's pull-down. The stage's differential gain stage and clamped output slew far less than the first cut's single summing node, so mismatch now moves the duty cycle by at most 1.7%. The whole receiver takes 1.26 ns on the schematic at ss_hot against the 1.1 ns that the plan aimed at, and the drawn core adds about 0.09 ns, which leaves the delay 0.15 ns inside its limit.
+The duty cycle stays within 0.1% of 50% at every corner and common mode, because each CLK_OUT edge is made by one stage's pull-up and the other stage's pull-down. The stage's differential gain stage and clamped output slew far less than the first cut's single summing node, so mismatch now moves the duty cycle by at most 1.7%. The whole receiver takes 1.27 ns on the schematic at ss_hot against the 1.1 ns that the plan aimed at, and the drawn core adds about 0.08 ns, which leaves the delay 0.15 ns inside its limit.
 
 ## Running it
 
@@ -121,13 +121,13 @@ layout/drico_core.tcl draws drico_core in Magic with the kit's device generators
 
 | Drawn core | Figure | Run |
 |---|---|---|
-| Cell size | 313.42 × 48.86 µm (15,314 µm²) | `signoff run signoff/drico_core.toml` at 3dc3b09 |
-| Devices drawn | 458: 402 MOS fingers, 44 shorted dummies, 12 rppd | counted in the GDS and the extracted netlist of that run |
-| DRC, kit deck | 0 errors (front end, back end, maximal) | the same run |
+| Cell size | 313.42 × 48.86 µm (15,314 µm²) | `make layout-plot` at 37994a8 |
+| Devices drawn | 458: 402 MOS fingers, 44 shorted dummies, 12 rppd | counted in the GDS and the extracted netlist of `signoff run signoff/drico_core.toml` at 3dc3b09; RN and RP were lengthened since, which adds no device |
+| DRC, kit deck | 0 errors (front end, back end, maximal) | `signoff run signoff/drico_core.toml` in the CI run of 0a9348a |
 | LVS | 118 devices and 14 ports match | the same run |
-| Extracted wiring capacitance | 860.9 fF | the same run |
-| core_delay, pin crossing to Y/YB crossing, extracted (schematic) | tt 0.547 (0.479) ns, ss_hot 0.791 (0.684) ns, ff_hot 0.558 (0.492) ns | the same run, and `signoff sim signoff/drico_core.toml core --schematic` |
-| A and B, S and SB, Y and YB wiring | 10.46 / 10.49 fF, 4.52 / 4.56 fF, 0.99 / 0.99 fF | `signoff extract signoff/drico_core.toml`, then `python3 layout/net_caps.py build/extracted/drico_core.spice` |
+| Extracted wiring capacitance | 862.3 fF | the same run |
+| core_delay, pin crossing to Y/YB crossing, extracted (schematic) | tt 0.550 (0.482) ns, ss_hot 0.795 (0.688) ns, ff_hot 0.561 (0.496) ns | the same run, and `signoff sim signoff/drico_core.toml core --schematic` at 0a9348a |
+| A and B, S and SB, Y and YB wiring | 10.46 / 10.49 fF, 4.52 / 4.56 fF, 0.99 / 0.99 fF | `signoff extract signoff/drico_core.toml`, then `python3 layout/net_caps.py build/extracted/drico_core.spice`, at 0a9348a |
 | Fault core_missing_contact | caught by LVS | the same run |
 
 The specification asks for LU.b (every N+ area within 20 µm of a substrate tie) and the wide-line spacing rules to be measured by a script of the project's own as well. The DRC logs that signoff writes for drico_core (build/signoff/drico_core/drc/) show that the kit deck ran LU.b in its front-end pass and M1.e, M1.f to M5.e, M5.f and TM1.b, TM2.b and TM2.bR in its back-end pass, with no violation; the core has no TopMetal. Because signoff makes that check, the project has no script of its own for them, and this is the one exception to the specification's request.
@@ -159,18 +159,20 @@ The clk bench takes two more parameters for the project's own rows: termination 
 
 ## Status
 
-The figures above took 121 CPU-minutes in the three sign-off runs at 3dc3b09 (7,239 s of user time from `/usr/bin/time`: 4,034 s for drico.toml, 3,086 s for drico_schematic.toml, 119 s for drico_core.toml), run side by side on 8 cores in 17 minutes. The whole CI run of commit 0c673ae, in a fresh clone with an empty HOME (`/usr/bin/time -v bash .ci/run`, 8 cores), took 16 min 22 s of wall time and 122.7 CPU-minutes (7,334 s user and 30 s system), under the 150 CPU-minutes and about 30 minutes allowed, and printed the same figures. On 2 cores it would take about an hour. The clk runs, 240 of them at about 18 s each, take most of it.
+The whole CI run of commit 0a9348a, in a fresh clone with an empty HOME (`/usr/bin/time -v bash .ci/run`, 8 cores), took 18 min 40 s of wall time and 137.6 CPU-minutes (8,187 s user and 67 s system), under the 150 CPU-minutes and about 30 minutes allowed. On 2 cores it would take about 70 minutes. The clk runs, the mismatch samples among them, take most of it.
 
-Every part of the specification is built: the four blocks, the drawn core, the real-number model with its fit, and the three planted faults (strong_latch and stage_slip in signoff/drico_schematic.toml, core_missing_contact in signoff/drico_core.toml). The model agrees with the transistors within 4.41% at every corner (model_delay, limit 10%, goal 5%), from `signoff sim signoff/drico.toml model --corner CORNER --at cmpos=0,0.5,1` at every corner at bc80256 (doc/notes/model-fit.md).
+Every part of the specification is built: the four blocks, the drawn core, the real-number model with its fit, and the three planted faults (strong_latch and stage_slip in signoff/drico_schematic.toml, core_missing_contact in signoff/drico_core.toml). The model agrees with the transistors within 3.56% at every corner (model_delay, limit 10%, goal 5%) in the CI run of 0a9348a (doc/notes/model-fit.md).
 
 These figures are not met and are listed in signoff/pending with their reasons:
 
-- combiner_toggle: at ff_hot, where the clamp is strongest, Y swings over 83% of VDDIO against 90%. Y still comes within about 0.3 V of each rail there, which keeps the level shifter's pull-downs off, and the combiner_edges row shows that it toggles.
-- the stretch budgets of the combiner (0.354 ns against 0.25 ns) and the level shifter (0.354 ns against 0.3 ns) at ss_hot, the current at tt, cmpos 1 (1.203 mA against 1.2 mA), the jitter estimate (2.7 ps against 1 ps) and the plan's 1.1 ns target for the whole receiver on the schematic (1.26 ns).
+- combiner_toggle: at ff_hot, where the clamp is strongest, Y swings over 82.6% of VDDIO against 90%. Y still comes within about 0.3 V of each rail there, which keeps the level shifter's pull-downs off, and the combiner_edges row shows that it toggles.
+- the stretch budgets of the combiner (0.356 ns against 0.25 ns) and the level shifter (0.354 ns against 0.3 ns) at ss_hot, the jitter estimate (2.72 ps against 1 ps, doc/notes/jitter-estimate.md) and the plan's 1.1 ns target for the whole receiver on the schematic (1.27 ns).
+
+The current at tt, cmpos 1, missed the 1.2 mA of current_range by 3 µA until both stage references were lengthened by 2% (doc/notes/supply-current-trim.md). It is now 1.190 mA.
 
 The stage's currents, apart from its clamp, come from its Vgs/R references, but the PMOS reference itself falls by 20% at ss_hot, so the 10% that the plan asks for is not held (doc/notes/stage-gain-limited-swing.md). The clamp's own current falls to 0.3 of its tt value there, which makes ss_hot the slowest corner.
 
-`make sweep-cmpos` and the stage and combiner crossings were last run on 28423ab, whose circuit is that of 3dc3b09, with the clk bench still at a 10 ps step (doc/sweeps/README.md, and the design notes of each block). No bad cycle occurred anywhere in the sweep. At the crossings the combiner delay misses its stretch budget at ff_hot_low, ss_bcs_hot and ff_wcs_hot, Y swings over 84 to 86% at ff_wcs_hot, and the level shifter's delay misses at ss_bcs_cold and ss_bcs_hot. Two crossings where the stage clamp rang before it was damped (doc/notes/stage-ringing.md) are kept as corners of signoff/drico_schematic.toml.
+`make sweep-cmpos` and the stage and combiner crossings were last run at 02e9ec4, whose circuit is that of 0a9348a, with the clk bench at its 20 ps step (doc/sweeps/README.md, and the design notes of each block). No bad cycle occurred anywhere in the sweep. At the crossings the combiner delay misses its stretch budget at ff_hot_low, ss_bcs_hot and ff_wcs_hot, and Y swings over 83 to 85% at ff_wcs_hot. The level shifter and the termination were last run at the crossings at the commits named in their notes, and the level shifter's delay misses there at ss_bcs_cold and ss_bcs_hot. Two crossings where the stage clamp rang before it was damped (doc/notes/stage-ringing.md) are kept as corners of signoff/drico_schematic.toml.
 
 ngspice found some operating points only through its transient fallback, and signoff notes it; the clock bench does not judge its first four cycles. The extracted core's operating point at ss_cold did not converge at all until every node got 1 Tohm to ground (`rshunt=1e12` in [spice] of each configuration, doc/notes/extracted-op-convergence.md).
 

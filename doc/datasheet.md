@@ -55,29 +55,29 @@ The rows are judged at five corners. The common mode is set by cmpos, with vcm =
 
 ## Electrical characteristics
 
-Every figure below except the model's comes from the whole CI run of commit 9547d82 in a clean clone by `.ci/run`, which runs `signoff run signoff/drico.toml`, `signoff run signoff/drico_schematic.toml` and `signoff run signoff/drico_core.toml`. The Run column names the configuration. In signoff/drico.toml the core (both stages and the combiner) is drawn and extracted with capacitance only, while drico_term, drico_lsdrv and the clock buffer are schematic. Those rows are marked "extracted core", although signoff prints "met on the schematic" for them. The clock bench runs at 100 MHz with 100 mVppd at the terminated pins unless noted, and judges 12 cycles after 4 settling cycles. Delay is taken from the pin differential crossing to CLK_OUT at VDD/2, worse edge, and the duty cycle is that of the cycle farthest from 50%.
+Every figure below comes from the whole CI run of commit 0a9348a in a clean clone by `.ci/run`, which runs `signoff run signoff/drico.toml`, `signoff run signoff/drico_schematic.toml` and `signoff run signoff/drico_core.toml`. The Run column names the configuration. In signoff/drico.toml the core (both stages and the combiner) is drawn and extracted with capacitance only, while drico_term, drico_lsdrv and the clock buffer are schematic. Those rows are marked "extracted core", although signoff prints "met on the schematic" for them. The clock bench runs at 100 MHz with 100 mVppd at the terminated pins unless noted, and judges 12 cycles after 4 settling cycles. Delay is taken from the pin differential crossing to CLK_OUT at VDD/2, worse edge, and the duty cycle is that of the cycle farthest from 50%.
 
 | Parameter | Limit | Figure | Worst at | Netlist | Run |
 |---|---|---|---|---|---|
 | Bad cycles at tt (function_tt) | 0 | 0 | tt, cmpos 0, 0.5 and 1 | extracted core | drico |
 | Bad cycles at every corner (toggle) | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | extracted core | drico |
-| Duty cycle (duty) | 47 to 53% | 49.956 to 50.089% | ff_hot, cmpos 0 | extracted core | drico |
-| Delay (delay) | at most 1.5 ns | 0.856 to 1.346 ns | ss_hot, cmpos 1 | extracted core | drico |
-| Supply current, VDDIO and VDD, 1.65 V common mode (current) | at most 1.2 mA | 1.125 mA | tt, cmpos 0.5 | extracted core | drico |
-| Supply current at the common-mode ends (current_range, stretch) | at most 1.2 mA | 1.158 and 1.203 mA | tt, cmpos 1 | extracted core | drico |
+| Duty cycle (duty) | 47 to 53% | 49.957 to 50.090% | ff_hot, cmpos 0 | extracted core | drico |
+| Delay (delay) | at most 1.5 ns | 0.861 to 1.353 ns | ss_hot, cmpos 0 | extracted core | drico |
+| Supply current, VDDIO and VDD, 1.65 V common mode (current) | at most 1.2 mA | 1.113 mA | tt, cmpos 0.5 | extracted core | drico |
+| Supply current at the common-mode ends (current_range, stretch) | at most 1.2 mA | 1.146 and 1.190 mA | tt, cmpos 1 | extracted core | drico |
 | Bad cycles after a supply ramp, from the third (startup) | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | extracted core | drico |
-| Self-bias loop phase margin (loop_margin) | at least 60° | 64.2 to 71.9° | ss_cold, cmpos 0 | extracted core | drico |
+| Self-bias loop phase margin (loop_margin) | at least 60° | 64.1 to 71.9° | ss_cold, cmpos 0 | extracted core | drico |
 | Bad cycles at 250 MHz (toggle_250, stretch) | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | extracted core | drico |
-| Additive jitter, estimate from .noise (jitter, stretch) | at most 1 ps rms | 1.32 to 2.70 ps | tt, cmpos 0 | extracted core | drico |
+| Additive jitter, estimate from .noise (jitter, stretch) | at most 1 ps rms | 1.33 to 2.72 ps | tt, cmpos 0 | extracted core | drico |
 | Bad cycles at the pair handover (toggle_handover) | 0 | 0 | every corner, cmpos 0.25 and 0.7 | extracted core | drico |
-| Duty cycle at the handover (duty_handover) | 47 to 53% | 49.959 to 50.058% | ss_cold, cmpos 0.25 | extracted core | drico |
-| Delay at the handover (delay_handover) | at most 1.5 ns | 0.868 to 1.339 ns | ss_hot, cmpos 0.7 | extracted core | drico |
-| Loop phase margin at the handover (loop_margin_handover) | at least 60° | 64.0 to 72.0° | ss_cold, cmpos 0.25 | extracted core | drico |
-| Model delay against the transistors (model_delay) | at most 10% | 0.01 to 4.41% | ss_hot, cmpos 0.5 | model against extracted core | model bench, see Model |
+| Duty cycle at the handover (duty_handover) | 47 to 53% | 49.962 to 50.057% | ss_cold, cmpos 0.25 | extracted core | drico |
+| Delay at the handover (delay_handover) | at most 1.5 ns | 0.874 to 1.346 ns | ss_hot, cmpos 0.7 | extracted core | drico |
+| Loop phase margin at the handover (loop_margin_handover) | at least 60° | 63.9 to 72.0° | ss_cold, cmpos 0.25 | extracted core | drico |
+| Model delay against the transistors (model_delay) | at most 10% | 0.04 to 3.56% | ff_hot, cmpos 0 | model against extracted core | drico, see Model |
 | CLK_OUT 20 to 80% edge (clock_edge, stretch) | at most 150 ps | 47 to 99 ps | ss_hot | schematic | drico_schematic |
-| Core delay, pin crossing to Y/YB crossing (core_delay) | at most 1.5 ns | 0.547 / 0.791 / 0.558 ns at tt / ss_hot / ff_hot | ss_hot | extracted core | drico_core |
+| Core delay, pin crossing to Y/YB crossing (core_delay) | at most 1.5 ns | 0.550 / 0.795 / 0.561 ns at tt / ss_hot / ff_hot | ss_hot | extracted core | drico_core |
 
-The handover rows sit where the NMOS input pair turns on (cmpos 0.25) and the PMOS pair turns off (cmpos 0.7), the worst points of the fine sweep below. The slowest corner is ss_hot, where the stage clamp current falls to about 0.3 of its typical value. The drawn core adds about 0.09 ns there against the schematic.
+The handover rows sit where the NMOS input pair turns on (cmpos 0.25) and the PMOS pair turns off (cmpos 0.7), the worst points of the fine sweep below. The slowest corner is ss_hot, where the stage clamp current falls to about 0.3 of its typical value. The drawn core adds about 0.08 ns there against the schematic.
 
 ![Delay and duty cycle against input common mode](delay_duty_vs_cm.png)
 
@@ -107,7 +107,7 @@ With 10 nF per pin the bias settles within about 8 ms of ACC_EN or power-up (doc
 
 ## Supply current
 
-The current limit of 1.2 mA applies at tt with 1.65 V common mode, where the receiver on the extracted core draws 1.125 mA. At tt the current rises toward the top of the common-mode range and reaches CURRENT_TOP mA at cmpos 1 (current_range, a stretch row). The two stage references were lengthened by 2% to hold that end under 1.2 mA (doc/notes/supply-current-trim.md). The VDD part is 20 to 72 µA, and the rest is drawn from VDDIO. At ff_hot (3.6 V, 1.32 V) the sweep reads 1.29 to 1.39 mA, and at the 2.5 V corners 0.70 to 0.88 mA. The clock buffer on CLK_OUT has its own supply in the bench and is not counted.
+The current limit of 1.2 mA applies at tt with 1.65 V common mode, where the receiver on the extracted core draws 1.113 mA. At tt the current rises toward the top of the common-mode range and reaches 1.190 mA at cmpos 1 (current_range, a stretch row). The two stage references were lengthened by 2% to hold that end under 1.2 mA (doc/notes/supply-current-trim.md). The VDD part is 20 to 72 µA, and the rest is drawn from VDDIO. At ff_hot (3.6 V, 1.32 V) the sweep reads 1.29 to 1.39 mA, and at the 2.5 V corners 0.70 to 0.88 mA. The clock buffer on CLK_OUT has its own supply in the bench and is not counted.
 
 ![Supply current against input common mode](current_vs_cm.png)
 
@@ -119,17 +119,17 @@ Mismatch runs take 30 samples with fixed seeds at tt, at cmpos 0, 0.5 and 1. The
 
 | Parameter | Limit | cmpos 0 | cmpos 0.5 | cmpos 1 | Netlist | Run |
 |---|---|---|---|---|---|---|
-| Offset sigma (offset) | at most 8 mV | 6.05 mV | 2.97 mV | 5.67 mV | extracted core | drico |
-| Offset sigma (offset_schematic) | at most 8 mV | 6.06 mV | 3.27 mV | 5.96 mV | schematic | drico_schematic |
-| Duty cycle, every sample (duty_mismatch) | 47 to 53% | 48.84 to 51.36% | 49.36 to 50.97% | 49.07 to 51.54% | extracted core | drico |
-| Duty cycle, every sample (duty_mismatch_schematic) | 47 to 53% | 49.47 to 51.55% | 49.52 to 51.00% | 49.30 to 51.68% | schematic | drico_schematic |
-| A/B crossing split, sigma (merge_skew, stretch) | at most 60 ps | 38.3 ps | 26.5 ps | 39.8 ps | schematic | drico_schematic |
+| Offset sigma (offset) | at most 8 mV | 6.01 mV | 2.40 mV | 4.37 mV | extracted core | drico |
+| Offset sigma (offset_schematic) | at most 8 mV | 6.07 mV | 3.28 mV | 5.96 mV | schematic | drico_schematic |
+| Duty cycle, every sample (duty_mismatch) | 47 to 53% | 48.76 to 51.31% | 49.50 to 50.85% | 49.38 to 51.22% | extracted core | drico |
+| Duty cycle, every sample (duty_mismatch_schematic) | 47 to 53% | 49.47 to 51.58% | 49.52 to 51.00% | 49.30 to 51.68% | schematic | drico_schematic |
+| A/B crossing split, sigma (merge_skew, stretch) | at most 60 ps | 38.5 ps | 26.4 ps | 39.7 ps | schematic | drico_schematic |
 
 The offset is largest at the ends of the common-mode range, where one input pair works alone.
 
 ## Additive jitter
 
-The jitter figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench holds the pins at the common mode, takes the noise of A − B from 100 kHz to 20 GHz, refers it to the pins by the low-frequency gain and divides it by the 0.3 mV/ps slope of the input at its crossing (100 mVppd with 200 ps 20 to 80% edges). At tt on the extracted core this gives 2.70 ps at cmpos 0, 1.32 ps at cmpos 0.5 and 2.38 ps at cmpos 1, against the 1 ps stretch target (jitter, `signoff run signoff/drico.toml`). The figure comes from the circuit and not from the referral. At cmpos 0 the A − B crossing in the clock bench is 9.1 times as steep as the pins, which equals the low-frequency gain, and the output noise over that slope gives 2.8 ps. The preamplifier's input-referred noise is about 13 nV/√Hz at the common-mode ends, from its mirrors, switches and loads as much as from the input pair, and the clamp raises the gain of A − B to about three times its DC value near 450 MHz, which widens the noise band. Meeting 1 ps would take about 2.4 times the preamplifier current or about half the bandwidth, which the current and delay limits do not leave. Three stage changes and the analysis are in doc/notes/jitter-estimate.md.
+The jitter figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench holds the pins at the common mode, takes the noise of A − B from 100 kHz to 20 GHz, refers it to the pins by the low-frequency gain and divides it by the 0.3 mV/ps slope of the input at its crossing (100 mVppd with 200 ps 20 to 80% edges). At tt on the extracted core this gives 2.72 ps at cmpos 0, 1.33 ps at cmpos 0.5 and 2.40 ps at cmpos 1, against the 1 ps stretch target (jitter, `signoff run signoff/drico.toml`). The figure comes from the circuit and not from the referral. At cmpos 0 the A − B crossing in the clock bench is 9.1 times as steep as the pins, which equals the low-frequency gain, and the output noise over that slope gives 2.8 ps. The preamplifier's input-referred noise is about 13 nV/√Hz at the common-mode ends, from its mirrors, switches and loads as much as from the input pair, and the clamp raises the gain of A − B to about three times its DC value near 450 MHz, which widens the noise band. Meeting 1 ps would take about 2.4 times the preamplifier current or about half the bandwidth, which the current and delay limits do not leave. Three stage changes and the analysis are in doc/notes/jitter-estimate.md.
 
 ## Model
 
@@ -147,17 +147,17 @@ The parameters of one corner are read from a file at time zero, given by the PAR
 
 The delay of each edge is the mean of one stage's rising and falling delays, plus the combiner's and the level shifter's delays for that edge, plus the time that the input takes past its crossing to reach the overdrive that the stage needs. That overdrive depends on which input pairs conduct at the common mode. VDDIO, VDD and temperature enter as first-order terms about the fit point. Below 50 mVppd at the pins CLK_OUT holds, and with VDDIO below 2.5 V or VDD below 1.08 V it is unknown. The model reads the pins as piecewise linear between updates, so they must be updated every 10 ps or finer through each edge. It has no input loading, mismatch, offset or noise. The equations and the fit are in doc/notes/model-fit.md.
 
-The model_delay row compares the model with the whole receiver on the extracted core. At each corner the command bench fits the parameters from runs of drico_core into drico_lsdrv at 60 and 200 mVppd and cmpos 0.15 to 0.85, then plays the receiver's pin waveform at 100 mVppd and cmpos 0, 0.5 and 1 into the model in Icarus. From `signoff sim signoff/drico.toml model --corner CORNER --at cmpos=0,0.5,1` at every corner, at commit bc80256:
+The model_delay row compares the model with the whole receiver on the extracted core. At each corner the command bench fits the parameters from runs of drico_core into drico_lsdrv at 60 and 200 mVppd and cmpos 0.15 to 0.85, then plays the receiver's pin waveform at 100 mVppd and cmpos 0, 0.5 and 1 into the model in Icarus. From the same CI run of 0a9348a:
 
 | Corner | Model against transistors, worse edge (model_delay) | Worst at |
 |---|---|---|
-| tt | 0.04 to 1.92% | cmpos 0.5 |
-| ss_cold | 1.05 to 2.35% | cmpos 0.5 |
-| ss_hot | 0.01 to 4.41% | cmpos 0.5 |
-| ff_hot | 1.10 to 3.36% | cmpos 0 |
-| fs_cold | 0.15 to 2.30% | cmpos 0.5 |
+| tt | 0.04 to 1.90% | cmpos 0.5 |
+| ss_cold | 1.05 to 2.40% | cmpos 0.5 |
+| ss_hot | 0.06 to 2.99% | cmpos 0.5 |
+| ff_hot | 1.12 to 3.56% | cmpos 0 |
+| fs_cold | 0.16 to 2.35% | cmpos 0.5 |
 
-The limit is 10%, and the worst figure, 4.41% at ss_hot and cmpos 0.5, is within the 5% goal as well.
+The limit is 10%, and the worst figure, 3.56% at ff_hot and cmpos 0, is within the 5% goal as well.
 
 ![Model delay against common mode, amplitude, supplies and temperature](model_sweep.png)
 
@@ -165,13 +165,12 @@ The limit is 10%, and the worst figure, 4.41% at ss_hot and cmpos 0.5, is within
 
 ## Exceptions and open rows
 
-The receiver's configurations end SIGNOFF OPEN, with every failed item on the pending list (signoff/pending), and drico_core ends SIGNOFF PASS. These figures are not met:
+In that CI run signoff/drico.toml and signoff/drico_core.toml end SIGNOFF PASS, and signoff/drico_schematic.toml ends SIGNOFF OPEN, with its one failed row on the pending list (signoff/pending). These figures are not met:
 
-- Y swing of the combiner (combiner_toggle, schematic): 83.2% of VDDIO at ff_hot, cmpos 0, against 90%. The clamp is strongest at ff_hot and leaves the squaring inverters ratioed. Y still comes within about 0.3 V of each rail, which keeps the level shifter's pull-downs off, and combiner_edges shows exactly four Y crossings in two cycles at every corner. A second inverter would make Y full swing at a cost of 0.24 ns (doc/notes/combiner-squaring.md).
-- Combiner delay, a stretch budget: 0.354 ns at ss_hot, cmpos 1, against 0.25 ns, and 0.26 ns at ff_hot.
+- Y swing of the combiner (combiner_toggle, schematic): 82.6% of VDDIO at ff_hot, cmpos 0, against 90%. The clamp is strongest at ff_hot and leaves the squaring inverters ratioed. Y still comes within about 0.3 V of each rail, which keeps the level shifter's pull-downs off, and combiner_edges shows exactly four Y crossings in two cycles at every corner. A second inverter would make Y full swing at a cost of 0.24 ns (doc/notes/combiner-squaring.md).
+- Combiner delay, a stretch budget: 0.356 ns at ss_hot, cmpos 1, against 0.25 ns, and 0.27 ns at ff_hot.
 - Level shifter delay, a stretch budget: 0.354 ns at ss_hot and 0.319 ns at ss_cold against 0.3 ns.
-- Current at the common-mode ends, a stretch row: 1.203 mA at tt, cmpos 1, against 1.2 mA.
-- Jitter estimate, a stretch row: 2.70 ps against 1 ps.
-- The whole receiver takes 1.26 ns on the schematic at ss_hot against a 1.1 ns design target, and 1.346 ns extracted against the 1.5 ns limit.
+- Jitter estimate, a stretch row: 2.72 ps against 1 ps (doc/notes/jitter-estimate.md).
+- The whole receiver takes 1.27 ns on the schematic at ss_hot against a 1.1 ns design target, and 1.353 ns extracted against the 1.5 ns limit.
 
 The specification asks for LU.b and the wide-line spacing rules to be measured by a script of the project's own. The kit's DRC deck, which signoff runs on drico_core, checks both with no violation, and the project has no script of its own for them. The operating point of the extracted core at ss_cold converges only with 1 TΩ from every node to ground (rshunt=1e12 in each configuration), and ngspice found some operating points of the loop bench only through its transient fallback, which signoff notes.
