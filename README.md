@@ -159,7 +159,7 @@ The clk bench takes two more parameters for the project's own rows: termination 
 
 ## Status
 
-The whole CI run of commit 0a9348a, in a fresh clone with an empty HOME (`/usr/bin/time -v bash .ci/run`, 8 cores), took 18 min 40 s of wall time and 137.6 CPU-minutes (8,187 s user and 67 s system), under the 150 CPU-minutes and about 30 minutes allowed. On 2 cores it would take about 70 minutes. The clk runs, the mismatch samples among them, take most of it.
+The whole CI run of commit 0a9348a, in a fresh clone with an empty HOME (`/usr/bin/time -v bash .ci/run`, 8 cores), took 18 min 40 s of wall time and 137.6 CPU-minutes (8,187 s user and 67 s system), under the 150 CPU-minutes of the budget in the architecture. The same run of commit 447139b, which changed only documents, gave the same worst figure for every row in the three reports, the same fault figures and the same verdicts, and took 18 min 57 s and 130.9 CPU-minutes (7,774 s user and 79 s system). On 2 cores it would take about 70 minutes. The clk runs, the mismatch samples among them, take most of it.
 
 Every part of the specification is built: the four blocks, the drawn core, the real-number model with its fit, and the three planted faults (strong_latch and stage_slip in signoff/drico_schematic.toml, core_missing_contact in signoff/drico_core.toml). The model agrees with the transistors within 3.56% at every corner (model_delay, limit 10%, goal 5%) in the CI run of 0a9348a (doc/notes/model-fit.md).
 

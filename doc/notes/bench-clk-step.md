@@ -2,7 +2,7 @@
 
 The clk bench took 65 to 70 s of CPU a run with the new stage at a 5 ps maximum step, against the 30 s that the CI budget allows it. ngspice spends 56 of those seconds loading the PSP and r3_cmc models (88,000 iterations over 33,000 time points, `rusage all`), so the cost follows the number of time points, not the matrix.
 
-We doubled the maximum step to 10 ps and ran the same conditions again. ngspice still shortens its steps on the edges, which last 70 to 100 ps at CLK_OUT and longer inside.
+With the maximum step doubled to 10 ps, the same conditions were run again. ngspice still shortens its steps on the edges, which last 70 to 100 ps at CLK_OUT and longer inside.
 
 | Run | Step | duty_pct | delay_ns | edge_ps | CPU per run |
 |---|---|---|---|---|---|

@@ -19,7 +19,7 @@ A and B each carry the same devices, so the two stage outputs see equal loads, a
 
 ## Latch strength
 
-The latch holds a stage output until the stage current exceeds the hold current, so the pin-referred hysteresis is about twice the hold current divided by the stage transconductance. With one pair conducting at ss_cold (45 µA, steered over about 50 mV) that transconductance is near 0.9 mS, and the 10 mV hysteresis budget allows a hold current of about 4.5 µA. We therefore set the latch near 7% of the weakest stage drive rather than a quarter of it (see combiner-latch-strength). It still has more negative conductance than the stage output has conductance, so A and B regenerate where they cross.
+The latch holds a stage output until the stage current exceeds the hold current, so the pin-referred hysteresis is about twice the hold current divided by the stage transconductance. With one pair conducting at ss_cold (45 µA, steered over about 50 mV) that transconductance is near 0.9 mS, and the 10 mV hysteresis budget allows a hold current of about 4.5 µA. The latch is therefore set near 7% of the weakest stage drive rather than a quarter of it (see combiner-latch-strength). It still has more negative conductance than the stage output has conductance, so A and B regenerate where they cross.
 
 A latch several times stronger than the stage stops the toggling. Shortening the starving devices to minimum length and widening all eight latch devices to 2 µm raises the hold current to 60 to 240 µA at ss_cold, and the combiner testbench then finds no A/B crossing at all.
 
@@ -50,7 +50,7 @@ Not run yet: mismatch samples, and the corner figures above with the combiner dr
 
 ## Crossings
 
-bench/combiner.sp now drives A and B from two drico_stage, stage A on (INP, INN) and stage B on (INN, INP). We ran it once at the crossings of bench/crossings.toml, at commit 02e9ec4 (the stage references trimmed to 163 and 183.5 um) with rshunt=1e12 in the [spice] options of bench/crossings.toml, with
+bench/combiner.sp now drives A and B from two drico_stage, stage A on (INP, INN) and stage B on (INN, INP). It was run once at the crossings of bench/crossings.toml, at commit 02e9ec4 (the stage references trimmed to 163 and 183.5 um) with rshunt=1e12 in the [spice] options of bench/crossings.toml, with
 
 ```
 signoff sim bench/crossings.toml stage combiner -j 3

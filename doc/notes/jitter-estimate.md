@@ -10,7 +10,7 @@ The figure is not an artefact of the referral at cmpos 0. In the clock bench A â
 
 ## Devices that make the noise
 
-We ran ngspice .noise with a summary of every device (`noise v(xdut.xcore.a, xdut.xcore.b) vdiff dec 20 100k 20g 1`) on the decks that the noise bench command below writes at cmpos 0 and 0.5, run by hand with the kit's OSDI models loaded. Each extracted device was named after the schematic device with the same terminals. Note that the integrated summary of ngspice 45 is not usable for the OSDI devices (PSP and the rppd model), because its entries do not add up to the total. We therefore integrated the density of each device from the spectral plot, whose entries add up to the total density at every frequency, with the bench's own trapezoid rule.
+ngspice .noise was run with a summary of every device (`noise v(xdut.xcore.a, xdut.xcore.b) vdiff dec 20 100k 20g 1`) on the decks that the noise bench command below writes at cmpos 0 and 0.5, run by hand with the kit's OSDI models loaded. Each extracted device was named after the schematic device with the same terminals. Note that the integrated summary of ngspice 45 is not usable for the OSDI devices (PSP and the rppd model), because its entries do not add up to the total. The density of each device was therefore integrated from the spectral plot, whose entries add up to the total density at every frequency, with the bench's own trapezoid rule.
 
 Share of the output noise power of A âˆ’ B, both stages together:
 

@@ -57,7 +57,7 @@ The figures below are from main at 57dc138 merged into the layout branch, with t
 
 Extraction adds 68 ps at tt and 107 ps at ss_hot. Before RD, with the clamp drains on OUT, it added 67 and 126 ps, and the extracted delays were 0.533, 0.810 and 0.550 ns. The schematic is 13 to 14 ps slower at tt and ff_hot and unchanged at ss_hot, because OUT now settles further from the trip at the faster corners. The extracted core is 14 and 8 ps slower at tt and ff_hot and 19 ps faster at ss_hot, where the 3.6 fF taken off A and B counts most.
 
-The clock bench of the whole receiver runs on the extracted core (build/extracted/drico_core_merged.spice from `make build/extracted/drico_core_merged.spice`) in signoff/drico.toml. We ran it at cmpos 0 with `signoff sim signoff/drico.toml clk --corner ss_hot,tt --at cmpos=0 --at fclk_mhz=100 --samples 0 -j 2`, which runs each corner terminated, unterminated and AC-coupled:
+The clock bench of the whole receiver runs on the extracted core (build/extracted/drico_core_merged.spice from `make build/extracted/drico_core_merged.spice`) in signoff/drico.toml. It was run at cmpos 0 with `signoff sim signoff/drico.toml clk --corner ss_hot,tt --at cmpos=0 --at fclk_mhz=100 --samples 0 -j 2`, which runs each corner terminated, unterminated and AC-coupled:
 
 | clk, 100 MHz, cmpos 0 | delay_ns | duty_pct | supply_ma |
 |---|---|---|---|

@@ -14,4 +14,4 @@ They were removed, and the pull-downs and the PMOS pair were sized again with th
 | 5 um | 2 um | 0.354 | 2.0 |
 | 6 um | 2 um | 0.346 | 0.5 |
 
-A PMOS pair that is too strong against the pull-downs loses the overlap fight and doubles the delay (1.5 and 2.5 um). Wider pull-downs buy less each step and load the combiner outputs more. We kept 5 and 2 um. The lsdrv delay is then 0.32 ns at ss_cold and 0.35 ns at ss_hot, 20 to 55 ps over its budget, and the whole receiver at tt is about 0.1 ns slower than with the followers (clk bench, cmpos 0, 1.80 ns against 1.69 ns).
+A PMOS pair that is too strong against the pull-downs loses the overlap fight and doubles the delay (1.5 and 2.5 um). Wider pull-downs buy less each step and load the combiner outputs more. The design keeps 5 and 2 um. The lsdrv delay is then 0.32 ns at ss_cold and 0.35 ns at ss_hot, 20 to 55 ps over its budget, and the whole receiver at tt is about 0.1 ns slower than with the followers (clk bench, cmpos 0, 1.80 ns against 1.69 ns).

@@ -2,7 +2,7 @@
 
 The first stage took its tail currents from a beta multiplier (constant-gm loop with an rppd
 source resistor). Its current goes as 1/(mobility x R^2), so it fell with the higher mobility at
--40 C and the wcs resistor. We measured the NMOS tail at 0.51 of its tt value at ss_cold, close
+-40 C and the wcs resistor. The NMOS tail measured 0.51 of its tt value at ss_cold, close
 to the 0.3 of a supply-referenced bias, and both CM ends then took 1.4 to 2.0 ns.
 
 Fix: each pair now has a Vgs/R reference. MN1 sets its Vgs across RN through the follower MN2,

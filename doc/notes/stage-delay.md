@@ -14,8 +14,8 @@ Attempts, each run on the stage testbench:
 
 1. Beta-multiplier self-bias with 1:1 mirrors. The tails fell to 0.5 of tt at ss_cold, and the CM
    ends took 1.4 to 2.0 ns at ss_cold at 490 uA at tt (see stage-bias-tracking).
-2. Vgs/R references with tails flat over the corners and output mirrors of 3. On top of that we
-   tried cross-coupled positive-feedback loads on the diode pairs (width ratio 0.25 and 0.4) and
+2. Vgs/R references with tails flat over the corners and output mirrors of 3. On top of that,
+   cross-coupled positive-feedback loads on the diode pairs (width ratio 0.25 and 0.4) and
    cascodes on MPO and MNO. The feedback loads cut off the idle diode, which then recovered slowly
    (1.33 and 1.46 ns at ss_hot), and the output cascodes left their inner node to recharge after
    each edge (1.6 to 2.2 ns). Both were dropped.

@@ -107,7 +107,7 @@ All three rows are met. The offset sigma is above the 5 mV target at both common
 
 ## Crossings
 
-We ran the stage bench once at the crossings of bench/crossings.toml, at commit 02e9ec4 (RN and RP trimmed to 163 and 183.5 um) with rshunt=1e12 added to the [spice] options of bench/crossings.toml, as in the sign-off configurations, with
+The stage bench was run once at the crossings of bench/crossings.toml, at commit 02e9ec4 (RN and RP trimmed to 163 and 183.5 um) with rshunt=1e12 added to the [spice] options of bench/crossings.toml, as in the sign-off configurations, with
 
 ```
 signoff sim bench/crossings.toml stage combiner -j 3

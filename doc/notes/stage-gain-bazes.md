@@ -81,7 +81,7 @@ The gain-stage current is held by the PMOS reference. Mirrored into a 2u/0.5u un
 
 A Bazes stage swings OUT only between its two tail nodes, about S - Vgs and S + Vsg. S follows the NMOS diode, while the combiner threshold follows VDDIO/2, so at 3.3 and 3.6 V OUT spends most of its rise below the threshold and reaches only 0.6 to 0.8 V past it. The split is 147 to 245 ps at tt and 255 to 408 ps at ff_hot. Centring S at VDDIO/2 would need a common-mode reference with its own loop.
 
-The gain loop is positive at the trip point. In the bench's sign, where a negative-feedback loop reads positive, the loop gain at 1 kHz is -15 at tt and -104 at ss_hot with the combiner on OUT. With the combiner of that copy replaced by 10 fF (hand run at tt, cmpos 0.5) it is +237, so the sign comes from the combiner latch acting through the high-impedance OUT and the shared tail nodes. The loop gain also never falls below about 1.5 without the combiner and 3.4 with it, because the throttle gates at GTAIL are larger than the GBIAS node and voltage injection is not exact there. The ramp hysteresis of up to 46 mV at the common-mode ends, against the 10 mV budget of the combiner, probably comes from the same interaction. We did not separate the two.
+The gain loop is positive at the trip point. In the bench's sign, where a negative-feedback loop reads positive, the loop gain at 1 kHz is -15 at tt and -104 at ss_hot with the combiner on OUT. With the combiner of that copy replaced by 10 fF (hand run at tt, cmpos 0.5) it is +237, so the sign comes from the combiner latch acting through the high-impedance OUT and the shared tail nodes. The loop gain also never falls below about 1.5 without the combiner and 3.4 with it, because the throttle gates at GTAIL are larger than the GBIAS node and voltage injection is not exact there. The ramp hysteresis of up to 46 mV at the common-mode ends, against the 10 mV budget of the combiner, probably comes from the same interaction. The two were not separated.
 
 The offset misses 5 mV at both ends and 8 mV at cmpos 1. The gain-stage inputs and the mirrors were made small for speed, and at an end the preamplifier gain is only about four.
 
@@ -103,7 +103,7 @@ Each attempt was judged on hand runs of the stage bench's circuit in plain ngspi
 - With the NMOS tail setting the gain-stage current, GBIAS had to sit near VDDIO - 1.1 V to throttle the PMOS tail, above the drain range of the PMOS inputs at 3.6 V. OUT stayed above the threshold at ff_hot at every common mode, so the PMOS tail was made the smaller one.
 - The rhigh resistor into vc raised the high swing at ff_hot, cmpos 0, from 258 to 593 mV. A 1u/1u diode there moved S by 0.23 V between ss_cold and ss_hot, so the diode is 2u/1u.
 
-We stopped after these three attempts. Attempt 3 is the best of them, and it still misses the delay by more than a factor of two.
+The search stopped after these three attempts. Attempt 3 is the best of them, and it still misses the delay by more than a factor of two.
 
 ## Not run
 

@@ -31,7 +31,7 @@ are kept from the first cut. Everything else takes its current from nb or pb:
 - The gain stage is an NMOS pair (MG1 on S, MG2 on SB) with a 100 uA tail (MGT, 48 units of MN1)
   and a PMOS mirror load (MGL1, MGL2). OUT rests near VDDIO or 0.15 to 0.8 V above VSS.
 
-We use an NMOS gain pair because the loads hold S and SB 1.1 to 1.8 V above VSS. A PMOS pair
+The gain pair is NMOS because the loads hold S and SB 1.1 to 1.8 V above VSS. A PMOS pair
 on these levels would put its common source at S plus Vsg, 2.3 V or more at ss_cold, and leave
 its tail no headroom on 2.5 V. With S held low enough for a PMOS tail, OUT would stop near S plus
 Vsg, about 1.9 V at ff_hot, short of the 2.1 V it must reach at 3.6 V. Holding S at a level tied

@@ -14,7 +14,7 @@ Figures marked hand come from plain ngspice runs of the stage bench circuit with
 
 ### 1. Clamp on OUT with the plain gain stage
 
-We put a diode-connected inverter (0.5/1.5 um, ratio of the squaring inverters) on OUT, with and without an rppd in series, and widened the gain pair so that it switches more of its tail.
+A diode-connected inverter (0.5/1.5 um, ratio of the squaring inverters) went on OUT, with and without an rppd in series, and the gain pair was widened so that it switches more of its tail.
 
 | Variant, ss_hot, cmpos 0, hand | tpLH / tpHL (ps) | S crossing (ps) | Y (ps) | swing past trip (mV) |
 |---|---|---|---|---|
@@ -25,7 +25,7 @@ We put a diode-connected inverter (0.5/1.5 um, ratio of the squaring inverters) 
 | clamp 0.5/1.5 um, gain pair 16 um | 892 / 893 | 625 | 1228 | +535 / -468 |
 | the same with 6 fF MIM from OUT to S against Miller | 864 / 864 | 562 | 1165 | +550 / -474 |
 
-The clamp removes most of the slewing. With +-0.18 V on S and SB a 4 um gain pair switches only about a third of its 100 uA, so OUT reaches only 0.3 V past the trip, and less at ff_hot (+219 / -157 mV, hand). A wider gain pair switches more, but its gate capacitance on S delays the S crossing by up to 0.2 ns, and neutralizing its Miller capacitance recovers only 60 ps of that. We kept the clamp and the 4 um gain pair.
+The clamp removes most of the slewing. With +-0.18 V on S and SB a 4 um gain pair switches only about a third of its 100 uA, so OUT reaches only 0.3 V past the trip, and less at ff_hot (+219 / -157 mV, hand). A wider gain pair switches more, but its gate capacitance on S delays the S crossing by up to 0.2 ns, and neutralizing its Miller capacitance recovers only 60 ps of that. The design keeps the clamp and the 4 um gain pair.
 
 ### 2. More signal current and less capacitance in the preamplifier
 
@@ -44,7 +44,7 @@ An AC run at ss_hot, cmpos 0 (hand) puts the mirror node near 1.1 GHz, with abou
 | tails and mirrors 1.5 times, RS 0.7 times, from both rows above | 313 / 335 | 165 / 181 | no, +60 uA |
 | output cascodes on NBIAS and PBIAS, 0.4/1.2 um clamp and 48-unit gain tail | 413 / 510 | 167 / 143 | no |
 
-A mirror ratio above one moves the output gate and its Miller capacitance onto the diode node, which loses what it gains on S. The cascodes add a node, and at cmpos 1 S rises to 1.96 V where the PMOS cascode leaves saturation. The 4 um NMOS switch lets MTN leave saturation at cmpos 0 (44 uA at ss_hot, against 49 uA with the 10 um switch and 59 uA in saturation), which moves S, so the switches keep their widths apart from MSP. We also made the tails equal (MTP 28 units) with 1:1 mirrors and halved MIB, which brings the stage current at tt, cmpos 0.5 from 484 to 429 uA.
+A mirror ratio above one moves the output gate and its Miller capacitance onto the diode node, which loses what it gains on S. The cascodes add a node, and at cmpos 1 S rises to 1.96 V where the PMOS cascode leaves saturation. The 4 um NMOS switch lets MTN leave saturation at cmpos 0 (44 uA at ss_hot, against 49 uA with the 10 um switch and 59 uA in saturation), which moves S, so the switches keep their widths apart from MSP. The tails were also made equal (MTP 28 units) with 1:1 mirrors and MIB halved, which brings the stage current at tt, cmpos 0.5 from 484 to 429 uA.
 
 ### 3. Faster output for the same gain current
 

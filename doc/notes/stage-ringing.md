@@ -1,10 +1,10 @@
 # Ringing of the stage output at cold 3.6 V
 
-The stage output OUT is held near the combiner trip by a diode-connected inverter (MCN, MCP) whose gate cg follows OUT through RG (rppd 0.5/154 um, 80k). The lag lets the clamp keep its current while OUT slews through the trip, and OUT then settles a little past it. At the cold 3.6 V crossings of bench/crossings.toml this clamp rang, and A and B swung back through the trip after each edge. We damped it with a series resistor RD between OUT and the clamp drains and widened the clamp so that the slow corner keeps its settled level.
+The stage output OUT is held near the combiner trip by a diode-connected inverter (MCN, MCP) whose gate cg follows OUT through RG (rppd 0.5/154 um, 80k). The lag lets the clamp keep its current while OUT slews through the trip, and OUT then settles a little past it. At the cold 3.6 V crossings of bench/crossings.toml this clamp rang, and A and B swung back through the trip after each edge. A series resistor RD between OUT and the clamp drains damps it, and the clamp was widened so that the slow corner keeps its settled level.
 
 ## Symptom
 
-We reran the crossings on main at 1a11036 (MIB 16 units, MX 0.9 um, squaring inverters 1/3 um) with `signoff sim bench/crossings.toml stage combiner --corner fs_cold_io_high,ff_wcs_cold --at cmpos=0,0.5,1 -j 2`.
+The crossings were rerun on main at 1a11036 (MIB 16 units, MX 0.9 um, squaring inverters 1/3 um) with `signoff sim bench/crossings.toml stage combiner --corner fs_cold_io_high,ff_wcs_cold --at cmpos=0,0.5,1 -j 2`.
 
 | Crossing | cmpos | stage delay_ns | stage split_ps | combiner delay_ns | y_crossings |
 |---|---|---|---|---|---|
@@ -19,7 +19,7 @@ The negative delays come from extra crossings of A, which shift the edge counts 
 
 ## Cause
 
-With its gate behind RG the clamp is an active inductor. Its impedance is about (1 + s tau)/gm, an inductance tau/gm in series with 1/gm, and it resonates with the capacitance on OUT. We measured the impedance of OUT in an AC run with the pins at the common mode (OUT at the trip), from a copy of the stage bench deck of each run:
+With its gate behind RG the clamp is an active inductor. Its impedance is about (1 + s tau)/gm, an inductance tau/gm in series with 1/gm, and it resonates with the capacitance on OUT. The impedance of OUT was measured in an AC run with the pins at the common mode (OUT at the trip), from a copy of the stage bench deck of each run:
 
 | Corner, cmpos | Clamp current (uA) | Clamp gm (mS) | abs(Z) at DC (kohm) | Peak abs(Z) (kohm) | Peak frequency (MHz) | Peak / DC |
 |---|---|---|---|---|---|---|

@@ -8,7 +8,7 @@ The slip is meant to be caught on the fitted real-number model. The receiver del
 
 ## Slowing the stage
 
-We looked for a slip that a designer could make in xschem/drico_stage.sch and that takes the receiver delay above 1.65 ns at ss_hot at some common mode, with no bad cycle from cmpos 0.15 to 0.85. Each candidate is one slip in the healthy schematic:
+The search was for a slip that a designer could make in xschem/drico_stage.sch and that takes the receiver delay above 1.65 ns at ss_hot at some common mode, with no bad cycle from cmpos 0.15 to 0.85. Each candidate is one slip in the healthy schematic:
 
 | Candidate | Edit | Design value |
 |---|---|---|
@@ -45,7 +45,7 @@ The healthy receiver was run the same way from the unedited schematic. bad_cycle
 
 A single tail at half its fingers costs only 0.1 to 0.2 ns, and MIB at 8 fingers changes nothing at nominal. Each reference slip moves its own half of the common-mode range. The NMOS reference (rn_long, mn1_double, mp3_double) adds about 0.4 ns at cmpos 0.85 and 1, where the NMOS pair carries the signal, and 0.25 to 0.29 ns at cmpos 0 and 0.15. The PMOS reference (rp_long) adds about 0.25 ns at cmpos 0 and 0.15 and under 0.1 ns elsewhere. With both resistors long the two effects add up at the low end and the receiver takes 1.64 to 1.69 ns at cmpos 0, 0.15, 0.85 and 1.
 
-We ran rn_rp_long and rn_long at tt and ff_hot as well, with the same command and `--corner tt` or `--corner ff_hot`. Again every point gave 0 bad cycles.
+rn_rp_long and rn_long were run at tt and ff_hot as well, with the same command and `--corner tt` or `--corner ff_hot`. Again every point gave 0 bad cycles.
 
 | Candidate | Corner | delay_ns at cmpos 0 / 0.15 / 0.5 / 0.85 / 1 | duty_pct range |
 |---|---|---|---|
@@ -58,11 +58,11 @@ We ran rn_rp_long and rn_long at tt and ff_hot as well, with the same command an
 
 Both slips stay under 1.5 ns at tt and ff_hot, so the model row catches them at ss_hot only. That is enough, because the row judges every corner.
 
-The clk bench drives 100 mVppd at the pins only, so we checked the lower fit amplitude by hand. The ss_hot decks of rn_rp_long at cmpos 0.15 and 0.85 were rerun in plain ngspice with the source at ±30 mV in place of ±50 mV (60 mVppd at the pins). CLK_OUT crossed half the core supply exactly once after each of the 33 pin crossings, and the worse edge came 1.94 ns (cmpos 0.15) and 1.88 ns (cmpos 0.85) after the pin crossing. We did not run 200 mVppd, which only gives the stage more drive.
+The clk bench drives 100 mVppd at the pins only, so the lower fit amplitude was checked by hand. The ss_hot decks of rn_rp_long at cmpos 0.15 and 0.85 were rerun in plain ngspice with the source at ±30 mV in place of ±50 mV (60 mVppd at the pins). CLK_OUT crossed half the core supply exactly once after each of the 33 pin crossings, and the worse edge came 1.94 ns (cmpos 0.15) and 1.88 ns (cmpos 0.85) after the pin crossing. 200 mVppd was not run, which only gives the stage more drive.
 
 ## Choice
 
-We chose rn_rp_long. It slows the receiver at every common mode and every corner we ran without breaking a cycle, and it gives the largest ss_hot delay at the low end, 1.69 ns at cmpos 0 and 0.15, against 1.50 to 1.55 ns for the single reference slips. Its ss_hot figures at these four points lie within 51 ps of each other, so the model's delay row sees the slip over most of the common-mode range rather than at one end. It is also an easy slip to make, because RN and RP are drawn the same way and a sizing error on the sheet resistance or the width carries over to both. Its duty cycle stays within 50.7%, so only the delay gives it away.
+The patch is rn_rp_long. It slows the receiver at every common mode and every corner that was run without breaking a cycle, and it gives the largest ss_hot delay at the low end, 1.69 ns at cmpos 0 and 0.15, against 1.50 to 1.55 ns for the single reference slips. Its ss_hot figures at these four points lie within 51 ps of each other, so the model's delay row sees the slip over most of the common-mode range rather than at one end. It is also an easy slip to make, because RN and RP are drawn the same way and a sizing error on the sheet resistance or the width carries over to both. Its duty cycle stays within 50.7%, so only the delay gives it away.
 
 rn_long is the one-resistor form of the same slip. It reaches 1.65 ns at cmpos 0.85 and 1 but only 1.51 to 1.54 ns at cmpos 0 and 0.15, just over the limit, so it would be caught on half the range. mn1_double and mp3_double weaken the same reference in other ways and give the figures of rn_long within 20 ps.
 
@@ -70,13 +70,13 @@ With the model fitted on the slipped schematic, range_delay_ns reads 1.141, 1.25
 
 ## Why the split is not the guard
 
-The first round, below, looked for a one-sided mirror slip and judged it on the stage's own rise and fall split. We dropped that guard. The twin stages hide a one-sided slip from the receiver, whose duty cycle and delay barely move (first-round table). At 200 mVppd, one of the two amplitudes of the model fit, the healthy stage's own split already reaches up to 175 ps in the fit's block runs on the extracted core (doc/notes/model-fit.md), so a split figure cannot tell a slipped stage from a healthy one. The stage bench also reports the slipped end points as not measured, because their offset lies outside its DC sweep. The slip of this round is symmetric and does not rely on the split, and the delay it adds reaches CLK_OUT.
+The first round, below, looked for a one-sided mirror slip and judged it on the stage's own rise and fall split. That guard was dropped. The twin stages hide a one-sided slip from the receiver, whose duty cycle and delay barely move (first-round table). At 200 mVppd, one of the two amplitudes of the model fit, the healthy stage's own split already reaches up to 175 ps in the fit's block runs on the extracted core (doc/notes/model-fit.md), so a split figure cannot tell a slipped stage from a healthy one. The stage bench also reports the slipped end points as not measured, because their offset lies outside its DC sweep. The slip of this round is symmetric and does not rely on the split, and the delay it adds reaches CLK_OUT.
 
 ## First round: one-sided mirror slip
 
 The stage feeds S and SB through 1:1 mirrors on equal tails. The NMOS pair (or its switch) drives the PMOS mirrors MLP1 to MLP4 at l 0.4 um, and the PMOS pair (or its switch) drives the NMOS mirrors MLN1 to MLN4 at l 0.5 um. The gain pair MG1/MG2 turns S − SB into OUT through the PMOS mirror MGL1/MGL2. A size error on one side of any of these mirrors leaves S and SB with unequal DC currents, which the stage sees as an input offset. With 100 mVppd at the pins and 200 ps edges the input slope is 0.3 mV/ps, so an offset Vos moves the rising and falling crossings apart by about 2 Vos / (0.3 mV/ps), and 150 ps takes about 22 mV at the pins.
 
-We wanted a slip that a designer could make in xschem/drico_stage.sch and that pushes the stage's own rise and fall split (stage.split_ps, healthy 8.9 to 27 ps) well past the 100 ps limit at tt, ss_hot and ff_hot and at every common mode, while the receiver still toggles. Its choice was kept in tests/faults/stage_slip.patch until the reference slip above replaced it.
+The aim was a slip that a designer could make in xschem/drico_stage.sch and that pushes the stage's own rise and fall split (stage.split_ps, healthy 8.9 to 27 ps) well past the 100 ps limit at tt, ss_hot and ff_hot and at every common mode, while the receiver still toggles. Its choice was kept in tests/faults/stage_slip.patch until the reference slip above replaced it.
 
 ### Candidates
 
@@ -131,7 +131,7 @@ No candidate reaches 150 ps at all nine points. At cmpos 0.5 both input pairs co
 
 ### Receiver with the slip
 
-We ran the whole receiver on the schematic at tt with mlp4_long applied and without it, with `signoff sim signoff/drico_schematic.toml clk --corner tt --at cmpos=0,0.5,1 --at fclk_mhz=100 --at termination=1 --at coupling=0 --samples 0 -j 2`.
+The whole receiver was run on the schematic at tt with mlp4_long applied and without it, with `signoff sim signoff/drico_schematic.toml clk --corner tt --at cmpos=0,0.5,1 --at fclk_mhz=100 --at termination=1 --at coupling=0 --samples 0 -j 2`.
 
 | cmpos | bad_cycles, healthy / slip | duty_pct, healthy / slip | delay_ns, healthy / slip |
 |---|---|---|---|

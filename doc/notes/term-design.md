@@ -14,7 +14,7 @@ M10, R3, R4 and M11 form the divider from VDDIO to VSS. R3 and R4 are rhigh (w 1
 
 DIV_MID reaches each pin through its own NMOS switch (M14, M15) and rhigh resistor (R5, R6, 20 kΩ). The bias path does not pass through the termination switch, so both pins are held at VDDIO/2 with TERM_EN low and ACC_EN high. M14 and M15 open the path between the pins when ACC_EN is low. They carry no DC current, so their threshold and on-resistance do not move the bias point.
 
-We chose the bias resistors with these assumptions:
+The bias resistors were chosen with these assumptions:
 
 - 10 nF coupling capacitor on each pin, 50 Ω source on each side.
 - R5 and R6 in series put 40 kΩ across the pins. Against an external 100 Ω termination this lowers the pin amplitude by about 0.12%.
@@ -66,7 +66,7 @@ Thirty mismatch samples at tt give divider_error_pct from −1.12 to +0.69 (sigm
 
 ## Crossings
 
-We ran the bench once at the crossings of bench/crossings.toml with `make crossings JOBS=2`, schematic. drico_term has no core supply, so sf_cold and sf_cold_core_high are the same case.
+The bench was run once at the crossings of bench/crossings.toml with `make crossings JOBS=2`, schematic. drico_term has no core supply, so sf_cold and sf_cold_core_high are the same case.
 
 | Crossing (VDDIO / VDD) | term_min_ohm | term_max_ohm | term_1v4_ohm | divider_error_pct | divider_ua | bias_tau_us | leak_na | pin_cap_ff |
 |---|---|---|---|---|---|---|---|---|
