@@ -35,7 +35,7 @@ The plan was read three times against the specification and the locked limits by
    * - DR5 CI time
      - A 2-core machine. Long fine-step ramps exceed the CI limit on their own.
      - serious
-     - Ramp over 400 ns each way at 0.5 ns, start-up at 1 ns outside the cycles, clk at 20 ps (5 ps until DR20), and a CPU cap for each bench.
+     - Ramp over 400 ns each way with steps of at most 0.3 ns (0.5 ns until 0a9348a, doc/notes/bench-ramp-step.md), start-up at 1 ns outside the cycles, clk at 20 ps (5 ps until DR20), and a CPU cap for each bench.
      - one timed whole CI run, recorded in the README
    * - DR6 loop without crossover
      - Every corner at cmpos 0. The NMOS half carries only subthreshold current, its loop gain never reaches 0 dB, and a phase-margin measure with no crossing voids the run.

@@ -74,7 +74,7 @@ Mismatch, toggling and block budgets on the schematic leaves, from `signoff run 
 
 The drawn core alone, from `signoff run signoff/drico_core.toml`: DRC and LVS clean, core_delay 0.550 / 0.795 / 0.561 ns extracted at tt / ss_hot / ff_hot against 1.5 ns, and the missing-contact fault caught by LVS.
 
-The duty cycle stays within 0.1% of 50% at every corner and common mode, because each CLK_OUT edge is made by one stage's pull-up and the other stage's pull-down. The stage's differential gain stage and clamped output slew far less than the first cut's single summing node, so mismatch now moves the duty cycle by at most 1.7%. The whole receiver takes 1.27 ns on the schematic at ss_hot against the 1.1 ns that the plan aimed at, and the drawn core adds about 0.08 ns, which leaves the delay 0.15 ns inside its limit.
+On the extracted core (`signoff run signoff/drico.toml`) the duty cycle stays within 0.1% of 50% at every corner and common mode, because each CLK_OUT edge is made by one stage's pull-up and the other stage's pull-down. The stage's differential gain stage and clamped output slew far less than the first cut's single summing node, so mismatch now moves the duty cycle by at most 1.3% on the extracted core and 1.7% on the schematic. The whole receiver takes 1.27 ns on the schematic at ss_hot (`make sweep-cmpos` at 02e9ec4, doc/sweeps/README.md) against the 1.1 ns that the plan aimed at, and the drawn core adds about 0.08 ns, which leaves the delay 0.15 ns inside its limit.
 
 ## Running it
 

@@ -1,6 +1,6 @@
 # DRICO datasheet
 
-DRICO receives a low-swing differential reference clock on the 2.5 to 3.6 V I/O supply (VDDIO) and delivers a 1.2 V core clock (CLK_OUT) on IHP SG13G2. Two identical complementary self-biased stages, the second with its inputs swapped, make every CLK_OUT edge together, one with its pull-up and the other with its pull-down. A weak cross-coupled inverter pair merges the two stage outputs, and a level shifter with hv NMOS pull-downs carries both polarities to VDD and moves CLK_OUT only when both have switched. The duty cycle therefore stays within 0.1% of 50% over process, supply, temperature and common mode, and within 1.7% under mismatch. The input side is built from sg13_hv devices and the core side from sg13_lv devices. There is no trim and no control logic.
+DRICO receives a low-swing differential reference clock on the 2.5 to 3.6 V I/O supply (VDDIO) and delivers a 1.2 V core clock (CLK_OUT) on IHP SG13G2. Two identical complementary self-biased stages, the second with its inputs swapped, make every CLK_OUT edge together, one with its pull-up and the other with its pull-down. A weak cross-coupled inverter pair merges the two stage outputs, and a level shifter with hv NMOS pull-downs carries both polarities to VDD and moves CLK_OUT only when both have switched. The duty cycle therefore stays within 0.1% of 50% over process, supply, temperature and common mode, and within 1.3% under mismatch, both on the extracted core (1.7% under mismatch on the schematic; see Electrical characteristics). The input side is built from sg13_hv devices and the core side from sg13_lv devices. There is no trim and no control logic.
 
 ```
             VDDIO domain (sg13_hv)                                        VDD domain
@@ -171,6 +171,6 @@ In that CI run signoff/drico.toml and signoff/drico_core.toml end SIGNOFF PASS, 
 - Combiner delay, a stretch budget: 0.356 ns at ss_hot, cmpos 1, against 0.25 ns, and 0.27 ns at ff_hot.
 - Level shifter delay, a stretch budget: 0.354 ns at ss_hot and 0.319 ns at ss_cold against 0.3 ns.
 - Jitter estimate, a stretch row: 2.72 ps against 1 ps (doc/notes/jitter-estimate.md).
-- The whole receiver takes 1.27 ns on the schematic at ss_hot against a 1.1 ns design target, and 1.353 ns extracted against the 1.5 ns limit.
+- The whole receiver takes 1.27 ns on the schematic at ss_hot (`make sweep-cmpos` at 02e9ec4, doc/sweeps/README.md) against a 1.1 ns design target, and 1.353 ns extracted against the 1.5 ns limit.
 
 The specification asks for LU.b and the wide-line spacing rules to be measured by a script of the project's own. The kit's DRC deck, which signoff runs on drico_core, checks both with no violation, and the project has no script of its own for them. The operating point of the extracted core at ss_cold converges only with 1 TΩ from every node to ground (rshunt=1e12 in each configuration), and ngspice found some operating points of the loop bench only through its transient fallback, which signoff notes.

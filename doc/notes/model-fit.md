@@ -58,17 +58,17 @@ On the schematic leaves, range_delay_ns catches the planted stage slip (tests/fa
 
 The slip moves the fitted delay by 25 to 50% at every corner and takes it over the 1.5 ns limit at ss_hot.
 
-The stage references were later lengthened by 2% (supply-current-trim.md). The whole CI run of 0a9348a, on that circuit, gave these figures:
+The stage references were later lengthened by 2% (supply-current-trim.md). The whole CI run of 0a9348a, on that circuit, gave the first three columns. The slip column comes from the whole CI run of cc8806a, whose circuit is the same and whose first three columns agree; its per-corner figures are read from build/signoff/drico_schematic/faults/stage_slip/run/spec/model/ of that run:
 
 | Corner | delay_error_pct at cmpos 0 / 0.5 / 1 | range_delay_ns, healthy | with the slip |
 |---|---|---|---|
-| tt | 0.17 / 1.90 / 0.04 | 0.870 | not run |
-| ss_cold | 1.85 / 2.40 / 1.05 | 1.008 | not run |
+| tt | 0.17 / 1.90 / 0.04 | 0.870 | 1.152 |
+| ss_cold | 1.85 / 2.40 / 1.05 | 1.008 | 1.270 |
 | ss_hot | 0.06 / 2.99 / 0.63 | 1.282 | 1.712 |
-| ff_hot | 3.56 / 2.78 / 1.12 | 0.885 | not run |
-| fs_cold | 1.35 / 2.35 / 0.16 | 0.903 | not run |
+| ff_hot | 3.56 / 2.78 / 1.12 | 0.885 | 1.248 |
+| fs_cold | 1.35 / 2.35 / 0.16 | 0.903 | 1.142 |
 
-The worst point is now ff_hot, cmpos 0, at 3.56%. The CI run judges the slip at every corner and printed 1.142 to 1.712 ns for it; the slip column holds its worst figure, at ss_hot, and the per-corner figures of the other corners were not kept.
+The worst point is now ff_hot, cmpos 0, at 3.56%. The slip raises the fitted delay by 26 to 41% at every corner, and only at ss_hot does it pass the 1.5 ns limit, which is where model_range_delay catches it.
 
 model/params holds the parameters of each corner from `make model-params`, and doc/model/sweep_tt.txt the model over a grid of amplitude, common mode, VDDIO, VDD and temperature from `make model-sweep`, with the typical parameters. The 135 points at 40 mVppd, below the least input, hold CLK_OUT and are listed as held.
 
