@@ -193,6 +193,46 @@ def clk_figures(table, vdd, fclk_mhz, skip=4, cycles=12):
     if good and "va" in table and "vb" in table:
         merged = [a - b for a, b in zip(column(table, "va"), column(table, "vb"))]
         figures.update(merge_figures(t, vin, merged, good, period))
+        figures.update(overshoot_figures(t, vin, {"a": column(table, "va"),
+                                                  "b": column(table, "vb")}, good, period))
+    return figures
+
+
+def overshoot_figures(t, vin, waves, judged, period):
+    """Peak of each stage output past the level it settles at, in percent of its settled swing,
+    both edges, worst over the cycles given. The settled levels are taken where the input
+    crosses next, just before the output leaves them."""
+    falls = crossings(t, vin, 0.0, -1)
+
+    def level(v, time):
+        for i in range(1, len(t)):
+            if t[i] >= time:
+                share = (time - t[i - 1]) / (t[i] - t[i - 1])
+                return v[i - 1] + share * (v[i] - v[i - 1])
+        raise MeasureError("cycle ends after the run")
+
+    figures = {}
+    for name, v in waves.items():
+        worst = 0.0
+        for cycle in judged:
+            fall = first_in(falls, cycle["start"], cycle["stop"])
+            if not fall:
+                raise MeasureError(f"no input fall in the cycle at {cycle['start']:.4g} s")
+            first = (cycle["start"], fall[0])
+            second = (fall[0], cycle["stop"])
+            end_first, end_second = level(v, first[1]), level(v, second[1])
+            swing = abs(end_first - end_second)
+            if swing == 0:
+                raise MeasureError(f"{name} does not swing in the cycle at {cycle['start']:.4g} s")
+            if end_first > end_second:
+                high, low = first, second
+            else:
+                high, low = second, first
+            past_high = extreme(t, v, *high, max) - max(end_first, end_second)
+            past_low = min(end_first, end_second) - extreme(t, v, *low, min)
+            worst = max(worst, 100.0 * past_high / swing, 100.0 * past_low / swing)
+        figures[f"overshoot_{name}_pct"] = worst
+    figures["overshoot_pct"] = max(figures.values())
     return figures
 
 
@@ -316,23 +356,130 @@ def loop_figures(tables):
     return figures
 
 
-def noise_figures(table, slope_v_per_s):
-    """Additive jitter: output noise over the band, referred by the low-frequency gain and
-    divided by the input slope at the crossing."""
-    freq = column(table, "frequency")
-    density = column(table, "onoise")
-    gain = column(table, "gain")
-    if slope_v_per_s <= 0:
-        raise MeasureError("input slope must be positive")
+def crossing_slopes(t, v, start, window):
+    """Slope of v at each of its zero crossings after start, fitted by least squares over
+    the samples within window either side. Returns (time, slope) pairs."""
+    found = []
+    for direction in (+1, -1):
+        for at in crossings(t, v, 0.0, direction):
+            if at < start:
+                continue
+            points = [(time, value) for time, value in zip(t, v) if abs(time - at) <= window]
+            if len(points) < 3:
+                raise MeasureError(f"fewer than three samples around the crossing at {at:.4g} s")
+            mean_t = sum(p[0] for p in points) / len(points)
+            mean_v = sum(p[1] for p in points) / len(points)
+            spread = sum((p[0] - mean_t) ** 2 for p in points)
+            slope = sum((p[0] - mean_t) * (p[1] - mean_v) for p in points) / spread
+            found.append((at, slope))
+    return sorted(found)
+
+
+def at_frequency(freq, values, target):
+    """values interpolated on a log frequency axis at target."""
+    for i in range(1, len(freq)):
+        if freq[i - 1] <= target <= freq[i]:
+            share = math.log(target / freq[i - 1]) / math.log(freq[i] / freq[i - 1])
+            return values[i - 1] + share * (values[i] - values[i - 1])
+    raise MeasureError(f"the sweep does not reach {target:.3g} Hz")
+
+
+def noise_figures(spectrum, transient, settle, window=40e-12):
+    """Additive jitter: the rms noise of A - B over the band divided by the slope of A - B at
+    its zero crossings in a transient of the clock source, worst crossing."""
+    freq = column(spectrum, "frequency")
+    density = column(spectrum, "onoise")
+    gain = column(spectrum, "gain")
     if gain[0] <= 0:
         raise MeasureError("no gain at the lowest frequency")
     power = 0.0
     for i in range(1, len(freq)):
         power += 0.5 * (density[i - 1] ** 2 + density[i] ** 2) * (freq[i] - freq[i - 1])
     sigma_out = math.sqrt(power)
-    sigma_in = sigma_out / gain[0]
-    return {"jitter_ps": 1e12 * sigma_in / slope_v_per_s, "noise_in_uv": 1e6 * sigma_in,
-            "noise_out_mv": 1e3 * sigma_out, "gain_db": 20 * math.log10(gain[0])}
+    referred = [d / g for d, g in zip(density, gain)]
+
+    t = column(transient, "time")
+    merged = crossing_slopes(t, column(transient, "vab"), settle, window)
+    pins = crossing_slopes(t, column(transient, "vpin"), settle, window)
+    rising = [slope for _, slope in merged if slope > 0]
+    falling = [slope for _, slope in merged if slope < 0]
+    if not rising or not falling or not pins:
+        raise MeasureError("A - B or the pins do not cross both ways after the settling time")
+    least = min(abs(slope) for _, slope in merged)
+    pin_slope = sum(abs(slope) for _, slope in pins) / len(pins)
+    return {"jitter_ps": 1e12 * sigma_out / least,
+            "jitter_rise_ps": 1e12 * sigma_out / min(rising),
+            "jitter_fall_ps": 1e12 * sigma_out / min(-slope for slope in falling),
+            "slope_mv_per_ps": least * 1e3 * 1e-12,
+            "slope_gain": least / pin_slope,
+            "jitter_dc_gain_ps": 1e12 * sigma_out / gain[0] / pin_slope,
+            "noise_out_mv": 1e3 * sigma_out,
+            "noise_in_uv": 1e6 * sigma_out / gain[0],
+            "density_in_nv": 1e9 * at_frequency(freq, referred, 100e6),
+            "gain_db": 20 * math.log10(gain[0]),
+            "peak_db": 20 * math.log10(max(gain) / gain[0])}
+
+
+def sine_peaks(t, v, frequency):
+    """Times of the positive peaks of the sine of known frequency that best fits v.
+
+    The fit is linear in sin, cos and an offset, weighted by the time step, so noise on v
+    does not move the peaks by more than a small fraction of the period.
+    """
+    omega = 2 * math.pi * frequency
+    rows = [[0.0] * 4 for _ in range(3)]
+    for i in range(1, len(t)):
+        weight = t[i] - t[i - 1]
+        basis = (math.sin(omega * t[i]), math.cos(omega * t[i]), 1.0)
+        for r in range(3):
+            for c in range(3):
+                rows[r][c] += weight * basis[r] * basis[c]
+            rows[r][3] += weight * basis[r] * v[i]
+    for pivot in range(3):
+        best = max(range(pivot, 3), key=lambda r: abs(rows[r][pivot]))
+        rows[pivot], rows[best] = rows[best], rows[pivot]
+        if abs(rows[pivot][pivot]) < 1e-30:
+            raise MeasureError("the run is too short to fit the input sine")
+        for r in range(3):
+            if r != pivot:
+                share = rows[r][pivot] / rows[pivot][pivot]
+                rows[r] = [a - share * b for a, b in zip(rows[r], rows[pivot])]
+    a, b = rows[0][3] / rows[0][0], rows[1][3] / rows[1][1]
+    if math.hypot(a, b) == 0:
+        raise MeasureError("no sine at the input")
+    phase = math.atan2(b, a)
+    first = (math.pi / 2 - phase) / omega
+    period = 1 / frequency
+    first -= period * math.floor((first - t[0]) / period)
+    peaks = []
+    while first <= t[-1]:
+        peaks.append(first)
+        first += period
+    return peaks
+
+
+def chatter_figures(table, vdd, frequency, skip=1):
+    """Output pulses in each input cycle of a slow noisy sine. A cycle runs from one fitted
+    peak of the input to the next, so it holds one falling and one rising input crossing
+    and, in a clean receiver, exactly one CLK_OUT pulse."""
+    t = column(table, "time")
+    vin = [p - n for p, n in zip(column(table, "v(inp)"), column(table, "v(inn)"))]
+    vout = column(table, "v(clk_out)")
+    peaks = sine_peaks(t, vin, frequency)
+    windows = list(zip(peaks, peaks[1:]))[skip:]
+    if not windows:
+        raise MeasureError(f"{len(peaks) - 1} whole input cycles, {skip} are skipped")
+    ups = crossings(t, vout, vdd / 2, +1)
+    downs = crossings(t, vout, vdd / 2, -1)
+    counts = []
+    for start, stop in windows:
+        up = len(first_in(ups, start, stop))
+        down = len(first_in(downs, start, stop))
+        counts.append((up, down))
+    return {"bad_cycles": sum(1 for up, down in counts if up != 1 or down != 1),
+            "pulses_max": max(max(up, down) for up, down in counts),
+            "pulses_min": min(min(up, down) for up, down in counts),
+            "cycles": len(counts)}
 
 
 # COMMAND LINE
@@ -346,18 +493,28 @@ def environment(name, default=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["clk", "ramp", "startup", "loop", "noise"])
+    parser.add_argument("bench", choices=["clk", "sine", "chatter", "ramp", "startup", "loop",
+                                          "noise"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--fclk-mhz", type=float)
     parser.add_argument("--start-ns", type=float, default=2000.0)
-    parser.add_argument("--slope-mv-per-ps", type=float, default=0.3)
+    parser.add_argument("--settle-ns", type=float, default=11.0)
+    parser.add_argument("--skip", type=int, default=1)
     args = parser.parse_args(argv)
     try:
         vdd = args.vdd if args.vdd is not None else environment("SIGNOFF_VDD")
         if args.bench == "clk":
             fclk = args.fclk_mhz if args.fclk_mhz is not None else environment("SIGNOFF_FCLK_MHZ")
             figures = clk_figures(load_table(os.path.join(args.dir, "clk.txt")), vdd, fclk)
+        elif args.bench == "sine":
+            fclk = args.fclk_mhz if args.fclk_mhz is not None else environment("SIGNOFF_FSINE_MHZ")
+            figures = clk_figures(load_table(os.path.join(args.dir, "sine.txt")), vdd, fclk,
+                                  skip=2, cycles=4)
+        elif args.bench == "chatter":
+            fclk = args.fclk_mhz if args.fclk_mhz is not None else 10.0
+            figures = chatter_figures(load_table(os.path.join(args.dir, "chatter.txt")), vdd,
+                                      fclk * 1e6, args.skip)
         elif args.bench == "ramp":
             figures = ramp_figures(load_table(os.path.join(args.dir, "ramp.txt")), vdd)
         elif args.bench == "startup":
@@ -371,7 +528,8 @@ def main(argv=None):
             figures = loop_figures(tables)
         else:
             figures = noise_figures(load_table(os.path.join(args.dir, "noise.txt")),
-                                    args.slope_mv_per_ps * 1e-3 / 1e-12)
+                                    load_table(os.path.join(args.dir, "slope.txt")),
+                                    args.settle_ns * 1e-9)
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -6,6 +6,8 @@ DRICO noise bench: output noise of the core at the trip point, for the jitter es
 * per side; the source resistors are noiseless, so only the receiver's own noise counts.
 .param cmfrac = {cmpos}
 .param vcm = {0.3 + cmfrac*(vddio - 0.6)}
+.param period = 10n
+.param ramp = {200p/0.6}
 
 vvddio vddio 0 {vddio}
 vvdd vdd 0 {vdd}
@@ -14,8 +16,11 @@ vterm_en term_en 0 {vddio}
 vacc_en acc_en 0 0
 
 * SOURCE
+* The transient adds the clk bench's trapezoid, +/-100 mV differential at the source, as a
+* pulse from 0 to 200 mV on a 100 mV step down, so the operating point stays at the trip.
 vcm cm 0 {vcm}
-vdiff diff 0 dc 0 ac 1
+vdiff diff step dc 0 ac 1 pulse(0 0.2 {1n - ramp/2} {ramp} {ramp} {period/2 - ramp} {period})
+vstep step 0 pwl(0 0 0.2n 0 0.4n -0.1)
 ecmp srcp cm diff 0 0.5
 ecmn srcn cm diff 0 -0.5
 rsrcp srcp inp 50 noisy=0
@@ -25,6 +30,8 @@ rsrcn srcn inn 50 noisy=0
 xdut inp inn term_en acc_en clk_out vddio vdd 0 drico
 xload load clk_out vddload 0 sg13g2_buf_16
 cload load 0 200f
+
+.csparam tstop_c = {1n + 3*period}
 
 .control
 set num_threads=1
@@ -37,5 +44,12 @@ setplot noise1
 let onoise = onoise_spectrum
 let gain = ac1.gain
 wrdata noise.txt onoise gain
+
+* Slope of A - B at its crossings, from the clk source in the same deck
+save v(inp) v(inn) v(xdut.xcore.a) v(xdut.xcore.b)
+tran 20p $&tstop_c 0 20p
+let vab = v(xdut.xcore.a) - v(xdut.xcore.b)
+let vpin = v(inp) - v(inn)
+wrdata slope.txt vab vpin
 .endc
 .end

@@ -326,18 +326,179 @@ def test_loop_with_no_table_fails():
 
 # NOISE BENCH
 
+def piecewise(times, points):
+    """Linear interpolation through (time, value) points, held flat outside them."""
+    values = []
+    for time in times:
+        if time <= points[0][0]:
+            values.append(points[0][1])
+            continue
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= time <= t1:
+                values.append(v0 + (v1 - v0) * (time - t0) / (t1 - t0))
+                break
+        else:
+            values.append(points[-1][1])
+    return values
+
+
+def noise_spectrum(gain=10.0, density=10e-9, bump=1.0):
+    freq = [i * 1e7 for i in range(1, 101)]
+    gains = [gain * (bump if 4e8 <= f <= 5e8 else 1.0) for f in freq]
+    return {"frequency": freq, "onoise": [density] * len(freq), "gain": gains}
+
+
+def slope_table(rise_mv_per_ps=3.0, fall_mv_per_ps=6.0, pin_mv_per_ps=0.3):
+    """A - B and the pins toggling at 100 MHz from 1 ns, with the given slopes at zero."""
+    times = [i * 5e-12 for i in range(int(31e-9 / 5e-12))]
+    merged, pins = [(0.0, -0.3)], [(0.0, -0.05)]
+    for k in range(3):
+        for edge, level, slope in ((1e-9 + k * 1e-8, 0.3, rise_mv_per_ps),
+                                   (6e-9 + k * 1e-8, -0.3, -fall_mv_per_ps)):
+            half = 0.3 / abs(slope * 1e9)
+            merged += [(edge - half, -level), (edge + half, level)]
+            pin_half = 0.05 / (pin_mv_per_ps * 1e9)
+            pins += [(edge - pin_half, -level / 6), (edge + pin_half, level / 6)]
+    return {"time": times, "vab": piecewise(times, merged), "vpin": piecewise(times, pins)}
+
+
 def test_noise_known_answer():
-    freq = [i * 1e7 for i in range(101)]
-    table = {"frequency": freq, "onoise": [10e-9] * len(freq), "gain": [10.0] * len(freq)}
-    figures = measure.noise_figures(table, 0.3e-3 / 1e-12)
-    assert figures["noise_out_mv"] == pytest.approx(0.3162, rel=1e-3)
-    assert figures["jitter_ps"] == pytest.approx(0.10541, rel=1e-3)
+    figures = measure.noise_figures(noise_spectrum(), slope_table(), 11e-9)
+    sigma = math.sqrt((10e-9) ** 2 * (1e9 - 1e7))
+    assert figures["noise_out_mv"] == pytest.approx(1e3 * sigma, rel=1e-3)
+    assert figures["jitter_ps"] == pytest.approx(1e12 * sigma / 3e9, rel=1e-3)
+    assert figures["jitter_rise_ps"] == pytest.approx(1e12 * sigma / 3e9, rel=1e-3)
+    assert figures["jitter_fall_ps"] == pytest.approx(1e12 * sigma / 6e9, rel=1e-3)
+    assert figures["slope_mv_per_ps"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["slope_gain"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["jitter_dc_gain_ps"] == pytest.approx(1e12 * sigma / 10 / 0.3e9, rel=1e-3)
+    assert figures["density_in_nv"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["gain_db"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["peak_db"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_noise_worst_edge_in_both_orders():
+    slow_rise = measure.noise_figures(noise_spectrum(), slope_table(3.0, 6.0), 11e-9)
+    slow_fall = measure.noise_figures(noise_spectrum(), slope_table(6.0, 3.0), 11e-9)
+    assert slow_rise["jitter_ps"] == pytest.approx(slow_fall["jitter_ps"], rel=1e-3)
+    assert slow_fall["jitter_fall_ps"] == pytest.approx(2 * slow_fall["jitter_rise_ps"], rel=1e-3)
+
+
+def test_noise_gain_peak():
+    figures = measure.noise_figures(noise_spectrum(bump=2.0), slope_table(), 11e-9)
+    assert figures["peak_db"] == pytest.approx(6.0206, rel=1e-3)
 
 
 def test_noise_without_gain_fails():
-    table = {"frequency": [1.0, 2.0], "onoise": [1e-9, 1e-9], "gain": [0.0, 0.0]}
+    spectrum = noise_spectrum(gain=0.0)
     with pytest.raises(measure.MeasureError):
-        measure.noise_figures(table, 3e8)
+        measure.noise_figures(spectrum, slope_table(), 11e-9)
+
+
+def test_noise_without_crossings_after_settling_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figures(noise_spectrum(), slope_table(), 40e-9)
+
+
+def test_noise_missing_column_fails():
+    table = slope_table()
+    del table["vab"]
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figures(noise_spectrum(), table, 11e-9)
+
+
+def test_noise_sweep_short_of_100_mhz_fails():
+    spectrum = {name: values[:5] for name, values in noise_spectrum().items()}
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figures(spectrum, slope_table(), 11e-9)
+
+
+# STAGE OUTPUT OVERSHOOT
+
+def stage_outputs(table, a_overshoot, b_overshoot):
+    """A follows the input from 1 to 2 V, B the other way, each overshooting on both edges."""
+    times = table["time"]
+    a_points, b_points = [(0.0, 1.0)], [(0.0, 2.0)]
+    for k in range(17):
+        for edge, rising in ((k * PERIOD + 1e-9, True), (k * PERIOD + 6e-9, False)):
+            for points, share in ((a_points, a_overshoot), (b_points, b_overshoot)):
+                up = rising == (points is a_points)
+                start, end = (1.0, 2.0) if up else (2.0, 1.0)
+                peak = end + (share if up else -share)
+                points += [(edge + 0.3e-9, start), (edge + 0.5e-9, peak), (edge + 1.5e-9, end)]
+    table["va"] = piecewise(times, a_points)
+    table["vb"] = piecewise(times, b_points)
+    return table
+
+
+def test_overshoot_known_answer():
+    figures = measure.clk_figures(stage_outputs(clock_table(), 0.2, 0.1), 1.2, 100)
+    assert figures["overshoot_a_pct"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["overshoot_b_pct"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["overshoot_pct"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_overshoot_worst_in_both_orders():
+    figures = measure.clk_figures(stage_outputs(clock_table(), 0.1, 0.2), 1.2, 100)
+    assert figures["overshoot_pct"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["overshoot_a_pct"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_overshoot_of_a_clean_edge_is_zero():
+    figures = measure.clk_figures(stage_outputs(clock_table(), 0.0, 0.0), 1.2, 100)
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+# SLOW SINE WITH NOISE
+
+def chatter_table(glitch=(), stuck=(), noise=2e-3, cycles=5, seed=5):
+    """A 10 MHz sine of 100 mV at the pins with seeded noise, and CLK_OUT switching 2 ns
+    after each clean crossing."""
+    import random
+    draw = random.Random(seed)
+    period = 100e-9
+    times = [i * 0.1e-9 for i in range(int(cycles * period / 0.1e-9))]
+    vin = [0.1 * math.sin(2 * math.pi * time / period) + draw.gauss(0, noise) for time in times]
+    edges = []
+    for k in range(cycles + 1):
+        if k in stuck:
+            continue
+        edges += [k * period + 2e-9, k * period + period / 2 + 2e-9]
+        if k in glitch:
+            edges += [k * period + 10e-9, k * period + 10.5e-9]
+    edges.sort()
+    vout = trapezoid(times, edges, 0.0, 1.2, 50e-12)
+    return {"time": times, "v(inp)": [1.65 + v / 2 for v in vin],
+            "v(inn)": [1.65 - v / 2 for v in vin], "v(clk_out)": vout}
+
+
+def test_chatter_clean_cycles():
+    figures = measure.chatter_figures(chatter_table(), 1.2, 10e6)
+    assert figures == {"bad_cycles": 0, "pulses_max": 1, "pulses_min": 1, "cycles": 3}
+
+
+def test_chatter_counts_an_extra_pulse():
+    figures = measure.chatter_figures(chatter_table(glitch=(3,)), 1.2, 10e6)
+    assert figures["bad_cycles"] == 1
+    assert figures["pulses_max"] == 2
+
+
+def test_chatter_counts_a_missing_pulse():
+    figures = measure.chatter_figures(chatter_table(stuck=(3,)), 1.2, 10e6)
+    assert figures["bad_cycles"] >= 1
+    assert figures["pulses_min"] == 0
+
+
+def test_chatter_short_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.chatter_figures(chatter_table(cycles=2), 1.2, 10e6, skip=1)
+
+
+def test_chatter_missing_column_fails():
+    table = chatter_table()
+    del table["v(clk_out)"]
+    with pytest.raises(measure.MeasureError):
+        measure.chatter_figures(table, 1.2, 10e6)
 
 
 # FILES AND COMMAND LINE
@@ -363,6 +524,30 @@ def test_command_line_fails_on_missing_file(tmp_path, capsys):
 def test_command_line_fails_without_vdd(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert measure.main(["ramp", "--dir", str(tmp_path)]) == 1
+
+
+def write_table(path, table):
+    names = list(table)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(table[name] for name in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_command_line_sine_judges_four_cycles_after_two(tmp_path, capsys):
+    write_table(tmp_path / "sine.txt", clock_table(cycles=7))
+    assert measure.main(["sine", "--dir", str(tmp_path), "--vdd", "1.2", "--fclk-mhz", "100"]) == 0
+    assert "bad_cycles = 0" in capsys.readouterr().out
+    write_table(tmp_path / "sine.txt", clock_table(cycles=5))
+    assert measure.main(["sine", "--dir", str(tmp_path), "--vdd", "1.2", "--fclk-mhz", "100"]) == 1
+
+
+def test_command_line_noise_needs_the_transient(tmp_path, capsys):
+    write_table(tmp_path / "noise.txt", noise_spectrum())
+    assert measure.main(["noise", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    write_table(tmp_path / "slope.txt", slope_table())
+    assert measure.main(["noise", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
+    assert "slope_gain = 10" in capsys.readouterr().out
 
 
 def test_command_line_prints_figures(tmp_path, capsys):
