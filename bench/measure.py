@@ -488,7 +488,10 @@ def environment(name, default=None):
     value = os.environ.get(name, default)
     if value is None:
         raise MeasureError(f"{name} is not set")
-    return float(value)
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
 
 
 def main(argv=None):
@@ -501,6 +504,7 @@ def main(argv=None):
     parser.add_argument("--start-ns", type=float, default=2000.0)
     parser.add_argument("--settle-ns", type=float, default=11.0)
     parser.add_argument("--skip", type=int, default=1)
+    parser.add_argument("--judged", type=int)
     args = parser.parse_args(argv)
     try:
         vdd = args.vdd if args.vdd is not None else environment("SIGNOFF_VDD")
@@ -509,8 +513,9 @@ def main(argv=None):
             figures = clk_figures(load_table(os.path.join(args.dir, "clk.txt")), vdd, fclk)
         elif args.bench == "sine":
             fclk = args.fclk_mhz if args.fclk_mhz is not None else environment("SIGNOFF_FSINE_MHZ")
+            judged = args.judged if args.judged is not None else int(environment("SIGNOFF_JUDGED", 4))
             figures = clk_figures(load_table(os.path.join(args.dir, "sine.txt")), vdd, fclk,
-                                  skip=2, cycles=4)
+                                  skip=2, cycles=judged)
         elif args.bench == "chatter":
             fclk = args.fclk_mhz if args.fclk_mhz is not None else 10.0
             figures = chatter_figures(load_table(os.path.join(args.dir, "chatter.txt")), vdd,

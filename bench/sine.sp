@@ -4,7 +4,9 @@ DRICO sine bench: clipped sine from a TCXO, single-ended and AC-coupled
 * CONDITIONS
 .param fsine = {fsine_mhz}
 .param period = {1u/fsine}
-.param tstop = {7.2*period}
+.param judged = 4
+.param cycles = {judged}
+.param tstop = {(3.2 + cycles)*period}
 .param hys = 0
 .param hyscode = {hys}
 .param hys1_on = {floor(hyscode/2)}

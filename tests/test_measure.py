@@ -542,6 +542,17 @@ def test_command_line_sine_judges_four_cycles_after_two(tmp_path, capsys):
     assert measure.main(["sine", "--dir", str(tmp_path), "--vdd", "1.2", "--fclk-mhz", "100"]) == 1
 
 
+def test_command_line_sine_judges_the_cycles_the_row_asks(tmp_path, capsys, monkeypatch):
+    write_table(tmp_path / "sine.txt", clock_table(cycles=5))
+    monkeypatch.setenv("SIGNOFF_JUDGED", "2")
+    assert measure.main(["sine", "--dir", str(tmp_path), "--vdd", "1.2", "--fclk-mhz", "100"]) == 0
+    assert "bad_cycles = 0" in capsys.readouterr().out
+    monkeypatch.setenv("SIGNOFF_JUDGED", "4")
+    assert measure.main(["sine", "--dir", str(tmp_path), "--vdd", "1.2", "--fclk-mhz", "100"]) == 1
+    monkeypatch.setenv("SIGNOFF_JUDGED", "two")
+    assert measure.main(["sine", "--dir", str(tmp_path), "--vdd", "1.2", "--fclk-mhz", "100"]) == 1
+
+
 def test_command_line_noise_needs_the_transient(tmp_path, capsys):
     write_table(tmp_path / "noise.txt", noise_spectrum())
     assert measure.main(["noise", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
