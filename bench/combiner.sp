@@ -54,6 +54,16 @@ meas tran iavg avg i(vvddcomb) from=$&tfrom to=$&tto
 let supply_ua = 1e6*iavg
 print y_swing_pct supply_ua
 
+* SETTLED STAGE LEVEL
+* A just before each edge of the second cycle, against the squaring trip
+let thigh = start_c + 1.5*period_c - 50p
+let tlow = start_c + 2*period_c - 50p
+meas tran a_high find v(a) at=$&thigh
+meas tran a_low find v(a) at=$&tlow
+let a_high_mv = 1000*(a_high - trip_v)
+let a_low_mv = 1000*(trip_v - a_low)
+print a_high_mv a_low_mv
+
 * Y CROSSINGS
 * Every crossing of VDDIO/2 by Y in the judged cycles, 4 for two clock cycles.
 let ysamples = length(v(y))
