@@ -34,6 +34,7 @@ let half = vddio_c/2
 meas dc trip_point when v(ytrip)=half
 let trip_v = trip_point
 print trip_v
+set trip = $&trip_v
 
 * CLOCK EDGES
 * A latch that holds A and B stops Y toggling. y_crossings shows it, and the edge
@@ -60,8 +61,8 @@ let thigh = start_c + 1.5*period_c - 50p
 let tlow = start_c + 2*period_c - 50p
 meas tran a_high find v(a) at=$&thigh
 meas tran a_low find v(a) at=$&tlow
-let a_high_mv = 1000*(a_high - trip_v)
-let a_low_mv = 1000*(trip_v - a_low)
+let a_high_mv = 1000*(a_high - $trip)
+let a_low_mv = 1000*($trip - a_low)
 print a_high_mv a_low_mv
 
 * Y CROSSINGS
