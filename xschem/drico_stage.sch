@@ -15,10 +15,10 @@ T {Narrow diodes on a few uA sit well beyond
 threshold, which leaves each tail some headroom
 once its switch has taken it over.} 2380 -960 0 0 0.2 0.2 {}
 T {INPUT PAIRS AND CURRENT SWITCHES} 2860 -1000 0 0 0.3 0.3 {}
-T {Once the common mode cuts a pair off, its switch
-takes the tail and splits it equally between the two
-mirror inputs. S and SB then keep their DC current
-at every common mode.} 2860 -960 0 0 0.2 0.2 {}
+T {Once the common mode cuts a pair off, its switches
+draw the idle tail through the other pair's mirror
+inputs, so the conducting pair carries both tails.
+The lending block tops up its tail and S and SB.} 2860 -960 0 0 0.2 0.2 {}
 T {MIRRORS INTO S AND SB} 3560 -1000 0 0 0.3 0.3 {}
 T {The NMOS pair feeds PMOS mirrors and the PMOS
 pair feeds NMOS mirrors, all 1:1 on equal tails.} 3560 -960 0 0 0.2 0.2 {}
@@ -264,9 +264,10 @@ N 4000 130 4000 170 {lab=sb}
 N 4000 170 4000 630 {lab=sb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3020 -480 0 0 {name=MSN1 l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3040 -480 0 1 {name=l43 sig_type=std_logic lab=VSS}
-T {NMOS switch, half to dp} 3050 -435 0 0 0.12 0.12 {}
-N 3040 -510 3040 -550 {lab=dp}
-N 3040 -550 3340 -550 {lab=dp}
+T {NMOS switch, lends half to dn} 3050 -435 0 0 0.12 0.12 {}
+N 3040 -510 3040 -550 {lab=dn}
+C {devices/lab_pin.sym} 3040 -550 0 0 {name=l300 sig_type=std_logic lab=dn}
+N 3190 -550 3340 -550 {lab=dp}
 N 3040 -450 3040 -410 {lab=csn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3320 -480 0 0 {name=M1 l=0.5u w=21.4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3340 -480 0 1 {name=l44 sig_type=std_logic lab=VSS}
@@ -282,9 +283,10 @@ N 3580 -480 3660 -480 {lab=INN}
 N 3540 -450 3540 -410 {lab=csn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3860 -480 0 1 {name=MSN2 l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3840 -480 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {NMOS switch, half to dpb} 3830 -435 0 1 0.12 0.12 {}
-N 3840 -510 3840 -550 {lab=dpb}
-N 3840 -550 3540 -550 {lab=dpb}
+T {NMOS switch, lends half to dnb} 3830 -435 0 1 0.12 0.12 {}
+N 3840 -510 3840 -550 {lab=dnb}
+C {devices/lab_pin.sym} 3840 -550 0 1 {name=l301 sig_type=std_logic lab=dnb}
+N 3690 -550 3540 -550 {lab=dpb}
 N 3840 -450 3840 -410 {lab=csn}
 N 3040 -410 3340 -410 {lab=csn}
 N 3340 -410 3440 -410 {lab=csn}
@@ -329,9 +331,10 @@ N 3540 600 3540 550 {lab=dnb}
 N 3540 550 3540 510 {lab=dnb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3020 480 0 0 {name=MSP1 l=0.4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3040 480 0 1 {name=l54 sig_type=std_logic lab=VDDIO}
-T {PMOS switch, small drain on dn} 3050 525 0 0 0.12 0.12 {}
-N 3040 510 3040 550 {lab=dn}
-N 3040 550 3340 550 {lab=dn}
+T {PMOS switch, lends half to dp} 3050 525 0 0 0.12 0.12 {}
+N 3040 510 3040 550 {lab=dp}
+C {devices/lab_pin.sym} 3040 550 0 0 {name=l302 sig_type=std_logic lab=dp}
+N 3190 550 3340 550 {lab=dn}
 N 3040 450 3040 410 {lab=csp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3320 480 0 0 {name=M3 l=0.4u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3300 480 0 0 {name=l55 sig_type=std_logic lab=INP}
@@ -346,8 +349,9 @@ N 3540 450 3540 410 {lab=csp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3860 480 0 1 {name=MSP2 l=0.4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3840 480 0 0 {name=l59 sig_type=std_logic lab=VDDIO}
 T {matched to MSP1} 3830 525 0 1 0.12 0.12 {}
-N 3840 510 3840 550 {lab=dnb}
-N 3840 550 3540 550 {lab=dnb}
+N 3840 510 3840 550 {lab=dpb}
+C {devices/lab_pin.sym} 3840 550 0 1 {name=l303 sig_type=std_logic lab=dpb}
+N 3690 550 3540 550 {lab=dnb}
 N 3840 450 3840 410 {lab=csp}
 N 3040 410 3340 410 {lab=csp}
 N 3340 410 3440 410 {lab=csp}
@@ -468,3 +472,106 @@ T {80k, gate lag} 4855 -370 0 0 0.12 0.12 {}
 C {devices/lab_pin.sym} 4840 -400 0 1 {name=l92 sig_type=std_logic lab=cd}
 C {devices/lab_wire.sym} 4840 -600 0 0 {name=l91 sig_type=std_logic lab=cg}
 C {devices/lab_wire.sym} 4740 -590 0 0 {name=l93 sig_type=std_logic lab=cd}
+T {IDLE TAIL LENDING} 5400 -1000 0 0 0.3 0.3 {}
+T {A replica of each switch pair carries a fifth of the idle tail.
+Its mirrors return four fifths to the conducting pair's tail and
+source or sink the DC that the idle mirrors no longer carry into
+S and SB. Every device here is off at mid range.} 5400 -960 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 5440 -800 0 0 {name=l304 sig_type=std_logic lab=VDDIO}
+N 5440 -800 5520 -800 {lab=VDDIO}
+N 5520 -800 5820 -800 {lab=VDDIO}
+N 5820 -800 6020 -800 {lab=VDDIO}
+N 6020 -800 6220 -800 {lab=VDDIO}
+C {devices/lab_pin.sym} 5440 800 0 0 {name=l305 sig_type=std_logic lab=VSS}
+N 5440 800 5520 800 {lab=VSS}
+N 5520 800 5820 800 {lab=VSS}
+N 5820 800 6020 800 {lab=VSS}
+N 6020 800 6220 800 {lab=VSS}
+C {sg13g2_pr/rppd.sym} 5520 -770 0 0 {name=RDP w=0.5u l=47.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 5520 -740 5520 -690 {lab=rdp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5540 -660 0 1 {name=MDP l=0.5u w=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5520 -660 0 0 {name=l306 sig_type=std_logic lab=VDDIO}
+T {diode, 2 units} 5510 -615 0 1 0.12 0.12 {}
+N 5560 -660 5680 -660 {lab=mdp}
+N 5680 -660 5780 -660 {lab=mdp}
+N 5680 -660 5680 -600 {lab=mdp}
+N 5680 -600 5520 -600 {lab=mdp}
+N 5520 -630 5520 -600 {lab=mdp}
+N 5520 -600 5520 -430 {lab=mdp}
+C {devices/lab_wire.sym} 5680 -630 0 0 {name=l307 sig_type=std_logic lab=mdp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5500 -400 0 0 {name=MSNR l=0.5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5480 -400 0 0 {name=l308 sig_type=std_logic lab=vsn}
+C {devices/lab_pin.sym} 5520 -400 0 1 {name=l309 sig_type=std_logic lab=VSS}
+T {one finger of MSN1} 5530 -355 0 0 0.12 0.12 {}
+N 5520 -370 5520 -330 {lab=csn}
+C {devices/lab_pin.sym} 5520 -330 0 0 {name=l310 sig_type=std_logic lab=csn}
+C {sg13g2_pr/rppd.sym} 5820 -770 0 0 {name=RAP w=0.5u l=11.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 5820 -740 5820 -690 {lab=rap}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 -660 0 0 {name=MAP l=0.5u w=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5820 -660 0 1 {name=l311 sig_type=std_logic lab=VDDIO}
+T {8 units, 4/5 of the tail to csp} 5830 -615 0 0 0.12 0.12 {}
+N 5820 -630 5820 -540 {lab=csp}
+C {devices/lab_pin.sym} 5820 -540 0 1 {name=l312 sig_type=std_logic lab=csp}
+C {sg13g2_pr/rppd.sym} 6020 -770 0 0 {name=RBP1 w=0.5u l=16.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 6020 -740 6020 -690 {lab=rbp1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6040 -660 0 1 {name=MBP1 l=0.5u w=2.5u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 6020 -660 0 0 {name=l313 sig_type=std_logic lab=VDDIO}
+T {5 units, half a tail into S} 6010 -615 0 1 0.12 0.12 {}
+N 6020 -630 6020 -540 {lab=s}
+C {devices/lab_pin.sym} 6020 -540 0 0 {name=l314 sig_type=std_logic lab=s}
+C {sg13g2_pr/rppd.sym} 6220 -770 0 0 {name=RBP2 w=0.5u l=16.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 6220 -740 6220 -690 {lab=rbp2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6200 -660 0 0 {name=MBP2 l=0.5u w=2.5u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 6220 -660 0 1 {name=l315 sig_type=std_logic lab=VDDIO}
+T {matched to MBP1} 6230 -615 0 0 0.12 0.12 {}
+N 6220 -630 6220 -540 {lab=sb}
+C {devices/lab_pin.sym} 6220 -540 0 1 {name=l316 sig_type=std_logic lab=sb}
+N 6060 -660 6120 -660 {lab=mdp}
+N 6120 -660 6180 -660 {lab=mdp}
+C {devices/lab_wire.sym} 6120 -660 0 0 {name=l317 sig_type=std_logic lab=mdp}
+T {Degenerated by about 0.3 V so that the S and
+SB sources add little noise. RBP and RBN are
+11% short of the unit ratio, so that S keeps
+its level at the common-mode ends.} 5640 -480 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 5520 770 0 0 {name=RDN w=0.5u l=47.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 5520 740 5520 690 {lab=rdn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5540 660 0 1 {name=MDN l=1u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5520 660 0 0 {name=l318 sig_type=std_logic lab=VSS}
+T {diode, 2 units} 5510 705 0 1 0.12 0.12 {}
+N 5560 660 5680 660 {lab=mdn}
+N 5680 660 5780 660 {lab=mdn}
+N 5680 660 5680 600 {lab=mdn}
+N 5680 600 5520 600 {lab=mdn}
+N 5520 630 5520 600 {lab=mdn}
+N 5520 600 5520 430 {lab=mdn}
+C {devices/lab_wire.sym} 5680 630 0 0 {name=l319 sig_type=std_logic lab=mdn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 400 0 0 {name=MSPR l=0.4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5480 400 0 0 {name=l320 sig_type=std_logic lab=vsp}
+C {devices/lab_pin.sym} 5520 400 0 1 {name=l321 sig_type=std_logic lab=VDDIO}
+T {one finger of MSP1} 5530 445 0 0 0.12 0.12 {}
+N 5520 370 5520 330 {lab=csp}
+C {devices/lab_pin.sym} 5520 330 0 0 {name=l322 sig_type=std_logic lab=csp}
+C {sg13g2_pr/rppd.sym} 5820 770 0 0 {name=RAN w=0.5u l=11.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 5820 740 5820 690 {lab=ran}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5800 660 0 0 {name=MAN l=1u w=4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5820 660 0 1 {name=l323 sig_type=std_logic lab=VSS}
+T {8 units, 4/5 of the tail from csn} 5830 705 0 0 0.12 0.12 {}
+N 5820 630 5820 540 {lab=csn}
+C {devices/lab_pin.sym} 5820 540 0 1 {name=l324 sig_type=std_logic lab=csn}
+C {sg13g2_pr/rppd.sym} 6020 770 0 0 {name=RBN1 w=0.5u l=16.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 6020 740 6020 690 {lab=rbn1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6040 660 0 1 {name=MBN1 l=1u w=2.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6020 660 0 0 {name=l325 sig_type=std_logic lab=VSS}
+T {5 units, half a tail from S} 6010 705 0 1 0.12 0.12 {}
+N 6020 630 6020 540 {lab=s}
+C {devices/lab_pin.sym} 6020 540 0 0 {name=l326 sig_type=std_logic lab=s}
+C {sg13g2_pr/rppd.sym} 6220 770 0 0 {name=RBN2 w=0.5u l=16.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 6220 740 6220 690 {lab=rbn2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6200 660 0 0 {name=MBN2 l=1u w=2.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6220 660 0 1 {name=l327 sig_type=std_logic lab=VSS}
+T {matched to MBN1} 6230 705 0 0 0.12 0.12 {}
+N 6220 630 6220 540 {lab=sb}
+C {devices/lab_pin.sym} 6220 540 0 1 {name=l328 sig_type=std_logic lab=sb}
+N 6060 660 6120 660 {lab=mdn}
+N 6120 660 6180 660 {lab=mdn}
+C {devices/lab_wire.sym} 6120 660 0 0 {name=l329 sig_type=std_logic lab=mdn}

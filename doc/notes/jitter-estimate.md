@@ -69,3 +69,71 @@ Attempts 1 and 3 each break one limit. Attempt 2 keeps delay, duty and current w
 ## Conclusion
 
 The jitter estimate is set by a preamplifier density of 11.5 to 13 nV/√Hz at the common-mode ends, seen through the gain peak of the clamp. At cmpos 0 the input pair makes only a fifth of that noise power. Removing the peak brings the estimate to about 1.5 ps at cmpos 0. The remaining factor needs about 2.4 times the preamplifier current or half of the flat bandwidth, and neither fits 1.2 mA and 1.5 ns. The bench's division by the DC gain credits a flatter gain and a higher DC gain alike with more than the slope at the crossing confirms (2.12 ps instead of 1.48 ps for attempt 1 at cmpos 0), so a figure near 1 ps from this bench would not by itself show 1 ps of jitter. The jitter row stays a missed stretch figure.
+
+## Preamplifier noise on the schematic
+
+A second round worked on the preamplifier alone, on the schematic at main 1326527, where the noise bench gives 2.41, 1.52 and 2.30 ps at tt, cmpos 0, 0.5 and 1, with 13.25, 6.52 and 11.69 nV/√Hz referred to the pins at 100 MHz. The clamp's gain peak was left as it stands, so the figures of merit are density_in_nv and each device's share of the output noise of A − B rather than jitter_ps.
+
+Every figure in this section is on the schematic at tt unless named otherwise. The shares come from ngspice .noise with the per-device summary (`noise v(xdut.xcore.a, xdut.xcore.b) vdiff dec 20 100k 20g 1`) on the decks that the noise bench writes, with each device's density squared and integrated over frequency by the trapezoid rule, both stages together. The device entries add up to the total within 0.1%.
+
+| Devices | cmpos 0, 1326527 | cmpos 0, lending | cmpos 1, 1326527 | cmpos 1, lending |
+|---|---|---|---|---|
+| Conducting pair | 19.4% | 27.6% | 16.7% | 30.5% |
+| Mirrors carrying the signal (MLN at cmpos 0, MLP at cmpos 1) | 29.2% | 31.4% | 18.0% | 23.8% |
+| Idle mirrors | 15.9% | 0.5% | 30.0% | 0.1% |
+| Switches of the idle pair | 12.4% | 11.9% | 12.1% | 9.1% |
+| Lending block | | 4.7% | | 6.7% |
+| Loads, gain stage and clamp | 22.2% | 22.9% | 22.3% | 28.4% |
+
+With the idle tail lent, mirrors, switches and the lending block make 48.5% of the noise power at cmpos 0 and 39.7% at cmpos 1, against 57.5% and 60.1% before. The idle mirrors no longer carry current at the common-mode ends, and the conducting pair carries 1.8 times its own tail.
+
+### Attempts
+
+Each attempt was a netlist variant of drico_stage on 1326527, judged with the noise bench at tt and, where it got that far, the clk, loop and stage benches.
+
+| Attempt | jitter_ps, cmpos 0 / 0.5 / 1 | density_in_nv, cmpos 0 / 0.5 / 1 | Result |
+|---|---|---|---|
+| none (1326527) | 2.41 / 1.52 / 2.30 | 13.25 / 6.52 / 11.69 | |
+| 1a. 6 kOhm of rppd in each MLN source | 2.64 / 1.48 / 2.12 | 13.16 / 6.12 / 10.51 | worse at cmpos 0 |
+| 1b. 10 kOhm in each switch source, 57 kOhm under MZ and MY | 2.32 / 1.55 / 2.22 | 12.60 / 6.77 / 11.21 | loop margin 51.7 deg at ss_cold, cmpos 0 |
+| 2a. MTP doubled with noiseless 32 uA sinks on dn and dnb (a bound, not a circuit) | 1.85 / - / - | 9.27 / - / - | 62 uA more in each stage |
+| 2b. Idle tail lent, balancing current into x | 1.86 / 1.53 / 1.53 | 8.86 / 6.50 / 7.30 | S moved by −0.24 and +0.39 V |
+| 2c. Idle tail lent, balancing current into S and SB, with 1b | 1.77 / 1.54 / 1.62 | 9.00 / 6.58 / 7.54 | loop margin 57.0 deg at ss_cold, cmpos 0 |
+| 2d. As 2c without 1b, lending mirrors of 1u units | 1.90 / 1.51 / 1.62 | 9.36 / 6.52 / 7.68 | stage delay 0.525 ns at ss_hot, cmpos 0.5 |
+| 2e. Lending mirrors of 0.5u units, RBP and RBN 8.9 kOhm (kept) | 1.86 / 1.57 / 1.68 | 9.36 / 6.52 / 7.68 | see below |
+
+- 1a. Degenerating the NMOS mirrors lowered their noise, but the diode MLN1 now shows 1/gm plus 6 kOhm to dn, which carries the drains of M3 and M4. The mirror pole fell by about half, the slope gain of A − B at cmpos 0 fell from 10.6 to 8.4 and the jitter rose. The PMOS mirrors could not be tried in the same way: at cmpos 1 the NMOS pair keeps only 0.09 V of drain headroom at ss_hot (noise bench op, Vds 0.26 V against 0.17 V saturation), so no voltage is left for a resistor.
+- 1b. Degenerating the switches took their share at cmpos 0 from 12.4% to 0.9%, but the higher impedance on csn, with MTN in triode at cmpos 0, took the NMOS reference loop from 63.3 to 51.7 deg at ss_cold, cmpos 0 (loop bench), see stage-switch-degeneration-margin. A 4 kOhm version still left 60.6 deg, and degenerating the PMOS switches alone gained 1% of jitter for four more resistors, so no switch is degenerated.
+- 2a. Giving the PMOS pair twice its tail at cmpos 0 with ideal sinks showed what lending could gain: 9.27 against 13.25 nV/√Hz.
+- 2b to 2e. The switches of the idle pair now draw its tail through the conducting pair's mirror inputs, and a replica switch and two small mirrors restore the conducting pair's tail and the DC into S and SB (stage-design, Idle tail lending). The first try put the balancing current into x, where it crossed RS and moved S (stage-lending-s-level). With 6 units on each S source instead of 5, S overshot by 0.2 V the other way, so the kept version trims RBP and RBN instead.
+
+### Kept design
+
+The kept design is attempt 2e, in xschem/drico_stage.sch. It adds 10 devices and 8 resistors to each stage and moves no existing device. Before is main 1326527 and after is the committed sheet, both on the schematic.
+
+| Bench | Corner | cmpos | Figure | Before | After |
+|---|---|---|---|---|---|
+| noise | tt | 0 / 0.5 / 1 | jitter_ps | 2.41 / 1.52 / 2.30 | 1.86 / 1.57 / 1.68 |
+| noise | tt | 0 / 0.5 / 1 | density_in_nv | 13.25 / 6.52 / 11.69 | 9.36 / 6.52 / 7.68 |
+| clk | ss_hot | 0 / 0.5 / 1 | delay_ns | 1.240 / 1.144 / 1.241 | 1.171 / 1.163 / 1.158 |
+| clk | ss_hot | 0 / 0.5 / 1 | duty_pct | 50.033 / 50.029 / 50.033 | 50.029 / 50.027 / 50.034 |
+| clk | ff_hot | 0 / 0.5 / 1 | duty_pct | 50.09 / 50.04 / 50.08 | 50.056 / 50.042 / 50.057 |
+| clk | tt | 0 / 0.5 / 1 | supply_ma | 1.148 / 1.115 / 1.192 | 1.164 / 1.115 / 1.178 |
+| loop | ss_cold | 0 / 0.25 | phase_margin_deg | 63.33 / 63.17 | 64.61 / 65.15 |
+| loop | every corner | 0, 0.25, 0.5, 0.7, 1 | least phase_margin_deg | | 64.61 (ss_cold, cmpos 0) |
+| startup | ss_cold, ff_hot | 0 / 1 | bad_cycles | | 0 |
+| stage | ss_hot | 0 / 0.5 / 1 | delay_ns | 0.496 / 0.487 / 0.491 | 0.481 / 0.512 / 0.456 |
+| stage | ss_hot | 0 / 0.5 / 1 | split_ps | 21.1 / 24.2 / 23.8 | 22.1 / 26.4 / 24.0 |
+| stage | ff_hot | 0 / 0.5 / 1 | split_ps | 18.1 / 21.0 / 17.5 | 18.3 / 21.5 / 17.5 |
+| stage | tt | 0 / 0.5 / 1 | split_ps | 9.0 / 20.9 / 10.7 | 12.9 / 21.4 / 14.5 |
+| stage | tt | 0 / 0.5 / 1 | s_level_mv | 1314 / 1470 / 1611 | 1356 / 1470 / 1658 |
+| stage | ss_hot | 0 / 0.5 / 1 | s_level_mv | 1472 / 1581 / 1679 | 1538 / 1548 / 1708 |
+| stage | ff_hot | 0 / 0.5 / 1 | s_level_mv | 1402 / 1570 / 1718 | 1437 / 1570 / 1786 |
+
+No bad cycle occurred. The receiver is faster at the common-mode ends, because the conducting pair carries more current, and 19 ps slower at ss_hot, cmpos 0.5. There the stage takes 0.512 ns, 12 ps over the 0.5 ns stage budget (stretch), which the lending devices' drains on S and SB cost even though the block carries almost nothing at mid range. The noise at cmpos 0.5 is unchanged, but its jitter figure rose from 1.52 to 1.57 ps through the lower slope gain. S keeps its level within 75 mV at every point run.
+
+The stage rows under mismatch (offset, duty_mismatch, merge_skew), the combiner bench, the crossings and the extracted core were not run on the kept design. The replicas and lending mirrors reach S and SB only as matched pairs, but the S sources and sinks add a new path for mismatch at the common-mode ends, which the mismatch rows should check.
+
+### What is left
+
+At cmpos 0 the signal mirrors MLN1 to MLN4 make 31% of the noise and the switches MSN1 and MSN2 12%. The first cannot be degenerated without slowing the mirror pole on dn, and the second without moving the NMOS reference loop's margin under 60 deg, so the preamplifier settles at about 9.4 nV/√Hz at cmpos 0 and 7.7 at cmpos 1 against the 6 that 1 ps needs. The jitter row stays a missed stretch figure, at 1.86 ps at worst on the schematic.
