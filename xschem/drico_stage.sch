@@ -23,12 +23,16 @@ T {MIRRORS INTO S AND SB} 3560 -1000 0 0 0.3 0.3 {}
 T {The NMOS pair feeds PMOS mirrors and the PMOS
 pair feeds NMOS mirrors, all 1:1 on equal tails.} 3560 -960 0 0 0.2 0.2 {}
 T {GAIN STAGE} 4150 -1000 0 0 0.3 0.3 {}
+T {MGT2 adds 80% to the tail from a slave of pb,
+so nb carries no more gate than before.} 4150 -960 0 0 0.2 0.2 {}
 T {OUTPUT CLAMP} 4620 -1000 0 0 0.3 0.3 {}
 T {A diode-connected inverter in about the ratio of the combiner's
-squaring inverters holds OUT at their trip point. RG delays
-its gate, so OUT slews through the trip on the gain current
-and the clamp current together. RD damps the ringing that
-this lag causes where the clamp is strongest.} 4620 -960 0 0 0.2 0.2 {}
+squaring inverters holds OUT at their trip point. RSP and RSN
+degenerate it, so its conductance stops growing with VDDIO and
+OUT settles further past the trip at 3.6 V. RG delays its gate,
+so OUT slews through the trip on the gain current and the clamp
+current together. RG is kept short enough for 2 dB of gain peak
+and 20% of overshoot, and RD damps what lag is left.} 4620 -960 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -100 -800 0 0 {name=p1 lab=VDDIO}
 C {devices/iopin.sym} -100 800 0 0 {name=p2 lab=VSS}
 N -100 -800 140 -800 {lab=VDDIO}
@@ -60,7 +64,31 @@ N 2520 800 2900 800 {lab=VSS}
 N 2900 800 3340 800 {lab=VSS}
 N 3340 800 3540 800 {lab=VSS}
 N 3540 800 4000 800 {lab=VSS}
-N 4000 800 4800 800 {lab=VSS}
+N 4000 800 4180 800 {lab=VSS}
+N 4180 800 4300 800 {lab=VSS}
+N 4300 800 4800 800 {lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4160 400 0 0 {name=MGS l=0.5u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4140 400 0 0 {name=l94 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 4180 400 0 1 {name=l95 sig_type=std_logic lab=VDDIO}
+C {devices/lab_pin.sym} 4180 330 0 1 {name=l96 sig_type=std_logic lab=VDDIO}
+T {4 units of MP1} 4190 445 0 0 0.12 0.12 {}
+N 4180 370 4180 330 {lab=VDDIO}
+N 4180 430 4180 500 {lab=ng}
+N 4180 500 4180 530 {lab=ng}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 560 0 1 {name=MGD l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4180 560 0 0 {name=l97 sig_type=std_logic lab=VSS}
+T {4 units of MN1} 4170 605 0 1 0.12 0.12 {}
+N 4220 560 4220 500 {lab=ng}
+N 4220 500 4180 500 {lab=ng}
+N 4220 560 4260 560 {lab=ng}
+N 4180 590 4180 800 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4280 560 0 0 {name=MGT2 l=1u w=80u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4300 560 0 1 {name=l98 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4300 480 0 1 {name=l99 sig_type=std_logic lab=t}
+C {devices/lab_wire.sym} 4240 560 0 0 {name=l100 sig_type=std_logic lab=ng}
+T {40 units, 10 times MGD} 4310 605 0 0 0.12 0.12 {}
+N 4300 530 4300 480 {lab=t}
+N 4300 590 4300 800 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 120 -660 0 0 {name=MS2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 -660 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 140 -660 0 1 {name=l2 sig_type=std_logic lab=VDDIO}
@@ -445,26 +473,31 @@ C {devices/lab_wire.sym} 4280 -100 0 0 {name=l87 sig_type=std_logic lab=t}
 N 4440 -380 4660 -380 {lab=OUT}
 N 4660 -380 5100 -380 {lab=OUT}
 C {devices/opin.sym} 5100 -380 0 0 {name=p9 lab=OUT}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4820 -660 0 1 {name=MCP l=0.4u w=2.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4820 -660 0 1 {name=MCP l=0.4u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4800 -660 0 0 {name=l88 sig_type=std_logic lab=VDDIO}
-T {0.75 of the squaring PMOS} 4790 -615 0 1 0.12 0.12 {}
-N 4800 -800 4800 -690 {lab=VDDIO}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4820 -520 0 1 {name=MCN l=0.45u w=0.82u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1.5 squaring PMOS, RSP sets gm} 4790 -615 0 1 0.12 0.12 {}
+N 4800 -800 4800 -770 {lab=VDDIO}
+C {sg13g2_pr/rppd.sym} 4800 -740 0 1 {name=RSP w=0.5u l=10u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {5.3k, gm flat at 3.6 V} 4785 -750 0 1 0.12 0.12 {}
+N 4800 -710 4800 -690 {lab=sp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4820 -520 0 1 {name=MCN l=0.45u w=1.64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4800 -520 0 0 {name=l89 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4800 -450 0 0 {name=l90 sig_type=std_logic lab=VSS}
-T {0.82 of the squaring NMOS} 4790 -475 0 1 0.12 0.12 {}
-N 4800 -490 4800 -450 {lab=VSS}
+C {devices/lab_pin.sym} 4800 -410 0 0 {name=l90 sig_type=std_logic lab=VSS}
+T {squaring ratio to MCP} 4790 -475 0 1 0.12 0.12 {}
+N 4800 -490 4800 -470 {lab=sn}
+C {sg13g2_pr/rppd.sym} 4800 -440 0 1 {name=RSN w=0.5u l=10u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {matched to RSP} 4785 -395 0 1 0.12 0.12 {}
 N 4800 -630 4800 -590 {lab=cd}
 N 4800 -590 4800 -550 {lab=cd}
 N 4800 -590 4660 -590 {lab=cd}
 N 4660 -590 4660 -450 {lab=cd}
-C {sg13g2_pr/rppd.sym} 4660 -420 0 1 {name=RD w=0.5u l=2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {1.2k, damps the clamp ringing} 4645 -360 0 1 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 4660 -420 0 1 {name=RD w=0.5u l=6.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {3.5k, damps the lag} 4645 -360 0 1 0.12 0.12 {}
 N 4660 -390 4660 -380 {lab=OUT}
 N 4840 -660 4840 -520 {lab=cg}
 N 4840 -520 4840 -460 {lab=cg}
-C {sg13g2_pr/rppd.sym} 4840 -430 2 1 {name=RG w=0.5u l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {80k, gate lag} 4855 -370 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 4840 -430 2 1 {name=RG w=0.5u l=108u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {56k, lag for 2 dB of peak} 4855 -370 0 0 0.12 0.12 {}
 C {devices/lab_pin.sym} 4840 -400 0 1 {name=l92 sig_type=std_logic lab=cd}
 C {devices/lab_wire.sym} 4840 -600 0 0 {name=l91 sig_type=std_logic lab=cg}
 C {devices/lab_wire.sym} 4740 -590 0 0 {name=l93 sig_type=std_logic lab=cd}

@@ -9,12 +9,12 @@ The stage is built from sg13_hv devices only (xschem/drico_stage.sch). A summing
 - Switch levels. MZ, a narrow NMOS diode fed by MZS (2 units of MP1), sets vsn at about 1.0 V. MY, a narrow PMOS diode fed by MYS (2 units of MN1), sets vsp about 1.3 V below VDDIO. Both diodes run well above threshold, which leaves each tail some headroom once its switch has taken it over.
 - Mirrors into S and SB. The NMOS pair feeds the PMOS diodes MLP1 and MLP3, whose outputs MLP2 and MLP4 source into S and SB. The PMOS pair feeds the NMOS diodes MLN1 and MLN3, whose outputs MLN2 and MLN4 sink from S and SB. All four mirrors are 1:1 on equal tails, and each signal passes through one mirror. S rises when INP is above INN.
 - Loads. RS and RSB (rppd, 10 kOhm) tie S and SB to the common node x and give about ±0.2 V of differential swing at a common-mode end. MX (0.9/1.3 um), a diode at high overdrive, holds x on the 36 uA of MIB (16 units of MP1). This keeps x, and with it S and SB, high enough for the gain tail.
-- Gain stage. MG1 (on S) and MG2 (on SB) are 4/0.45 um NMOS on MGT, 48 units of MN1 (100 uA), with the PMOS mirror MGL1 and MGL2 as load. OUT is the drain of MG2 and rises with S. The gain devices are kept small to load S lightly. The pair is NMOS because S and SB sit 1.1 to 1.7 V above VSS, where a PMOS pair would leave its tail no headroom on 2.5 V.
-- Output clamp. MCP (2.25/0.4 um) and MCN (0.82/0.45 um) are an inverter in about the ratio of the squaring inverters, so it holds OUT near their trip point. Both drains sit on cd, which RD (rppd 0.5/2 um, about 1.2 kOhm) joins to OUT to damp the clamp where it is strongest (stage-ringing.md). Its gate cg follows cd through RG (rppd, 80 kOhm), which delays the gate by about 100 ps. The clamp keeps its current for that time after each edge, and OUT slews through the trip on the gain current and the clamp current together before it settles 0.4 to 1.1 V past the trip.
+- Gain stage. MG1 (on S) and MG2 (on SB) are 4/0.45 um NMOS on two tails, MGT (48 units of MN1 on nb) and MGT2 (40 units on ng, the diode MGD fed by MGS, a 4-unit slave of pb), about 180 uA at tt in all. The PMOS mirror MGL1 and MGL2 is the load. OUT is the drain of MG2 and rises with S. The gain devices are kept small to load S lightly, and the tail was made larger instead (stage-output-degenerated-clamp.md). MGT2 hangs on a slave because 48 more units on nb cost 13 degrees of loop margin. The pair is NMOS because S and SB sit 1.1 to 1.7 V above VSS, where a PMOS pair would leave its tail no headroom on 2.5 V.
+- Output clamp. MCP (4.5/0.4 um) and MCN (1.64/0.45 um) are an inverter in about the ratio of the squaring inverters, so it holds OUT near their trip point. Each has an rppd source resistor (RSP, RSN, 0.5/10 um, about 5.3 kOhm), so its conductance stops growing with VDDIO and OUT settles further past the trip at 3.6 V. Both drains sit on cd, which RD (rppd 0.5/6.5 um) joins to OUT. Its gate cg follows cd through RG (rppd 0.5/108 um, about 56 kOhm). The clamp keeps its current for the lag after each edge, and OUT slews through the trip on the gain current and the clamp current together. RG is as long as the 2 dB gain peak and the 20% overshoot allow (stage-output-degenerated-clamp.md).
 
 MIB is 16 units because any difference between the two tails lands on x. With 8 units, mismatch at cmpos 0 pulled S and SB of one stage down and the duty cycle failed (stage-common-node-mismatch).
 
-Note that the clamp sets its own current at the inverter trip and does not track the references. It carries about 92 uA at tt and 27 uA at ss_hot (hand op at cmpos 0.5, stage-gain-limited-swing), which makes ss_hot the slowest corner.
+Note that the clamp sets its own current at the inverter trip and does not track the references. Before its source resistors it carried about 92 uA at tt and 27 uA at ss_hot (hand op at cmpos 0.5, stage-gain-limited-swing), which makes ss_hot the slowest corner. The figures below predate the degenerated clamp and the larger tail.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -28,7 +28,7 @@ Note that the clamp sets its own current at the inverter trip and does not track
 
 ## Self-bias
 
-Each pair has its own reference, set by the stage's own nodes with no outside bias. In the NMOS reference the follower MN2 puts Vgs(MN1) across RN (rppd, 84.5 kOhm). Its current returns through MP3 and MP4 to the drain of MN1 at a quarter of the value, and the loop settles where MN1 carries that current. The PMOS reference is the mirror image (MP1, MP2, RP of 96 kOhm, MN3, MN4). MN1 and MP1 are the units of the bias mirrors. RN and RP were lengthened by 2% after the figures below were run, to hold the supply current at the top of the common-mode range (supply-current-trim). nb drives MTN, MGT and MYS, and pb drives MTP, MIB and MZS.
+Each pair has its own reference, set by the stage's own nodes with no outside bias. In the NMOS reference the follower MN2 puts Vgs(MN1) across RN (rppd, 84.5 kOhm). Its current returns through MP3 and MP4 to the drain of MN1 at a quarter of the value, and the loop settles where MN1 carries that current. The PMOS reference is the mirror image (MP1, MP2, RP of 96 kOhm, MN3, MN4). MN1 and MP1 are the units of the bias mirrors. RN and RP were lengthened by 2% after the figures below were run, to hold the supply current at the top of the common-mode range (supply-current-trim). nb drives MTN, MGT and MYS, and pb drives MTP, MIB, MZS and the slave MGS.
 
 The currents follow Vth/R and do not depend on VDDIO (stage-bias-tracking). In a hand op at cmpos 0.5 the NMOS reference fell by 13% and the PMOS reference by 20% at ss_hot against tt, and every mirrored current followed its reference (stage-gain-limited-swing).
 
