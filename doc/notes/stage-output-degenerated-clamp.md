@@ -79,7 +79,7 @@ xschem/drico_stage.sch holds f2, and build/netlist/drico_stage.spice made from i
 
 Every clk run had no bad cycle, and the duty cycle stayed within 49.98 to 50.08%.
 
-The full set of corners was run on f1, which differs from f2 only in RG (105 um), RD (7 um) and the slave tail (48 units). It gave peak_db at most 1.56 (ss_hot, cmpos 0) over tt, ss_cold, ss_hot, ff_hot and fs_cold at cmpos 0, 0.5 and 1, overshoot at most 17.2% over the same points, and the clk delay at ss_cold, fs_cold and ff_hot at most 1.050 ns. f2 was not run at ss_cold, fs_cold or tt for the combiner, nor on the loop bench at tt, ss_hot, ff_hot and fs_cold, nor at ss_cold and fs_cold on the clk and noise benches.
+The full set of corners was run on f1, which differs from f2 only in RG (105 um), RD (7 um) and the slave tail (48 units). It gave peak_db at most 1.56 (ss_hot, cmpos 0) over tt, ss_cold, ss_hot, ff_hot and fs_cold at cmpos 0, 0.5 and 1, overshoot at most 17.2% over the same points, and the clk delay at ss_cold, fs_cold and ff_hot at most 1.050 ns. Its combiner bench gave Y at least 92.4% at all seven corners of drico_schematic.toml and cmpos 0, 0.5 and 1 (the least at ff_hot, cmpos 0), its loop bench at least 64.3 degrees at ss_cold (cmpos 0, 0.25) and at tt, ss_hot, ff_hot and fs_cold (cmpos 0, 1), and startup no bad cycle at ss_cold and ff_hot, cmpos 0 and 1. f2 was not run at ss_cold, fs_cold or tt for the combiner, nor on the loop bench at tt, ss_hot, ff_hot and fs_cold, nor at ss_cold and fs_cold on the clk and noise benches.
 
 ## Result
 
