@@ -1186,23 +1186,30 @@ proc draw_load_source {x0} {
     lassign [gutter [expr {$x0 + 0.6}] 4] pb_x vddio_x x_x
     set x [expr {$x0 + 3.8}]
     lassign [tail_rows MIB t 2 VDDIO] lower upper
+    lassign [tail_rows MGS t 2 VDDIO] slave_lower slave_upper
+    set lower [chain [ending_on VDDIO $lower] $slave_lower]
+    set upper [chain [ending_on VDDIO $upper] $slave_upper]
     set w [finger_width MIB]
     set lower_y [expr {$vddio_y + 1.6 + $w / 2.0}]
     set pb_y [expr {$lower_y + $w / 2.0 + 1.0}]
     set upper_y [expr {$pb_y + 1.0 + $w / 2.0}]
     row load_p1 $x $lower_y $lower
-    row load_p2 $x $upper_y [string map {{MIB t} {MIB b}} $upper]
+    row load_p2 $x $upper_y [string map {{MIB t} {MIB b} {MGS t} {MGS b}} $upper]
     connect load_p1 VDDIO $vddio_y
     connect load_p1 x [expr {$lower_y + 0.6}]
     connect load_p2 x [expr {$upper_y - 0.6}]
     connect load_p2 VDDIO [expr {$upper_y + 0.6}]
+    connect load_p1 ng [expr {$lower_y - 0.6}]
+    connect load_p2 ng [expr {$upper_y + 0.6 + 0.6}]
     gate_exit load_p1 t pb 1 $pb_y
     gate_exit load_p2 b pb 1 $pb_y
-    dict set stage pmos_top loads [expr {$upper_y + $w / 2.0}]
+    dict set stage pmos_top loads [expr {$upper_y + $w / 2.0 + 1.2}]
     spine pb $pb_x [list t $pb_y b [bus_y pb]]
     spine x $x_x [list t [expr {$lower_y + 0.6}] t [expr {$upper_y - 0.6}] b [bus_y x]]
     power_spine VDDIO $vddio_x [list [expr {$upper_y + 0.6}]]
-    return [expr {[rows_right {load_p1 load_p2}] + 0.6}]
+    set ng_x [expr {[rows_right {load_p1 load_p2}] + 0.8}]
+    spine ng $ng_x [list t [expr {$lower_y - 0.6}] t [expr {$upper_y + 1.2}] b [bus_y ng]]
+    return [expr {$ng_x + 0.6}]
 }
 
 proc draw_load_resistors {} {
@@ -1255,15 +1262,20 @@ proc draw_gain_tail {x0} {
     set x [expr {$x0 + 3.8}]
     set w [finger_width MGT]
     set rows [tail_rows MGT b 4 VSS]
+    set slave_rows [tail_rows MGT2 b 4 VSS]
+    set diode_rows [tail_rows MGD b 4 VSS]
     set y [expr {$vss_y - 1.6 - $w / 2.0}]
     set nb_tracks {}
+    set ng_tracks {}
     set t_tracks {}
     set vss_tracks {}
     for {set index 0} {$index < 4} {incr index} {
         set side [expr {$index % 2 ? "t" : "b"}]
-        set spec [lindex $rows $index]
-        if {$side eq "t"} {set spec [string map {{MGT b} {MGT t}} $spec]}
+        set spec [chain [ending_on VSS [lindex $rows $index]] [lindex $slave_rows $index] \
+            [lindex $diode_rows $index]]
+        if {$side eq "t"} {set spec [string map {{MGT b} {MGT t} {MGT2 b} {MGT2 t} {MGD b} {MGD t}} $spec]}
         row gain_tail$index $x $y $spec
+        neck gain_tail$index $side ng
         connect gain_tail$index t [expr {$y + 0.6}]
         connect gain_tail$index VSS [expr {$y - 0.6}]
         lappend t_tracks t [expr {$y + 0.6}]
@@ -1271,10 +1283,13 @@ proc draw_gain_tail {x0} {
         if {$side eq "b"} {
             set nb_y [expr {$y - $w / 2.0 - 1.0}]
             lappend nb_tracks t $nb_y
+            lappend ng_tracks t $nb_y
             gate_exit gain_tail$index b nb 1 $nb_y
+            gate_exit gain_tail$index b ng end $nb_y
             set y [expr {$nb_y - 1.0 - $w / 2.0}]
         } else {
             gate_exit gain_tail$index t nb 1 $nb_y
+            gate_exit gain_tail$index t ng end $nb_y
             set bottom [expr {$y - $w / 2.0}]
             set y [expr {$y - $w - 1.0}]
         }
@@ -1283,7 +1298,10 @@ proc draw_gain_tail {x0} {
     spine nb $nb_x [concat $nb_tracks [list b [bus_y nb]]]
     spine t $t_x [concat $t_tracks [list b [bus_y t]]]
     power_spine VSS $vss_x $vss_tracks
-    return [expr {[rows_right {gain_tail0 gain_tail1 gain_tail2 gain_tail3}] + 0.6}]
+    set right [rows_right {gain_tail0 gain_tail1 gain_tail2 gain_tail3}]
+    set ng_x [expr {$right + 0.8}]
+    spine ng $ng_x [concat $ng_tracks [list b [bus_y ng]]]
+    return [expr {$ng_x + 0.6}]
 }
 
 proc draw_gain_pair {x0} {
@@ -1329,7 +1347,9 @@ proc draw_gain_pair {x0} {
 # MCN and MCP stand at the inner edge and share a column with their drain node cd. RD lies
 # across the band between them, from the cd spine to an OUT riser up to the metal 5 OUT bus,
 # so that cd stays short and OUT carries no clamp wiring. RG hangs under MCN with its cd end
-# right under the cd contact, so that its long body and the cg spine load cg.
+# right under the cd contact, so that its long body and the cg spine load cg. The source
+# resistors RSN and RSP stand beside RG. RSP is a substrate device like every rppd, so the
+# PMOS source reaches it down a spine through the band.
 
 proc draw_clamp {x0} {
     global stage
@@ -1337,24 +1357,29 @@ proc draw_clamp {x0} {
     set vddio_y [dict get $stage vddio_y]
     set out_y [dict get $stage out_y]
     set x [expr {$x0 + 1.05}]
+    set source_n [lindex [part MCN nodes] 2]
+    set source_p [lindex [part MCP nodes] 2]
 
+    # Gates leave away from the source contacts, which run to the resistors
     set w [finger_width MCN]
     set n_y [expr {$vss_y - 1.6 - $w / 2.0}]
     set n_inner [expr {$n_y + $w / 2.0 - 0.3}]
-    row clamp_n $x $n_y [list cd {MCN b} VSS]
-    connect clamp_n VSS $vss_y
+    row clamp_n $x $n_y [list cd {MCN t} $source_n]
     connect clamp_n cd $n_inner
-    set cg_low [expr {$n_y - $w / 2.0 - 1.0}]
-    gate_exit clamp_n b cg R $cg_low
+    set cg_low [expr {$vss_y - 0.6}]
+    gate_exit clamp_n t cg 0 $cg_low
+    set source_n_y [expr {$n_y - $w / 2.0 - 1.0}]
+    connect clamp_n $source_n $source_n_y
 
     set w [finger_width MCP]
     set p_y [expr {$vddio_y + 1.6 + $w / 2.0}]
     set p_inner [expr {$p_y - $w / 2.0 + 0.3}]
-    row clamp_p $x $p_y [list cd {MCP t} VDDIO]
-    connect clamp_p VDDIO $vddio_y
+    row clamp_p $x $p_y [list cd {MCP t} $source_p]
     connect clamp_p cd $p_inner
     set cg_high [expr {$p_y + $w / 2.0 + 1.0}]
-    gate_exit clamp_p t cg R $cg_high
+    gate_exit clamp_p t cg 0 $cg_high
+    set source_p_y [expr {$vddio_y + 0.6}]
+    connect clamp_p $source_p $source_p_y
     dict set stage pmos_top clamp [expr {$cg_high + 0.6}]
 
     # RD
@@ -1372,7 +1397,8 @@ proc draw_clamp {x0} {
     lassign [generated_cell rppd [resistor_params RG $segments]] - - ends
     set ends [lsort -real -index 1 $ends]
     lassign [lindex $ends end] upper_dx
-    set ring_y [expr {$cg_low - 1.0 - ($top - $bottom)}]
+    set ring_top [expr {$source_n_y - 1.0}]
+    set ring_y [expr {$ring_top - ($top - $bottom)}]
     set mirrored [expr {$upper_dx > 0}]
     set ring_x [expr {$mirrored ? $cd_x + $upper_dx - $right : $cd_x - $upper_dx + $left}]
     set rg_ends [resistor RG $segments $ring_x $ring_y $mirrored]
@@ -1381,8 +1407,37 @@ proc draw_clamp {x0} {
     riser $end_x $end_y $n_y
     lassign [lindex $rg_ends 0] cg_x cg_y
     land cg $cg_x $cg_y
+    set next_x [expr {max($ring_x + $right - $left, $out_end_x) + 0.8}]
 
-    set right [expr {max([rows_right {clamp_n clamp_p}], $ring_x + $right - $left, $out_end_x)}]
+    # RSN AND RSP
+    # Two segments each, so both ends lie at the foot
+    set spines {}
+    foreach name {RSN RSP} {
+        lassign [resistor_extent $name 2] left bottom right top
+        set ring_y [expr {$ring_top - ($top - $bottom)}]
+        set points [resistor $name 2 $next_x $ring_y]
+        dict set stage nmos_bottom $name $ring_y
+        set next_x [expr {$next_x + $right - $left + 0.6}]
+        lassign [part $name nodes] first second
+        foreach point $points net [list $first $second] {
+            lappend spines [list $net {*}$point]
+        }
+    }
+    foreach entry $spines {
+        lassign $entry net end_x end_y
+        if {$net eq "VSS"} {
+            dict lappend stage drops [list VSS $end_x $end_y]
+            continue
+        }
+        land $net $end_x $end_y
+        switch -- $net \
+            $source_n {spine $net $end_x [list t $end_y t $source_n_y]} \
+            $source_p {spine $net $end_x [list t $end_y t $source_p_y]} \
+            VDDIO {spine $net $end_x [list t $end_y r $vddio_y]} \
+            default {error "clamp resistor end on $net"}
+    }
+
+    set right [expr {max([rows_right {clamp_n clamp_p}], $next_x)}]
     set spine_x [expr {$right + 0.8}]
     spine cg $spine_x [list t $cg_low t $cg_high t $cg_y]
     return [expr {$spine_x + 0.6}]
@@ -1679,7 +1734,7 @@ proc draw_stage {combiner} {
     rail VDDIO $vddio_y
 
     # Metal 5 buses between sections
-    foreach side {-1 1} nets {{nb t dp dpb x} {pb dn dnb}} {
+    foreach side {-1 1} nets {{nb t dp dpb x ng} {pb dn dnb}} {
         set y [expr {$side < 0 ? $vss_y - 2.3 : $vddio_y + 2.3}]
         foreach net $nets {
             dict set stage bus $net $y
