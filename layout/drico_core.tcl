@@ -235,7 +235,7 @@ proc part {name key} {
 }
 
 proc finger_width {name} {
-    return [expr {[part $name w] / [part $name ng]}]
+    return [expr {double([part $name w]) / [part $name ng]}]
 }
 
 proc fingers {name} {
@@ -541,8 +541,8 @@ proc connect {id net y} {
 # A gate bus to its track or rail at y, through a riser that leaves the bus away from the
 # diffusion. 'which' picks the gate by its index among the bus's gates, or L or R takes the bus
 # past its last contact on that side, to the middle of a 1.2 um diffusion break, where no
-# contact riser runs beside it.
-proc gate_exit {id side net which y} {
+# contact riser runs beside it. Without landing, the riser ends on metal 2 for a spine.
+proc gate_exit {id side net which y {landing 1}} {
     set parts [bus_parts $id $side $net]
     switch $which {
         L {
@@ -569,7 +569,7 @@ proc gate_exit {id side net which y} {
     }
     via $x $via_y 1 2
     riser $x $via_y $y
-    land $net $x $y
+    if {$landing} {land $net $x $y}
     return $x
 }
 
@@ -589,7 +589,8 @@ proc neck {id side net} {
 }
 
 # Vertical metal 4 through the points given as {kind y}: t a metal 3 track, b a metal 5 bus,
-# r a metal 1 rail
+# r a metal 1 rail, c a riser or resistor end on metal 2. A c point joins no track, so that
+# two sections can use the same height for one net.
 proc spine {net x points} {
     set ys {}
     foreach {kind y} $points {
@@ -598,6 +599,7 @@ proc spine {net x points} {
             t {via $x $y 3 4; line_point m3 $net $y $x}
             b {via $x $y 4 5; line_point m5 $net $y $x}
             r {via $x $y 1 4}
+            c {via $x $y 2 4}
             default {error "spine $net: unknown point kind $kind"}
         }
     }
@@ -811,6 +813,10 @@ proc reversed {spec} {
 proc resistor_params {name segments} {
     set l [part $name l]
     set segment [on_grid [expr {($l - 0.4 - ($segments - 1) * 0.48) / $segments}]]
+    # Segments off the 0.01 um grid were extracted 0.23 um longer for each bend
+    if {abs($segment * 100 - round($segment * 100)) > 0.001} {
+        error "$name: $segments segments of $segment um are off the 0.01 um grid"
+    }
     return [list w [part $name w] l $segment nx $segments snake [expr {$segments > 1}] bar 0 guard 1 \
         vias 1 doports 0]
 }
@@ -1037,8 +1043,10 @@ proc draw_inputs {x0} {
         |1.2 [list VSS {MZ b} vsn]]
     neck in_n b vsn
     connect in_n dp [expr {$n_pair + 0.9}]
+    connect in_n dn [expr {$n_pair + 1.8}]
     connect in_n csn $n_pair
     connect in_n dpb [expr {$n_pair - 0.9}]
+    connect in_n dnb [expr {$n_pair - 1.8}]
     connect in_n VSS $vss_y
     connect in_n vsn $inp_n
     gate_exit in_n t INP mid $inp_n
@@ -1071,8 +1079,10 @@ proc draw_inputs {x0} {
         |1.2 [list VDDIO {MY b} vsp]]
     neck in_p b vsp
     connect in_p dn [expr {$p_pair + 0.9}]
+    connect in_p dp [expr {$p_pair + 1.8}]
     connect in_p csp $p_pair
     connect in_p dnb [expr {$p_pair - 0.9}]
+    connect in_p dpb [expr {$p_pair - 1.8}]
     connect in_p VDDIO $vddio_y
     connect in_p vsp $inn_p
     gate_exit in_p b INP mid $inp_p
@@ -1109,16 +1119,197 @@ proc draw_inputs {x0} {
     power_spine VDDIO $power_x [list [expr {$p_upper + 0.6}] [expr {$p_lower + 0.6}]]
 
     # RIGHT GUTTER
+    # Each pair drain has contacts in both pair rows, one pair's drains and the other pair's
+    # switches
     set right [rows_right {in_n tail_n1 tail_n2 in_p tail_p1 tail_p2}]
-    lassign [gutter [expr {$right + 0.8}] 4] vsp_x vsn_x drain_x drain_bar_x
+    lassign [gutter [expr {$right + 0.8}] 6] vsp_x vsn_x dp_x dpb_x dn_x dnb_x
     spine vsp $vsp_x [list t $n_upper t $inn_p]
     spine vsn $vsn_x [list t $inp_n t $p_lower]
-    foreach net {dp dpb dn dnb} y [list [expr {$n_pair + 0.9}] [expr {$n_pair - 0.9}] \
-                                        [expr {$p_pair + 0.9}] [expr {$p_pair - 0.9}]] \
-            spine_x [list $drain_x $drain_bar_x $drain_x $drain_bar_x] {
-        spine $net $spine_x [list t $y b [bus_y $net]]
+    spine dp $dp_x [list t [expr {$n_pair + 0.9}] t [expr {$p_pair + 1.8}] b [bus_y dp]]
+    spine dpb $dpb_x [list t [expr {$n_pair - 0.9}] t [expr {$p_pair - 1.8}] b [bus_y dpb]]
+    spine dn $dn_x [list t [expr {$p_pair + 0.9}] t [expr {$n_pair + 1.8}] b [bus_y dn]]
+    spine dnb $dnb_x [list t [expr {$p_pair - 0.9}] t [expr {$n_pair - 1.8}] b [bus_y dnb]]
+    dict set stage tails [dict create csn $n_pair csp $p_pair vsn $inp_n vsp_x $vsp_x]
+    return [expr {$dnb_x + 0.6}]
+}
+
+# STAGE: TAIL LENDING
+# The replica switches and the diodes that drive mdp and mdn stand beside the input pairs, on
+# the pair rows' csn and csp tracks, with MAP and MAN lending their current to the tails. The
+# degeneration resistors hang under the NMOS row. mdp and mdn leave on metal 5 for the feeds.
+
+proc source_net {device} {
+    return [lindex [part $device nodes] 2]
+}
+
+proc draw_lending {x0} {
+    global stage
+    set vss_y [dict get $stage vss_y]
+    set vddio_y [dict get $stage vddio_y]
+    set tails [dict get $stage tails]
+    set n_y [dict get $tails csn]
+    set p_y [dict get $tails csp]
+    set x [expr {$x0 + 1.2}]
+
+    # NMOS ROW
+    set switch [list csn {MSNR t} [drain MSNR]]
+    set n_spec [concat $switch |1.2 [alternate MAN b [fingers MAN] [source_net MAN] csn] |1.2 \
+        [alternate MDN b [fingers MDN] [source_net MDN] [drain MDN]]]
+    row lend_n $x $n_y $n_spec
+    neck lend_n b [drain MDN]
+    connect lend_n csn $n_y
+    gate_exit lend_n t vsn R [dict get $tails vsn]
+    set mdp_n [expr {$n_y + 1.6}]
+    set mdn_n [expr {$n_y + 1.0}]
+    set man_source [expr {$n_y - 1.0}]
+    set mdn_source [expr {$n_y - 1.6}]
+    connect lend_n mdp $mdp_n
+    connect lend_n mdn $mdn_n
+    connect lend_n [source_net MAN] $man_source
+    connect lend_n [source_net MDN] $mdn_source
+
+    # PMOS ROW
+    set switch [list csp {MSPR b} [drain MSPR]]
+    set p_spec [concat $switch |1.2 [alternate MAP t [fingers MAP] [source_net MAP] csp] |1.2 \
+        [alternate MDP t [fingers MDP] [source_net MDP] [drain MDP]]]
+    row lend_p $x $p_y $p_spec
+    neck lend_p t [drain MDP]
+    connect lend_p csp $p_y
+    set vsp_y [expr {$vddio_y + 0.6}]
+    gate_exit lend_p b vsp R $vsp_y
+    spine vsp [dict get $tails vsp_x] [list t $vsp_y]
+    set mdp_p [expr {$p_y + 1.1}]
+    set mdn_p [expr {$p_y - 1.2}]
+    set map_source [expr {$p_y - 1.8}]
+    set mdp_source [expr {$p_y - 2.4}]
+    connect lend_p mdp $mdp_p
+    connect lend_p mdn $mdn_p
+    connect lend_p [source_net MAP] $map_source
+    connect lend_p [source_net MDP] $mdp_source
+    dict set stage pmos_top lending [expr {$p_y + [row_width $p_spec] / 2.0 + 0.6}]
+
+    # RESISTORS
+    # Upper ends to the sources, lower ends to the supplies
+    set ring_top [expr {$n_y - [row_width $n_spec] / 2.0 - 1.2}]
+    set ring_x [expr {$x + [row_span $switch] + 0.6}]
+    set bottom $ring_top
+    foreach name {RAP RAN RDP RDN} device {MAP MAN MDP MDN} segments {2 2 6 6} \
+            track [list $map_source $man_source $mdp_source $mdn_source] {
+        lassign [resistor_extent $name $segments] left ring_bottom right top
+        set ring_y [expr {$ring_top - ($top - $ring_bottom)}]
+        lassign [resistor $name $segments $ring_x $ring_y] lower upper
+        set bottom [expr {min($bottom, $ring_y)}]
+        set ring_x [expr {$ring_x + $right - $left + 0.6}]
+        set net [source_net $device]
+        lassign $upper end_x end_y
+        lassign $lower supply_x supply_y
+        if {[part $device model] eq "sg13_hv_pmos"} {
+            spine $net $end_x [list c $end_y t $track]
+            spine VDDIO $supply_x [list c $supply_y r $vddio_y]
+        } else {
+            riser $end_x $end_y $track
+            land $net $end_x $track
+            dict lappend stage drops [list VSS $supply_x $supply_y]
+        }
     }
-    return [expr {$drain_bar_x + 0.6}]
+    dict set stage nmos_bottom lending $bottom
+
+    # GUTTER
+    set right [rows_right {lend_n lend_p}]
+    lassign [gutter [expr {$right + 0.8}] 2] mdp_x mdn_x
+    spine mdp $mdp_x [list t $mdp_n t $mdp_p b [bus_y mdp]]
+    spine mdn $mdn_x [list t $mdn_n t $mdn_p b [bus_y mdn]]
+    return [expr {max($mdn_x, $ring_x - 0.6) + 0.6}]
+}
+
+# STAGE: FEEDS INTO S AND SB
+# MBN1 and MBP1 stand left of the left mirror and MBN2 and MBP2 right of the right mirror, as
+# mirror images. Their S or SB contacts join the mirror's own S or SB tracks, so the feeds add
+# only those tracks' extension to S and SB. The degeneration resistors hang under the NMOS row.
+
+proc draw_feeds {side x0} {
+    global stage
+    set vss_y [dict get $stage vss_y]
+    set vddio_y [dict get $stage vddio_y]
+    if {$side eq "left"} {
+        lassign {MBN1 MBP1 RBN1 RBP1 -1 L 0} n_device p_device n_resistor p_resistor sign exit mirrored
+    } else {
+        lassign {MBN2 MBP2 RBN2 RBP2 1 R 1} n_device p_device n_resistor p_resistor sign exit mirrored
+    }
+    set out [drain $n_device]
+    if {[drain $p_device] ne $out} {error "$n_device and $p_device drive different nodes"}
+    set n_source [source_net $n_device]
+    set p_source [source_net $p_device]
+    set segments 3
+
+    # Sequences read from the mirror outwards, ending on the source
+    set n_spec [lreverse [ending_on $out [alternate $n_device b [fingers $n_device] $n_source $out]]]
+    set p_spec [lreverse [ending_on $out [alternate $p_device t [fingers $p_device] $p_source $out]]]
+
+    # Offsets from the mirror side
+    set inner 0.3
+    set n_outer [expr {$inner + [row_span $n_spec]}]
+    set p_outer [expr {$inner + [row_span $p_spec]}]
+    set n_exit [expr {$n_outer + 0.6}]
+    set p_exit [expr {$p_outer + 0.6}]
+    lassign [resistor_extent $n_resistor $segments] left - right
+    set ring_width [expr {$right - $left}]
+    set width [expr {max($n_exit, $inner + 2 * $ring_width + 0.6) + 0.6}]
+    set edge [expr {$side eq "left" ? $x0 + $width : $x0}]
+    set to_x [list {edge sign offset} {expr {$edge + $sign * $offset}}]
+
+    # Rows, drawn left to right
+    if {$side eq "left"} {
+        set n_spec [lreverse $n_spec]
+        set p_spec [lreverse $p_spec]
+        set n_x [apply $to_x $edge $sign $n_outer]
+        set p_x [apply $to_x $edge $sign $p_outer]
+    } else {
+        set n_x [apply $to_x $edge $sign $inner]
+        set p_x $n_x
+    }
+
+    set w [row_width $n_spec]
+    set n_y [expr {$vss_y - 1.6 - $w / 2.0}]
+    set n_gate [expr {$n_y - $w / 2.0 - 0.9}]
+    set n_source_y [expr {$n_gate - 0.6}]
+    row feed_n_$side $n_x $n_y $n_spec
+    connect feed_n_$side $out [expr {$vss_y - 0.6}]
+    connect feed_n_$side $n_source $n_source_y
+    set x [gate_exit feed_n_$side b [lindex [part $n_device nodes] 1] $exit $n_gate 0]
+    spine mdn $x [list c $n_gate b [bus_y mdn]]
+    set ring_top [expr {$n_source_y - 0.8}]
+
+    set w [row_width $p_spec]
+    set p_y [expr {$vddio_y + 1.6 + $w / 2.0}]
+    set p_gate [expr {$p_y + $w / 2.0 + 0.9}]
+    set p_source_y [expr {$p_gate + 0.6}]
+    row feed_p_$side $p_x $p_y $p_spec
+    connect feed_p_$side $out [expr {$vddio_y + 0.6}]
+    connect feed_p_$side $p_source $p_source_y
+    set x [gate_exit feed_p_$side t [lindex [part $p_device nodes] 1] $exit $p_gate 0]
+    spine mdp $x [list c $p_gate b [bus_y mdp]]
+    dict set stage pmos_top feeds_$side [expr {$p_source_y + 0.6}]
+
+    # RESISTORS
+    lassign [resistor_extent $n_resistor $segments] - bottom - top
+    set ring_y [expr {$ring_top - ($top - $bottom)}]
+    foreach name [list $n_resistor $p_resistor] start [list $inner [expr {$inner + $ring_width + 0.6}]] {
+        set ring_x [expr {min([apply $to_x $edge $sign $start], [apply $to_x $edge $sign [expr {$start + $ring_width}]])}]
+        lassign [resistor $name $segments $ring_x $ring_y $mirrored] lower upper
+        lassign $upper end_x end_y
+        lassign $lower supply_x supply_y
+        if {$name eq $n_resistor} {
+            riser $end_x $end_y $n_source_y
+            land $n_source $end_x $n_source_y
+            dict lappend stage drops [list VSS $supply_x $supply_y]
+        } else {
+            spine $p_source $end_x [list c $end_y t $p_source_y]
+            spine VDDIO $supply_x [list c $supply_y r $vddio_y]
+        }
+    }
+    dict set stage nmos_bottom feeds_$side $ring_y
+    return [expr {$x0 + $width}]
 }
 
 # STAGE: MIRRORS INTO S AND SB
@@ -1679,7 +1870,7 @@ proc draw_stage {combiner} {
     rail VDDIO $vddio_y
 
     # Metal 5 buses between sections
-    foreach side {-1 1} nets {{nb t dp dpb x} {pb dn dnb}} {
+    foreach side {-1 1} nets {{nb t dp dpb x mdn} {pb dn dnb mdp}} {
         set y [expr {$side < 0 ? $vss_y - 2.3 : $vddio_y + 2.3}]
         foreach net $nets {
             dict set stage bus $net $y
@@ -1690,9 +1881,14 @@ proc draw_stage {combiner} {
     set x [draw_references 0]
     set x [expr {max([draw_gain_tail $x], [draw_load_source $x])}]
     set x [draw_inputs $x]
+
+    set x [draw_lending $x]
+
+    set x [draw_feeds left $x]
     set x [draw_mirror left $x]
     set x [draw_gain_pair $x]
     set x [draw_mirror right $x]
+    set x [draw_feeds right $x]
     set x [draw_clamp $x]
     draw_load_resistors
     check_drawn
