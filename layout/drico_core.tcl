@@ -1224,8 +1224,9 @@ proc draw_lending {x0} {
 
 # STAGE: FEEDS INTO S AND SB
 # MBN1 and MBP1 stand left of the left mirror and MBN2 and MBP2 right of the right mirror, as
-# mirror images. Their S or SB contacts join the mirror's own S or SB tracks, so the feeds add
-# only those tracks' extension to S and SB. The degeneration resistors hang under the NMOS row.
+# mirror images, between the mirror rows and the mirror's gutter. Their S or SB contacts join
+# the mirror's own S or SB tracks, so the feeds add only those tracks' extension to S and SB.
+# The degeneration resistors hang under the NMOS row. Returns the column's right edge.
 
 proc draw_feeds {side x0} {
     global stage
@@ -1269,9 +1270,11 @@ proc draw_feeds {side x0} {
         set p_x $n_x
     }
 
+    # The gate and source tracks keep 0.6 um beyond the mirror's dn/dnb and dp/dpb tracks, which
+    # cross the feed rows to the gutter
     set w [row_width $n_spec]
     set n_y [expr {$vss_y - 1.6 - $w / 2.0}]
-    set n_gate [expr {$n_y - $w / 2.0 - 0.9}]
+    set n_gate [expr {$vss_y - 3.6}]
     set n_source_y [expr {$n_gate - 0.6}]
     row feed_n_$side $n_x $n_y $n_spec
     connect feed_n_$side $out [expr {$vss_y - 0.6}]
@@ -1282,7 +1285,7 @@ proc draw_feeds {side x0} {
 
     set w [row_width $p_spec]
     set p_y [expr {$vddio_y + 1.6 + $w / 2.0}]
-    set p_gate [expr {$p_y + $w / 2.0 + 0.9}]
+    set p_gate [expr {$vddio_y + 3.6}]
     set p_source_y [expr {$p_gate + 0.6}]
     row feed_p_$side $p_x $p_y $p_spec
     connect feed_p_$side $out [expr {$vddio_y + 0.6}]
@@ -1314,7 +1317,7 @@ proc draw_feeds {side x0} {
 
 # STAGE: MIRRORS INTO S AND SB
 # The NMOS and PMOS rows of each mirror are aligned on their S or SB contact, so that S and SB
-# each cross the band on one short spine.
+# each cross the band on one short spine. The feeds stand between each mirror and its gutter.
 
 proc draw_mirror {side x0} {
     global stage
@@ -1325,7 +1328,8 @@ proc draw_mirror {side x0} {
         set n_spec [mirror MLN1 MLN2 b VSS]
         set p_spec [mirror MLP1 MLP2 t VDDIO]
         set gutter_x [list [expr {$x0 + 0.6}] [expr {$x0 + 1.4}]]
-        set out_x [expr {$x0 + 2.4 + max([row_span $n_spec $out], [row_span $p_spec $out])}]
+        set inner [draw_feeds left [expr {$x0 + 1.4}]]
+        set out_x [expr {$inner + 0.9 + max([row_span $n_spec $out], [row_span $p_spec $out])}]
         set n_x [expr {$out_x - [row_span $n_spec $out]}]
         set p_x [expr {$out_x - [row_span $p_spec $out]}]
     } else {
@@ -1336,7 +1340,8 @@ proc draw_mirror {side x0} {
         set n_x [expr {$out_x - [row_span $n_spec $out]}]
         set p_x [expr {$out_x - [row_span $p_spec $out]}]
         set right [expr {max($n_x + [row_span $n_spec], $p_x + [row_span $p_spec])}]
-        set gutter_x [list [expr {$right + 1.0}] [expr {$right + 1.8}]]
+        set outer [draw_feeds right [expr {$right + 0.9}]]
+        set gutter_x [list $outer [expr {$outer + 0.8}]]
     }
 
     set w [row_width $n_spec]
@@ -1884,11 +1889,9 @@ proc draw_stage {combiner} {
 
     set x [draw_lending $x]
 
-    set x [draw_feeds left $x]
     set x [draw_mirror left $x]
     set x [draw_gain_pair $x]
     set x [draw_mirror right $x]
-    set x [draw_feeds right $x]
     set x [draw_clamp $x]
     draw_load_resistors
     check_drawn
