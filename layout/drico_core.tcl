@@ -1874,11 +1874,12 @@ proc draw_stage {combiner} {
     rail VSS $vss_y
     rail VDDIO $vddio_y
 
-    # Metal 5 buses between sections
-    foreach side {-1 1} nets {{nb t dp dpb x mdn} {pb dn dnb mdp}} {
+    # Metal 5 buses between sections. mdn and mdp keep a free slot from the x and dnb buses, which
+    # run beside them past the whole output block.
+    foreach side {-1 1} nets {{nb t dp dpb x {} mdn} {pb dn dnb {} mdp}} {
         set y [expr {$side < 0 ? $vss_y - 2.3 : $vddio_y + 2.3}]
         foreach net $nets {
-            dict set stage bus $net $y
+            if {$net ne ""} {dict set stage bus $net $y}
             set y [expr {$y + $side * 0.8}]
         }
     }
