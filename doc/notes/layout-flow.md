@@ -16,13 +16,14 @@ The stage's middle VSS rail lies on the combiner's, so VSS runs straight through
 
 - the references and start-ups, with RN and RP (snakes of ten segments) at the outer edge and MP2 in its own well tied to pb,
 - the gain tail MGT in four rows of twelve fingers, with the load source MIB in two rows of eight above it,
-- the input pairs M1/M2 and M3/M4, each interleaved ABBA with a shorted dummy at each end, their current switches MSN1/MSN2 and MSP1/MSP2 interleaved beside them with their own end dummies, and the tails MTN and MTP in two rows each,
-- the output block: the left mirror (MLN1/MLN2, MLP1/MLP2) around S, the gain pair MG1/MG2 with its load MGL1/MGL2, and the right mirror (MLN4/MLN3, MLP4/MLP3) around SB. RS and RSB lie under the mirrors as mirror images, each with its upper end right under the S or SB contact, and MX sits under them on x,
+- the input pairs M1/M2 and M3/M4, each interleaved ABBA with a shorted dummy at each end, their current switches MSN1/MSN2 and MSP1/MSP2 interleaved beside them with their own end dummies, and the tails MTN and MTP in two rows each. Each switch drains into the other pair's drain net, so dp, dpb, dn and dnb have contacts in both pair rows and cross the band on their own spines in the right gutter,
+- the tail lending block: MSNR, MAN and MDN in one NMOS row on the csn track of the NMOS pair row, MSPR, MAP and MDP in one PMOS row on the csp track, and RAP, RAN, RDP and RDN (snakes of two and six segments) under the NMOS row. mdp and mdn leave on metal 5 buses for the feeds,
+- the output block: the left mirror (MLN1/MLN2, MLP1/MLP2) around S with the feeds MBN1 and MBP1 between its rows and its gutter, the gain pair MG1/MG2 with its load MGL1/MGL2, and the right mirror (MLN4/MLN3, MLP4/MLP3) around SB with MBN2 and MBP2 as the mirror image. The feeds join the mirror's own S or SB tracks, and their degeneration resistors (snakes of three segments) hang under the feed NMOS rows. RS and RSB lie under the mirrors as mirror images, each with its upper end right under the S or SB contact, and MX sits under them on x,
 - the output clamp at the inner edge, where OUT leaves. MCN and MCP share a column with their drain node cd, and RD lies flat in the band between them, from the cd spine to a metal 4 riser that meets OUT's metal 5 bus. RG (a snake of nine segments) hangs under MCN with its cd end at the top, so that its body and the cg spine load cg rather than cd.
 
 The mirrors and the gain pair have one finger per device, so they cannot be interdigitated. Each of these pairs is drawn with its two drains facing across a 1.2 µm diffusion break and a shorted dummy outside each source, so that both fingers have the same neighbours and the dummies add nothing to S, SB, OUT or gd. The gain pair's dummies sit on the tail node t.
 
-Substrate ties run along the outer and middle VSS rails over the whole width, and the rppd rings are ties too. RD is the one rppd without a ring, because the band has no room for one. Its body lies 0.64 µm above the tie implant of the middle VSS rail. N-well ties run along both VDDIO rails. INP and INN run on metal 3 below the stages, stage B taking them the other way round. Each stage's OUT leaves at its inner edge on metal 5 and reaches the combiner's A or B track through a metal 2 jog in the 1 µm gap.
+Substrate ties run along the outer and middle VSS rails over the whole width, and the rppd rings are ties too. Every rppd stands below the middle VSS rail, out of the n-well, so RAP, RDP, RBP1 and RBP2 reach the middle VDDIO rail and the sources of MAP, MDP, MBP1 and MBP2 across the band on metal 4. RD is the one rppd without a ring, because the band has no room for one. Its body lies 0.64 µm above the tie implant of the middle VSS rail. N-well ties run along both VDDIO rails. INP and INN run on metal 3 below the stages, stage B taking them the other way round. Each stage's OUT leaves at its inner edge on metal 5 and reaches the combiner's A or B track through a metal 2 jog in the 1 µm gap.
 
 The combiner's latch devices M1 to M8 are placed by name. Its squaring inverters are found in build/netlist/drico_combiner.spice by their connections, as a chain from A or B to Y or YB of NMOS to VSS and PMOS to VDDIO sharing gate and drain. Each inverter is drawn with the finger count of its netlist, NMOS and PMOS fingers on their own rows, gates joined by a poly bar at the side's track height and drains by a metal 1 bar that runs on to the next inverter's gate. The last inverter of each chain is nearest the axis. Both chains must have the same sizes, or the script stops.
 
@@ -37,16 +38,31 @@ The combiner's latch devices M1 to M8 are placed by name. Its squaring inverters
 
 ## Results
 
-The figures below are from main at 57dc138 merged into the layout branch, with the clamp drains on cd, RD (rppd 0.5/2 µm) from OUT to cd and the clamp at 0.82/0.45 and 2.25/0.4 µm. The check figures come from `make netlist layout` followed by `signoff run signoff/drico_core.toml -j 2`, which ended in SIGNOFF PASS. RD fits in the band and the wider clamp rows end short of RG's ring, so the cell kept its width. It is 0.16 µm taller, because the wider MCN pushes RG down by that much.
+The figures below are from f75046c on the layout branch, which draws the stage sheet with the idle-tail lending block (main at ed37ea8). DRC, LVS and the fault come from `make netlist build/netlist/drico_core_lvs.spice layout` followed by `signoff run signoff/drico_core.toml --only drc -j 2`, `--only lvs` and `--only faults`, each of which passed. The lending block and the two feed columns make the core 98.60 µm wider than the 313.42 µm of the layout before them (57dc138). The height is unchanged, because every new rppd fits in the depth that RG and the references already take.
 
 | Check | Result |
 |---|---|
-| Cell size | 313.42 × 48.86 µm (15,314 µm²) |
-| Devices drawn | 458: 402 MOS fingers, 44 shorted dummies and 12 rppd |
+| Cell size | 412.02 × 48.86 µm (20,131 µm²) |
+| Devices drawn | 558: 486 MOS fingers, 44 shorted dummies and 28 rppd |
+| DRC, Magic | 0 errors in the full style |
 | DRC, kit deck | 0 errors in the FEOL, BEOL and maximal passes |
-| LVS | 118 devices and 14 ports match (53 per stage and 12 in the combiner, dummies dropped) |
-| Extracted wiring | 860.9 fF in all |
+| LVS | 154 devices and 14 ports match (71 per stage and 12 in the combiner, dummies dropped) |
+| Extracted wiring | 1124.3 fF in all |
 | Fault core_missing_contact | caught by LVS, with a and b unmatched |
+
+The clock bench of the whole receiver runs on the extracted core (build/extracted/drico_core_merged.spice from `make build/extracted/drico_core_merged.spice`) in signoff/drico.toml. At ss_hot it was run with `signoff sim signoff/drico.toml clk --corner ss_hot --at cmpos=0,1 --at fclk_mhz=100 --samples 0 -j 2`, and the schematic figures come from the same command with `--schematic`:
+
+| clk, ss_hot, 100 MHz | extracted delay_ns | schematic delay_ns | extracted duty_pct | extracted supply_ma |
+|---|---|---|---|---|
+| terminated, cmpos 0 | 1.377 | 1.171 | 50.03 | 0.711 |
+| terminated, cmpos 1 | 1.411 | 1.158 | 50.03 | 0.732 |
+| unterminated, cmpos 0 | 1.324 | 1.127 | 50.03 | 0.706 |
+| unterminated, cmpos 1 | 1.338 | 1.099 | 50.03 | 0.725 |
+| AC-coupled | 1.404 | 1.169 | 50.05 | 0.722 |
+
+Every row of the bench was met, with no bad cycles. Extraction adds 206 to 253 ps. The terminated delay at cmpos 0 was 1.343 ns on the extracted core before the lending block, so the new block costs 34 ps there, schematic and wiring together. The pair drains and S and SB carry most of the added wiring (table below). tt, ff_hot and bench/core.sp were not run on this layout.
+
+The figures of the layout before the lending block (57dc138, with RD and the clamp at 0.82/0.45 and 2.25/0.4 µm) were:
 
 | core_delay | tt | ss_hot | ff_hot |
 |---|---|---|---|
@@ -57,7 +73,7 @@ The figures below are from main at 57dc138 merged into the layout branch, with t
 
 Extraction adds 68 ps at tt and 107 ps at ss_hot. Before RD, with the clamp drains on OUT, it added 67 and 126 ps, and the extracted delays were 0.533, 0.810 and 0.550 ns. The schematic is 13 to 14 ps slower at tt and ff_hot and unchanged at ss_hot, because OUT now settles further from the trip at the faster corners. The extracted core is 14 and 8 ps slower at tt and ff_hot and 19 ps faster at ss_hot, where the 3.6 fF taken off A and B counts most.
 
-The clock bench of the whole receiver runs on the extracted core (build/extracted/drico_core_merged.spice from `make build/extracted/drico_core_merged.spice`) in signoff/drico.toml. It was run at cmpos 0 with `signoff sim signoff/drico.toml clk --corner ss_hot,tt --at cmpos=0 --at fclk_mhz=100 --samples 0 -j 2`, which runs each corner terminated, unterminated and AC-coupled:
+The clock bench of the whole receiver, on the extracted core of that layout, was run at cmpos 0 with `signoff sim signoff/drico.toml clk --corner ss_hot,tt --at cmpos=0 --at fclk_mhz=100 --samples 0 -j 2`, which runs each corner terminated, unterminated and AC-coupled:
 
 | clk, 100 MHz, cmpos 0 | delay_ns | duty_pct | supply_ma |
 |---|---|---|---|
@@ -70,21 +86,21 @@ The clock bench of the whole receiver runs on the extracted core (build/extracte
 
 Every row of the bench was met, with no bad cycles. The terminated delay at ss_hot fell from 1.373 ns before RD. The receiver current at tt, terminated, is 1.158 mA against the 1.2 mA limit.
 
-Extracted wiring capacitance of the matched nets, summed over every capacitor on the net, comes from `signoff extract signoff/drico_core.toml` and then `python3 layout/net_caps.py build/extracted/drico_core.spice`:
+Extracted wiring capacitance of the matched nets, summed over every capacitor on the net, comes from `make build/extracted/drico_core_merged.spice` and then `python3 layout/net_caps.py build/extracted/drico_core.spice`:
 
 | Nets | First | Second | Mismatch |
 |---|---|---|---|
-| A, B (stage outputs, combiner included) | 10.46 fF | 10.49 fF | 0.03 fF |
-| S, SB of stage A | 4.52 fF | 4.56 fF | 0.04 fF |
-| S, SB of stage B | 4.52 fF | 4.56 fF | 0.04 fF |
-| S of stage A and of stage B | 4.52 fF | 4.52 fF | 0.00 fF |
+| A, B (stage outputs, combiner included) | 11.12 fF | 11.15 fF | 0.03 fF |
+| S, SB of stage A | 7.28 fF | 7.37 fF | 0.09 fF |
+| S, SB of stage B | 7.28 fF | 7.37 fF | 0.09 fF |
+| S of stage A and of stage B | 7.28 fF | 7.28 fF | 0.00 fF |
 | Y, YB | 0.99 fF | 0.99 fF | 0.00 fF |
-| dp, dpb of stage A | 12.63 fF | 14.70 fF | 2.08 fF |
-| dn, dnb of stage A | 18.61 fF | 19.48 fF | 0.87 fF |
+| dp, dpb of stage A | 25.34 fF | 29.39 fF | 4.05 fF |
+| dn, dnb of stage A | 28.24 fF | 30.91 fF | 2.67 fF |
 | cg of stage A and of stage B | 4.88 fF | 4.88 fF | 0.00 fF |
-| cd of stage A and of stage B | 2.24 fF | 2.24 fF | 0.00 fF |
+| cd of stage A and of stage B | 2.26 fF | 2.26 fF | 0.00 fF |
 
-A and B match because the stages are one cell placed twice. A fell from 14.06 fF, because the clamp column, its metal 3 tracks and RG's riser now belong to cd, and OUT reaches the clamp only through RD's short riser from the band. cd carries 2.24 fF, most of it to the rails, with 0.29 fF to dpb and 0.13 fF to A. A kept its largest couplings in the stage to gd (1.22 fF) and t (0.61 fF), while those to dpb, SB and dnb fell to 0.14 to 0.23 fF. SB lost most of its 0.59 fF to A, so S and SB now differ by 0.04 fF. The pair drains differ more, because dpb and dnb reach the right mirror's outer gutter on metal 5 past the whole output block, and dpb runs beside the x bus (1.42 fF between them). These differences are the same in both stages and act on both edges alike, and the extracted Y/YB split stays under 0.2 ps. On an earlier stage the delay at ss_hot grew by about 19 ps for each fF on A and B and 11 ps/fF on S and SB, and the floorplan keeps those nets short.
+A and B match because the stages are one cell placed twice. S and SB grew from 4.52 and 4.56 fF, because each now runs from its mirror to the three drain contacts of a feed in each row. Of the added 2.8 fF, 0.9 fF couples to the feeds' own gate and source nets (mdn, mdp, net3, net7), and the rest is the longer S track beside the VSS and VDDIO rails and over the mirror inputs. With the feeds outside the mirror gutters, S carried 7.57 fF and the terminated delay at ss_hot was 6 and 10 ps longer at cmpos 0 and 1. The pair drains doubled, because every pair drain now has contacts in both pair rows and crosses the band, and their largest couplings are to csn and csp (up to 9.7 fF), which run beside them along the pair rows. dpb and dnb still reach the right mirror's outer gutter on metal 5 past the whole output block, and dpb runs beside the x bus (5.4 fF between them). The mdp and mdn buses are kept one slot away from the dnb and x buses, which took 2.7 fF off dnb. These differences are the same in both stages and act on both edges alike. On an earlier stage the delay at ss_hot grew by about 19 ps for each fF on A and B and 11 ps/fF on S and SB, and the floorplan keeps those nets short.
 
 ## DRC rules on the core
 
@@ -107,7 +123,7 @@ The combiner section was drawn from two trial netlists while the squaring invert
 - `magic::gencell` places an instance by its bounding box. `device` finds the gate in the generated cell and places it with `getcell ... child <gate centre> parent <x y>`.
 - Once Magic's DRC has checked a cell, `gds write` leaves out the pSD over rppd. The GDS is written before Magic's DRC runs.
 - Magic writes rppd without EXTBlock (111/0), and the snake generator leaves 0.13 µm of poly out before its last end contact. add_extblock.py adds EXTBlock and closes gaps under 0.32 µm, and the script paints the missing poly.
-- Magic extracts a snake as its segments plus 0.48 µm for each bend and 0.4 µm for its heads, and the segment length is computed from that. A single straight segment (RD) is extracted at its drawn length, so it is drawn at the netlist's length.
+- Magic extracts a snake as its segments plus 0.48 µm for each bend and 0.4 µm for its heads, and the segment length is computed from that. A segment off the 0.01 µm grid (3.515 µm for RAP in three segments, 9.035 µm for RDP in five) came out 0.23 µm longer for each bend, so the script refuses such segment counts. RAP and RAN use two segments and RDP and RDN six. A single straight segment (RD) is extracted at its drawn length, so it is drawn at the netlist's length.
 - Magic extracts each rppd body as a floating net (an Rfloat line in the extracted netlist) with 2 to 18 fF to VSS. The kit's rppd model already puts the body capacitance on the two ends, so these nets change no figure.
 - Two via pads closer than a pad and a half, joined by a 0.3 µm riser or track, leave a notch under 0.21 µm (M2.b, M3.b). Such joins are drawn as wide as the pads.
 - A gate exit beside a contact riser going the same way came 0.09 µm from it at L = 0.5 µm. Those exits leave past the last contact, in the middle of a 1.2 µm diffusion break.
@@ -115,6 +131,8 @@ The combiner section was drawn from two trial netlists while the squaring invert
 - A label in the top cell with no paint of its own is moved to space by Magic. Each port label has a small piece of its metal under it.
 - Tie contacts drawn in the top cell over those of the cells break Magic's rule on overlapping contacts. The rails between stages and combiner are joined on metal only.
 - A stage placed twice would carry the same subcell labels on two nets of the flattened layout (OUT on A and B). Only the top cell is labelled.
+- Tcl divides integers as integers. A finger width is taken as w/ng in floating point, because w=4u with ng=8 gave fingers of 0 µm.
+- A track registered by `land` or a `t` spine point runs between every point of its net at that height, so the gate and supply ends of the two feed columns, which share heights, join their spines through `c` points (metal 2 to 4, no track).
 - SPICE names are not case-sensitive. A trial combiner whose inner inverter node was called yb was the same net as the port YB, and LVS failed on it. Inner nodes of the combiner need names of their own.
 - With the stage's band as tall as the combiner's rails (8.8 µm) and the mirrors, loads and gain stage in separate columns, S and SB carried 18 to 21 fF and the extracted delay at ss_hot was 1.62 ns. The output block and the 3 µm band brought it to 1.21 ns on the earlier stage.
 
