@@ -1039,19 +1039,15 @@ proc draw_inputs {x0} {
     set n_pair [expr {$vss_y - 1.6 - $w / 2.0}]
     set inp_n [expr {$n_pair + $w / 2.0 + 1.0}]
     set inn_n [expr {$n_pair - $w / 2.0 - 1.0}]
-    row in_n $x $n_pair [concat [interleaved M1 t M2 b csn b] |1.2 [interleaved MSN1 t MSN2 t csn t] \
-        |1.2 [list VSS {MZ b} vsn]]
+    row in_n $x $n_pair [concat [interleaved M1 t M2 b csn b] |1.2 [list VSS {MZ b} vsn]]
     neck in_n b vsn
     connect in_n dp [expr {$n_pair + 0.9}]
-    connect in_n dn [expr {$n_pair + 1.8}]
     connect in_n csn $n_pair
     connect in_n dpb [expr {$n_pair - 0.9}]
-    connect in_n dnb [expr {$n_pair - 1.8}]
     connect in_n VSS $vss_y
     connect in_n vsn $inp_n
     gate_exit in_n t INP mid $inp_n
     gate_exit in_n b INN mid $inn_n
-    gate_exit in_n t vsn mid $inp_n
 
     # NMOS TAIL ROWS
     lassign [tail_rows MTN b 2 VSS] upper lower
@@ -1075,19 +1071,15 @@ proc draw_inputs {x0} {
     set p_pair [expr {$vddio_y + 1.6 + $w / 2.0}]
     set inp_p [expr {$p_pair - $w / 2.0 - 1.0}]
     set inn_p [expr {$p_pair + $w / 2.0 + 1.0}]
-    row in_p $x $p_pair [concat [interleaved M3 b M4 t csp t] |1.2 [interleaved MSP1 t MSP2 t csp t] \
-        |1.2 [list VDDIO {MY b} vsp]]
+    row in_p $x $p_pair [concat [interleaved M3 b M4 t csp t] |1.2 [list VDDIO {MY b} vsp]]
     neck in_p b vsp
     connect in_p dn [expr {$p_pair + 0.9}]
-    connect in_p dp [expr {$p_pair + 1.8}]
     connect in_p csp $p_pair
     connect in_p dnb [expr {$p_pair - 0.9}]
-    connect in_p dpb [expr {$p_pair - 1.8}]
     connect in_p VDDIO $vddio_y
     connect in_p vsp $inn_p
     gate_exit in_p b INP mid $inp_p
     gate_exit in_p t INN mid $inn_p
-    gate_exit in_p t vsp mid $inn_p
 
     # PMOS TAIL ROWS
     lassign [tail_rows MTP t 2 VDDIO] lower upper
@@ -1119,18 +1111,20 @@ proc draw_inputs {x0} {
     power_spine VDDIO $power_x [list [expr {$p_upper + 0.6}] [expr {$p_lower + 0.6}]]
 
     # RIGHT GUTTER
-    # Each pair drain has contacts in both pair rows, one pair's drains and the other pair's
-    # switches
+    # The pair drains stay in their own half, so the NMOS and PMOS drains share a column. The
+    # common sources and switch gates leave on metal 5 for the switches in the mirror sections.
     set right [rows_right {in_n tail_n1 tail_n2 in_p tail_p1 tail_p2}]
-    lassign [gutter [expr {$right + 0.8}] 6] vsp_x vsn_x dp_x dpb_x dn_x dnb_x
-    spine vsp $vsp_x [list t $n_upper t $inn_p]
-    spine vsn $vsn_x [list t $inp_n t $p_lower]
-    spine dp $dp_x [list t [expr {$n_pair + 0.9}] t [expr {$p_pair + 1.8}] b [bus_y dp]]
-    spine dpb $dpb_x [list t [expr {$n_pair - 0.9}] t [expr {$p_pair - 1.8}] b [bus_y dpb]]
-    spine dn $dn_x [list t [expr {$p_pair + 0.9}] t [expr {$n_pair + 1.8}] b [bus_y dn]]
-    spine dnb $dnb_x [list t [expr {$p_pair - 0.9}] t [expr {$n_pair - 1.8}] b [bus_y dnb]]
+    lassign [gutter [expr {$right + 0.8}] 5] drain_x drain_bar_x vsp_x vsn_x source_x
+    spine dp $drain_x [list t [expr {$n_pair + 0.9}] b [bus_y dp]]
+    spine dn $drain_x [list t [expr {$p_pair + 0.9}] b [bus_y dn]]
+    spine dpb $drain_bar_x [list t [expr {$n_pair - 0.9}] b [bus_y dpb]]
+    spine dnb $drain_bar_x [list t [expr {$p_pair - 0.9}] b [bus_y dnb]]
+    spine vsp $vsp_x [list t $n_upper t $inn_p b [bus_y vsp]]
+    spine vsn $vsn_x [list t $inp_n t $p_lower b [bus_y vsn]]
+    spine csn $source_x [list t $n_pair b [bus_y csn]]
+    spine csp $source_x [list t $p_pair b [bus_y csp]]
     dict set stage tails [dict create csn $n_pair csp $p_pair vsn $inp_n vsp_x $vsp_x]
-    return [expr {$dnb_x + 0.6}]
+    return [expr {$source_x + 0.6}]
 }
 
 # STAGE: TAIL LENDING
@@ -1315,6 +1309,55 @@ proc draw_feeds {side x0} {
     return [expr {$x0 + $width}]
 }
 
+# STAGE: CURRENT SWITCHES
+# MSN1 and MSP1 stand between the left mirror's gutter and its feeds, and MSN2 and MSP2 as their
+# mirror image right of the right feeds, so that each switch drain lands on the mirror input's
+# own track, which crosses the feed rows anyway. The common sources and switch gates reach
+# them on metal 5. Returns the column's right edge and the tracks for the gutter.
+
+proc draw_switches {side x n_in_y p_in_y} {
+    global stage
+    set vss_y [dict get $stage vss_y]
+    set vddio_y [dict get $stage vddio_y]
+    if {$side eq "left"} {
+        lassign {MSN1 MSP1 L} n_device p_device exit
+    } else {
+        lassign {MSN2 MSP2 R} n_device p_device exit
+    }
+    set tracks [dict create]
+
+    # NMOS
+    set n_source [source_net $n_device]
+    set n_gate [lindex [part $n_device nodes] 1]
+    set spec [alternate $n_device b [fingers $n_device] $n_source [drain $n_device]]
+    set w [row_width $spec]
+    set y [expr {$vss_y - 1.6 - $w / 2.0}]
+    row switch_n_$side $x $y $spec
+    connect switch_n_$side [drain $n_device] $n_in_y
+    dict set tracks $n_source [expr {$y - 0.9}]
+    dict set tracks $n_gate [expr {$y - $w / 2.0 - 1.0}]
+    connect switch_n_$side $n_source [dict get $tracks $n_source]
+    gate_exit switch_n_$side b $n_gate $exit [dict get $tracks $n_gate]
+    dict set stage nmos_bottom switch_$side [expr {[dict get $tracks $n_gate] - 0.6}]
+
+    # PMOS
+    set p_source [source_net $p_device]
+    set p_gate [lindex [part $p_device nodes] 1]
+    set spec [alternate $p_device t [fingers $p_device] $p_source [drain $p_device]]
+    set w [row_width $spec]
+    set y [expr {$vddio_y + 1.6 + $w / 2.0}]
+    row switch_p_$side $x $y $spec
+    connect switch_p_$side [drain $p_device] $p_in_y
+    dict set tracks $p_source [expr {$y + 0.9}]
+    dict set tracks $p_gate [expr {$y + $w / 2.0 + 1.0}]
+    connect switch_p_$side $p_source [dict get $tracks $p_source]
+    gate_exit switch_p_$side t $p_gate $exit [dict get $tracks $p_gate]
+    dict set stage pmos_top switch_$side [expr {[dict get $tracks $p_gate] + 0.6}]
+
+    return [dict create right [rows_right [list switch_n_$side switch_p_$side]] tracks $tracks \
+        nets [list $n_source $n_gate $p_source $p_gate]]
+}
+
 # STAGE: MIRRORS INTO S AND SB
 # The NMOS and PMOS rows of each mirror are aligned on their S or SB contact, so that S and SB
 # each cross the band on one short spine. The feeds stand between each mirror and its gutter.
@@ -1327,25 +1370,41 @@ proc draw_mirror {side x0} {
         lassign {s dn dp} out n_in p_in
         set n_spec [mirror MLN1 MLN2 b VSS]
         set p_spec [mirror MLP1 MLP2 t VDDIO]
-        set gutter_x [list [expr {$x0 + 0.6}] [expr {$x0 + 1.4}]]
-        set inner [draw_feeds left [expr {$x0 + 1.4}]]
-        set out_x [expr {$inner + 0.9 + max([row_span $n_spec $out], [row_span $p_spec $out])}]
-        set n_x [expr {$out_x - [row_span $n_spec $out]}]
-        set p_x [expr {$out_x - [row_span $p_spec $out]}]
     } else {
         lassign {sb dnb dpb} out n_in p_in
         set n_spec [reversed [mirror MLN3 MLN4 b VSS]]
         set p_spec [reversed [mirror MLP3 MLP4 t VDDIO]]
+    }
+    set n_y [expr {$vss_y - 1.6 - [row_width $n_spec] / 2.0}]
+    set p_y [expr {$vddio_y + 1.6 + [row_width $p_spec] / 2.0}]
+    set n_in_y [expr {$n_y + 0.6}]
+    set p_in_y [expr {$p_y - 0.6}]
+
+    # Gutter from the outer edge: switch gates, switch sources, then the mirror inputs
+    if {$side eq "left"} {
+        lassign [gutter [expr {$x0 + 0.6}] 4] gate_x source_x n_spine p_spine
+        set switches [draw_switches left [expr {$p_spine + 1.4}] $n_in_y $p_in_y]
+        set inner [draw_feeds left [expr {[dict get $switches right] + 0.3}]]
+        set out_x [expr {$inner + 0.9 + max([row_span $n_spec $out], [row_span $p_spec $out])}]
+        set n_x [expr {$out_x - [row_span $n_spec $out]}]
+        set p_x [expr {$out_x - [row_span $p_spec $out]}]
+    } else {
         set out_x [expr {$x0 + 1.05 + max([row_span $n_spec $out], [row_span $p_spec $out])}]
         set n_x [expr {$out_x - [row_span $n_spec $out]}]
         set p_x [expr {$out_x - [row_span $p_spec $out]}]
         set right [expr {max($n_x + [row_span $n_spec], $p_x + [row_span $p_spec])}]
         set outer [draw_feeds right [expr {$right + 0.9}]]
-        set gutter_x [list $outer [expr {$outer + 0.8}]]
+        set switches [draw_switches right [expr {$outer + 0.3}] $n_in_y $p_in_y]
+        lassign [gutter [expr {[dict get $switches right] + 1.4}] 4] p_spine n_spine source_x gate_x
     }
+    lassign [dict get $switches nets] n_source n_gate p_source p_gate
+    set tracks [dict get $switches tracks]
+    spine $n_source $source_x [list t [dict get $tracks $n_source] b [bus_y $n_source]]
+    spine $p_source $source_x [list t [dict get $tracks $p_source] b [bus_y $p_source]]
+    spine $n_gate $gate_x [list t [dict get $tracks $n_gate] b [bus_y $n_gate]]
+    spine $p_gate $gate_x [list t [dict get $tracks $p_gate] b [bus_y $p_gate]]
 
     set w [row_width $n_spec]
-    set n_y [expr {$vss_y - 1.6 - $w / 2.0}]
     row mirror_n_$side $n_x $n_y $n_spec
     neck mirror_n_$side b $n_in
     connect mirror_n_$side VSS $vss_y
@@ -1354,7 +1413,6 @@ proc draw_mirror {side x0} {
     dict set stage nmos_bottom mirror_$side [expr {$n_y - $w / 2.0 - 0.6}]
 
     set w [row_width $p_spec]
-    set p_y [expr {$vddio_y + 1.6 + $w / 2.0}]
     row mirror_p_$side $p_x $p_y $p_spec
     neck mirror_p_$side t $p_in
     connect mirror_p_$side VDDIO $vddio_y
@@ -1366,10 +1424,9 @@ proc draw_mirror {side x0} {
     dict set stage node $out $out_x
     dict set stage row_bottom mirror_$side [expr {$n_y - $w / 2.0}]
     dict set stage row_centre mirror_$side $n_y
-    lassign $gutter_x n_spine p_spine
     spine $n_in $n_spine [list t [expr {$n_y + 0.6}] b [bus_y $n_in]]
     spine $p_in $p_spine [list t [expr {$p_y - 0.6}] b [bus_y $p_in]]
-    return [expr {max([rows_right [list mirror_n_$side mirror_p_$side]], $p_spine) + 0.6}]
+    return [expr {max([rows_right [list mirror_n_$side mirror_p_$side]], $gate_x) + 0.6}]
 }
 
 # STAGE: LOADS
@@ -1931,7 +1988,7 @@ proc draw_stage {combiner} {
 
     # Metal 5 buses between sections. mdn and mdp keep a free slot from the x and dnb buses, which
     # run beside them past the whole output block. ng runs in the gain tail's section only.
-    foreach side {-1 1} nets {{nb t dp dpb x ng mdn} {pb dn dnb {} mdp}} {
+    foreach side {-1 1} nets {{nb t dp dpb x ng mdn csn vsn} {pb dn dnb {} mdp csp vsp}} {
         set y [expr {$side < 0 ? $vss_y - 2.3 : $vddio_y + 2.3}]
         foreach net $nets {
             if {$net ne ""} {dict set stage bus $net $y}
