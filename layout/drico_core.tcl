@@ -1041,9 +1041,9 @@ proc draw_inputs {x0} {
     set inn_n [expr {$n_pair - $w / 2.0 - 1.0}]
     row in_n $x $n_pair [concat [interleaved M1 t M2 b csn b] |1.2 [list VSS {MZ b} vsn]]
     neck in_n b vsn
-    connect in_n dp [expr {$n_pair + 0.9}]
+    connect in_n dp [expr {$n_pair + 1.8}]
     connect in_n csn $n_pair
-    connect in_n dpb [expr {$n_pair - 0.9}]
+    connect in_n dpb [expr {$n_pair - 1.8}]
     connect in_n VSS $vss_y
     connect in_n vsn $inp_n
     gate_exit in_n t INP mid $inp_n
@@ -1073,9 +1073,9 @@ proc draw_inputs {x0} {
     set inn_p [expr {$p_pair + $w / 2.0 + 1.0}]
     row in_p $x $p_pair [concat [interleaved M3 b M4 t csp t] |1.2 [list VDDIO {MY b} vsp]]
     neck in_p b vsp
-    connect in_p dn [expr {$p_pair + 0.9}]
+    connect in_p dn [expr {$p_pair + 1.8}]
     connect in_p csp $p_pair
-    connect in_p dnb [expr {$p_pair - 0.9}]
+    connect in_p dnb [expr {$p_pair - 1.8}]
     connect in_p VDDIO $vddio_y
     connect in_p vsp $inn_p
     gate_exit in_p b INP mid $inp_p
@@ -1115,10 +1115,10 @@ proc draw_inputs {x0} {
     # common sources and switch gates leave on metal 5 for the switches in the mirror sections.
     set right [rows_right {in_n tail_n1 tail_n2 in_p tail_p1 tail_p2}]
     lassign [gutter [expr {$right + 0.8}] 5] drain_x drain_bar_x vsp_x vsn_x source_x
-    spine dp $drain_x [list t [expr {$n_pair + 0.9}] b [bus_y dp]]
-    spine dn $drain_x [list t [expr {$p_pair + 0.9}] b [bus_y dn]]
-    spine dpb $drain_bar_x [list t [expr {$n_pair - 0.9}] b [bus_y dpb]]
-    spine dnb $drain_bar_x [list t [expr {$p_pair - 0.9}] b [bus_y dnb]]
+    spine dp $drain_x [list t [expr {$n_pair + 1.8}] b [bus_y dp]]
+    spine dn $drain_x [list t [expr {$p_pair + 1.8}] b [bus_y dn]]
+    spine dpb $drain_bar_x [list t [expr {$n_pair - 1.8}] b [bus_y dpb]]
+    spine dnb $drain_bar_x [list t [expr {$p_pair - 1.8}] b [bus_y dnb]]
     spine vsp $vsp_x [list t $n_upper t $inn_p b [bus_y vsp]]
     spine vsn $vsn_x [list t $inp_n t $p_lower b [bus_y vsn]]
     spine csn $source_x [list t $n_pair b [bus_y csn]]
@@ -1988,7 +1988,7 @@ proc draw_stage {combiner} {
 
     # Metal 5 buses between sections. mdn and mdp keep a free slot from the x and dnb buses, which
     # run beside them past the whole output block. ng runs in the gain tail's section only.
-    foreach side {-1 1} nets {{nb t dp dpb x ng mdn csn vsn} {pb dn dnb {} mdp csp vsp}} {
+    foreach side {-1 1} nets {{nb t {} dp {} dpb {} x ng mdn csn vsn} {pb {} dn {} dnb {} mdp csp vsp}} {
         set y [expr {$side < 0 ? $vss_y - 2.3 : $vddio_y + 2.3}]
         foreach net $nets {
             if {$net ne ""} {dict set stage bus $net $y}
