@@ -1036,7 +1036,7 @@ proc draw_inputs {x0} {
 
     # NMOS PAIR ROW
     set w [finger_width M1]
-    set n_pair [expr {$vss_y - 1.6 - $w / 2.0}]
+    lassign [pair_rows] n_pair p_pair
     set inp_n [expr {$n_pair + $w / 2.0 + 1.0}]
     set inn_n [expr {$n_pair - $w / 2.0 - 1.0}]
     row in_n $x $n_pair [concat [interleaved M1 t M2 b csn b] |1.2 [list VSS {MZ b} vsn]]
@@ -1068,7 +1068,6 @@ proc draw_inputs {x0} {
 
     # PMOS PAIR ROW
     set w [finger_width M3]
-    set p_pair [expr {$vddio_y + 1.6 + $w / 2.0}]
     set inp_p [expr {$p_pair - $w / 2.0 - 1.0}]
     set inn_p [expr {$p_pair + $w / 2.0 + 1.0}]
     row in_p $x $p_pair [concat [interleaved M3 b M4 t csp t] |1.2 [list VDDIO {MY b} vsp]]
@@ -1123,26 +1122,31 @@ proc draw_inputs {x0} {
     spine vsn $vsn_x [list t $inp_n t $p_lower b [bus_y vsn]]
     spine csn $source_x [list t $n_pair b [bus_y csn]]
     spine csp $source_x [list t $p_pair b [bus_y csp]]
-    dict set stage tails [dict create csn $n_pair csp $p_pair vsn $inp_n vsp_x $vsp_x]
     return [expr {$source_x + 0.6}]
 }
 
+# Centres of the NMOS and PMOS pair rows
+proc pair_rows {} {
+    global stage
+    return [list [expr {[dict get $stage vss_y] - 1.6 - [finger_width M1] / 2.0}] \
+        [expr {[dict get $stage vddio_y] + 1.6 + [finger_width M3] / 2.0}]]
+}
+
 # STAGE: TAIL LENDING
-# The replica switches and the diodes that drive mdp and mdn stand beside the input pairs, on
+# The replica switches and the diodes that drive mdp and mdn stand left of the input pairs, on
 # the pair rows' csn and csp tracks, with MAP and MAN lending their current to the tails. The
-# degeneration resistors hang under the NMOS row. mdp and mdn leave on metal 5 for the feeds.
+# degeneration resistors hang under the NMOS row. mdp and mdn leave on metal 5 for the feeds,
+# and the switch gates come from the vsn and vsp buses.
 
 proc source_net {device} {
     return [lindex [part $device nodes] 2]
 }
 
 proc draw_lending {x0} {
-    global stage
+    global stage poly_contact_offset
     set vss_y [dict get $stage vss_y]
     set vddio_y [dict get $stage vddio_y]
-    set tails [dict get $stage tails]
-    set n_y [dict get $tails csn]
-    set p_y [dict get $tails csp]
+    lassign [pair_rows] n_y p_y
     set x [expr {$x0 + 1.2}]
 
     # NMOS ROW
@@ -1152,7 +1156,8 @@ proc draw_lending {x0} {
     row lend_n $x $n_y $n_spec
     neck lend_n b [drain MDN]
     connect lend_n csn $n_y
-    gate_exit lend_n t vsn R [dict get $tails vsn]
+    set gate_y [expr {$n_y + [row_width $n_spec] / 2.0 + $poly_contact_offset + 0.2}]
+    spine vsn [gate_exit lend_n t vsn 0 $gate_y 0] [list c $gate_y b [bus_y vsn]]
     set mdp_n [expr {$n_y + 1.6}]
     set mdn_n [expr {$n_y + 1.0}]
     set man_source [expr {$n_y - 1.0}]
@@ -1169,9 +1174,8 @@ proc draw_lending {x0} {
     row lend_p $x $p_y $p_spec
     neck lend_p t [drain MDP]
     connect lend_p csp $p_y
-    set vsp_y [expr {$vddio_y + 0.6}]
-    gate_exit lend_p b vsp R $vsp_y
-    spine vsp [dict get $tails vsp_x] [list t $vsp_y]
+    set gate_y [expr {$p_y - [row_width $p_spec] / 2.0 - $poly_contact_offset - 0.2}]
+    spine vsp [gate_exit lend_p b vsp 0 $gate_y 0] [list c $gate_y b [bus_y vsp]]
     set mdp_p [expr {$p_y + 1.1}]
     set mdn_p [expr {$p_y - 1.2}]
     set map_source [expr {$p_y - 1.8}]
@@ -1998,9 +2002,8 @@ proc draw_stage {combiner} {
 
     set x [draw_references 0]
     set x [expr {max([draw_gain_tail $x], [draw_load_source $x])}]
-    set x [draw_inputs $x]
-
     set x [draw_lending $x]
+    set x [draw_inputs $x]
 
     set x [draw_mirror left $x]
     set x [draw_gain_pair $x]
