@@ -16,9 +16,9 @@ The stage's middle VSS rail lies on the combiner's, so VSS runs straight through
 
 - the references and start-ups, with RN and RP (snakes of ten segments) at the outer edge and MP2 in its own well tied to pb,
 - the gain tail MGT in four rows of twelve fingers, with the load source MIB in two rows of eight above it,
-- the input pairs M1/M2 and M3/M4, each interleaved ABBA with a shorted dummy at each end, their current switches MSN1/MSN2 and MSP1/MSP2 interleaved beside them with their own end dummies, and the tails MTN and MTP in two rows each. Each switch drains into the other pair's drain net, so dp, dpb, dn and dnb have contacts in both pair rows and cross the band on their own spines in the right gutter,
-- the tail lending block: MSNR, MAN and MDN in one NMOS row on the csn track of the NMOS pair row, MSPR, MAP and MDP in one PMOS row on the csp track, and RAP, RAN, RDP and RDN (snakes of two and six segments) under the NMOS row. mdp and mdn leave on metal 5 buses for the feeds,
-- the output block: the left mirror (MLN1/MLN2, MLP1/MLP2) around S with the feeds MBN1 and MBP1 between its rows and its gutter, the gain pair MG1/MG2 with its load MGL1/MGL2, and the right mirror (MLN4/MLN3, MLP4/MLP3) around SB with MBN2 and MBP2 as the mirror image. The feeds join the mirror's own S or SB tracks, and their degeneration resistors (snakes of three segments) hang under the feed NMOS rows. RS and RSB lie under the mirrors as mirror images, each with its upper end right under the S or SB contact, and MX sits under them on x,
+- the tail lending block: MSNR, MAN and MDN in one NMOS row on the csn track of the NMOS pair row, MSPR, MAP and MDP in one PMOS row on the csp track, and RAP, RAN, RDP and RDN (snakes of two and six segments) under the NMOS row. mdp and mdn leave on metal 5 buses for the feeds, and the gates of MSNR and MSPR come down from the vsn and vsp buses,
+- the input pairs M1/M2 and M3/M4, each interleaved ABBA with a shorted dummy at each end, and the tails MTN and MTP in two rows each. The NMOS pair row carries only dp and dpb and the PMOS pair row only dn and dnb, so no pair drain crosses the band here. The drain tracks run 1.8 µm off the csn or csp track in the row centre, and the right gutter takes the drains, csn, csp, vsn and vsp to metal 5. Each pair row holds only its pair and the diode MZ or MY, so further devices on the pair drains can go at the row ends by widening the section,
+- the output block: the left mirror (MLN1/MLN2, MLP1/MLP2) around S with the feeds MBN1 and MBP1 between its rows and its gutter, the gain pair MG1/MG2 with its load MGL1/MGL2, and the right mirror (MLN4/MLN3, MLP4/MLP3) around SB with MBN2 and MBP2 as the mirror image. The current switches MSN1 and MSP1 stand in their own rows between the left feeds and the left gutter, and MSN2 and MSP2 as the mirror image right of the right feeds. Each switch drain lands on the mirror input's own track (dn, dp, dnb or dpb), which crosses the feed rows to the gutter anyway, so the switches add one contact to each mirror input and nothing to S or SB. Each mirror gutter holds, from the outer edge, the switch gates (vsn and vsp in one column), the switch sources (csn and csp in one column) and the two mirror inputs. The feeds join the mirror's own S or SB tracks, and their degeneration resistors (snakes of three segments) hang under the feed NMOS rows. RS and RSB lie under the mirrors as mirror images, each with its upper end right under the S or SB contact, and MX sits under them on x,
 - the output clamp at the inner edge, where OUT leaves. MCN and MCP share a column with their drain node cd, and RD lies flat in the band between them, from the cd spine to a metal 4 riser that meets OUT's metal 5 bus. RG (a snake of nine segments) hangs under MCN with its cd end at the top, so that its body and the cg spine load cg rather than cd.
 
 The mirrors and the gain pair have one finger per device, so they cannot be interdigitated. Each of these pairs is drawn with its two drains facing across a 1.2 µm diffusion break and a shorted dummy outside each source, so that both fingers have the same neighbours and the dummies add nothing to S, SB, OUT or gd. The gain pair's dummies sit on the tail node t.
@@ -38,29 +38,33 @@ The combiner's latch devices M1 to M8 are placed by name. Its squaring inverters
 
 ## Results
 
-The figures below are from f75046c on the layout branch, which draws the stage sheet with the idle-tail lending block (main at ed37ea8). DRC, LVS and the fault come from `make netlist build/netlist/drico_core_lvs.spice layout` followed by `signoff run signoff/drico_core.toml --only drc -j 2`, `--only lvs` and `--only faults`, each of which passed. The lending block and the two feed columns make the core 98.60 µm wider than the 313.42 µm of the layout before them (57dc138). The height is unchanged, because every new rppd fits in the depth that RG and the references already take.
+The figures below are from f8b29d9 on the layout branch, which draws the merged sheet of main at 063c5c4 (degenerated clamp, gain-tail slave) with the current switches in the mirror sections and the lending block left of the input pairs. DRC, LVS and the fault come from `make netlist build/netlist/drico_core_lvs.spice layout` followed by `signoff run signoff/drico_core.toml --only drc -j 2`, `--only lvs` and `--only faults`, each of which passed.
 
 | Check | Result |
 |---|---|
-| Cell size | 412.02 × 48.86 µm (20,131 µm²) |
-| Devices drawn | 558: 486 MOS fingers, 44 shorted dummies and 28 rppd |
+| Cell size | 481.30 × 46.25 µm |
 | DRC, Magic | 0 errors in the full style |
 | DRC, kit deck | 0 errors in the FEOL, BEOL and maximal passes |
-| LVS | 154 devices and 14 ports match (71 per stage and 12 in the combiner, dummies dropped) |
-| Extracted wiring | 1124.3 fF in all |
+| LVS | 164 devices and 14 ports match |
+| Extracted wiring | 1312.2 fF in all |
 | Fault core_missing_contact | caught by LVS, with a and b unmatched |
 
-The clock bench of the whole receiver runs on the extracted core (build/extracted/drico_core_merged.spice from `make build/extracted/drico_core_merged.spice`) in signoff/drico.toml. At ss_hot it was run with `signoff sim signoff/drico.toml clk --corner ss_hot --at cmpos=0,1 --at fclk_mhz=100 --samples 0 -j 2`, and the schematic figures come from the same command with `--schematic`:
+The clock bench of the whole receiver runs on the extracted core (build/extracted/drico_core_merged.spice from `make build/extracted/drico_core_merged.spice`) in signoff/drico.toml. Each layout below was run at ss_hot, terminated, with `signoff sim signoff/drico.toml clk --corner ss_hot --at cmpos=0,1 --at fclk_mhz=100 --at termination=1 --at coupling=0 --samples 0 -j 2`, and the wiring comes from `python3 layout/net_caps.py build/extracted/drico_core.spice` (stage A, fF):
 
-| clk, ss_hot, 100 MHz | extracted delay_ns | schematic delay_ns | extracted duty_pct | extracted supply_ma |
-|---|---|---|---|---|
-| terminated, cmpos 0 | 1.377 | 1.171 | 50.03 | 0.711 |
-| terminated, cmpos 1 | 1.411 | 1.158 | 50.03 | 0.732 |
-| unterminated, cmpos 0 | 1.324 | 1.127 | 50.03 | 0.706 |
-| unterminated, cmpos 1 | 1.338 | 1.099 | 50.03 | 0.725 |
-| AC-coupled | 1.404 | 1.169 | 50.05 | 0.722 |
+| Layout | dp | dpb | dn | dnb | S | SB | A | delay_ns, cmpos 0 | delay_ns, cmpos 1 |
+|---|---|---|---|---|---|---|---|---|---|
+| 063c5c4, switches in the pair rows | 25.34 | 29.39 | 28.24 | 30.91 | 7.28 | 7.37 | 11.80 | 1.465 | 1.511 |
+| 8c6853e, switches in the mirror sections | 21.21 | 26.68 | 24.15 | 28.23 | 7.38 | 7.48 | 12.14 | 1.448 | 1.490 |
+| d2912a5, drain tracks off csn and csp, free bus slots | 16.64 | 20.07 | 21.50 | 25.87 | 7.35 | 7.44 | 12.22 | 1.430 | 1.443 |
+| f8b29d9, lending block left of the pairs | 13.79 | 17.31 | 19.36 | 23.64 | 7.35 | 7.44 | 12.22 | 1.414 | 1.417 |
 
-Every row of the bench was met, with no bad cycles. Extraction adds 206 to 253 ps. The terminated delay at cmpos 0 was 1.343 ns on the extracted core before the lending block, so the new block costs 34 ps there, schematic and wiring together. The pair drains and S and SB carry most of the added wiring (table below). tt, ff_hot and bench/core.sp were not run on this layout.
+Every row of these runs had no bad cycles, the duty cycle stayed at 50.01% and the current at 0.835 and 0.860 mA. The schematic reads 1.233 and 1.220 ns with the same command and `--schematic`, so extraction still adds 181 and 197 ps. The unterminated and AC-coupled benches, tt, ff_hot and bench/core.sp were not run on these layouts. The aim is 1.38 ns at both common modes, so the extracted core is still 34 to 37 ps too slow.
+
+Each step takes wiring off the mirror inputs:
+
+- With the switches beside the mirror feeds, each pair drain has contacts in one pair row only and crosses the band once, in the mirror gutter. csn, csp, vsn and vsp reach the mirror sections on metal 5 (at 56.0, 65.7, 30.8 and 26.6 fF on f8b29d9), which costs nothing on the signal path. The wider right mirror section lengthens the OUT bus, which put 0.34 fF on A and B.
+- Moving the pair drain tracks from 0.9 to 1.8 µm off the common-source track, and leaving a free metal 5 slot beside dp, dpb, dn and dnb, took 4 to 7 fF off each. The x bus had coupled 6.0 fF into dpb and the t bus 3.7 fF into dp.
+- With the lending block left of the input pairs, the dp, dpb, dn and dnb buses no longer pass over it. Its switch gates now come from the vsn and vsp buses rather than from the pair rows' tracks.
 
 The figures of the layout before the lending block (57dc138, with RD and the clamp at 0.82/0.45 and 2.25/0.4 µm) were:
 
@@ -86,21 +90,20 @@ The clock bench of the whole receiver, on the extracted core of that layout, was
 
 Every row of the bench was met, with no bad cycles. The terminated delay at ss_hot fell from 1.373 ns before RD. The receiver current at tt, terminated, is 1.158 mA against the 1.2 mA limit.
 
-Extracted wiring capacitance of the matched nets, summed over every capacitor on the net, comes from `make build/extracted/drico_core_merged.spice` and then `python3 layout/net_caps.py build/extracted/drico_core.spice`:
+Extracted wiring capacitance of the matched nets on f8b29d9, summed over every capacitor on the net, comes from `make build/extracted/drico_core_merged.spice` and then `python3 layout/net_caps.py build/extracted/drico_core.spice`:
 
 | Nets | First | Second | Mismatch |
 |---|---|---|---|
-| A, B (stage outputs, combiner included) | 11.12 fF | 11.15 fF | 0.03 fF |
-| S, SB of stage A | 7.28 fF | 7.37 fF | 0.09 fF |
-| S, SB of stage B | 7.28 fF | 7.37 fF | 0.09 fF |
-| S of stage A and of stage B | 7.28 fF | 7.28 fF | 0.00 fF |
+| A, B (stage outputs, combiner included) | 12.22 fF | 12.25 fF | 0.03 fF |
+| S, SB of stage A | 7.35 fF | 7.44 fF | 0.09 fF |
+| S of stage A and of stage B | 7.35 fF | 7.35 fF | 0.00 fF |
 | Y, YB | 0.99 fF | 0.99 fF | 0.00 fF |
-| dp, dpb of stage A | 25.34 fF | 29.39 fF | 4.05 fF |
-| dn, dnb of stage A | 28.24 fF | 30.91 fF | 2.67 fF |
-| cg of stage A and of stage B | 4.88 fF | 4.88 fF | 0.00 fF |
-| cd of stage A and of stage B | 2.26 fF | 2.26 fF | 0.00 fF |
+| dp, dpb of stage A | 13.79 fF | 17.31 fF | 3.52 fF |
+| dn, dnb of stage A | 19.36 fF | 23.64 fF | 4.28 fF |
+| cg of stage A and of stage B | 6.65 fF | 6.65 fF | 0.00 fF |
+| cd of stage A and of stage B | 2.93 fF | 2.93 fF | 0.00 fF |
 
-A and B match because the stages are one cell placed twice. S and SB grew from 4.52 and 4.56 fF, because each now runs from its mirror to the three drain contacts of a feed in each row. Of the added 2.8 fF, 0.9 fF couples to the feeds' own gate and source nets (mdn, mdp, net3, net7), and the rest is the longer S track beside the VSS and VDDIO rails and over the mirror inputs. With the feeds outside the mirror gutters, S carried 7.57 fF and the terminated delay at ss_hot was 6 and 10 ps longer at cmpos 0 and 1. The pair drains doubled, because every pair drain now has contacts in both pair rows and crosses the band, and their largest couplings are to csn and csp (up to 9.7 fF), which run beside them along the pair rows. dpb and dnb still reach the right mirror's outer gutter on metal 5 past the whole output block, and dpb runs beside the x bus (5.4 fF between them). The mdp and mdn buses are kept one slot away from the dnb and x buses, which took 2.7 fF off dnb. These differences are the same in both stages and act on both edges alike. On an earlier stage the delay at ss_hot grew by about 19 ps for each fF on A and B and 11 ps/fF on S and SB, and the floorplan keeps those nets short.
+A and B match because the stages are one cell placed twice. The largest coupling left on dn and dnb is to csp (8.4 and 9.0 fF), and on dp and dpb to csn (3.7 and 4.2 fF). Most of it lies inside the interleaved pair rows, where every drain contact stands between two common-source contacts. dpb and dnb still reach the right mirror's outer gutter on metal 5 past the whole output block, which is most of their excess over dp and dn, and dnb couples 2.0 fF into mdp. These differences are the same in both stages and act on both edges alike. On an earlier stage the delay at ss_hot grew by about 19 ps for each fF on A and B and 11 ps/fF on S and SB, and the floorplan keeps those nets short.
 
 ## DRC rules on the core
 
