@@ -105,7 +105,7 @@ CI runs `.ci/run`, which installs what the checks use, runs `make check` and pri
 | Cell | Ports | Written as | Function |
 |---|---|---|---|
 | drico_term | INP INN TERM_EN ACC_EN VDDIO VSS | xschem | 100 Ω rppd termination switched by TERM_EN, with the switch PMOS in its own well on the centre node. rhigh divider to VDDIO/2, switched by ACC_EN, feeding each pin through its own resistor. Both low leave the input high-impedance. |
-| drico_stage | INP INN OUT VDDIO VSS NBIAS NTAIL PBIAS PTAIL | xschem | Summing preamplifier: an NMOS and a PMOS pair, each with a current switch that takes over its tail when the common mode cuts it off, through 1:1 mirrors into the low-impedance nodes S and SB. NMOS gain pair on S and SB with a PMOS mirror load and a referenced tail drives OUT. A diode-connected inverter with a lagging gate and a damping resistor clamps OUT near the combiner's trip. Every tail comes from the stage's own Vgs/R references, whose loops are broken between NBIAS and NTAIL (PBIAS and PTAIL). |
+| drico_stage | INP INN OUT VDDIO VSS NBIAS NTAIL PBIAS PTAIL | xschem | Summing preamplifier: an NMOS and a PMOS pair into S and SB through 1:1 mirrors. At a common-mode end the idle pair's current switches draw its tail through the conducting pair's mirror inputs, and a lending block returns four fifths of it to the conducting pair's tail and restores the DC into S and SB, so the conducting pair works on both tails. An NMOS gain pair on S and SB with a PMOS mirror load and two tails (one on the NMOS reference, one on its own slave of the PMOS reference) drives OUT. A self-biased inverter with an rppd in each source, a lagging gate and a damping resistor holds OUT past the combiner's trip, further at 3.6 V than at 2.5 V. Every tail comes from the stage's own Vgs/R references, whose loops are broken between NBIAS and NTAIL (PBIAS and PTAIL). |
 | drico_combiner | A B Y YB VDDIO VSS | xschem | Current-starved cross-coupled inverters on A and B, then matched squaring inverters. Y follows A. |
 | drico_lsdrv | A AB Y VDD VSS | xschem | hv NMOS pull-downs on both polarities into an lv cross-coupled PMOS load, a C-element that waits for both polarities, and the CLK_OUT driver. |
 | drico_core | INP INN Y YB VDDIO VSS NBIAS_A NTAIL_A PBIAS_A PTAIL_A NBIAS_B NTAIL_B PBIAS_B PTAIL_B | SPICE, spice/drico_core.spice; drawn by layout/drico_core.tcl | Stage A on (INP, INN), stage B on (INN, INP), combiner. The loop-break ports of both stages are ports of the core. |
@@ -146,13 +146,13 @@ Every bench is a plain ngspice deck in bench/ with one thread. bench/measure.py 
 
 | Bench | What it does | Figures |
 |---|---|---|
-| clk | whole receiver, 16 cycles, the first 4 not judged, 20 ps maximum step | bad_cycles, duty_pct, delay_ns, supply_ma, edge_ps, merge_ps, merge_skew_ps |
+| clk | whole receiver, 16 cycles, the first 4 not judged, 20 ps maximum step | bad_cycles, duty_pct, delay_ns, supply_ma, edge_ps, merge_ps, merge_skew_ps, overshoot of A and B over their settled swing |
 | ramp | ±50 mV differential ramp at the pins over 400 ns each way | offset_mv, hysteresis_mv |
 | startup | both supplies ramp in 1 us with the input idle at the common mode, 1 us idle, then 20 cycles | bad_cycles from the third cycle |
 | loop | four copies of the core, each with one self-bias loop opened at its break ports | phase_margin_deg, with each loop's margin and peak gain |
-| noise | .noise of A−B at the trip point, referred to the pins by the low-frequency gain and divided by the 0.3 mV/ps input slope | jitter_ps (an estimate from .noise) |
+| noise | .noise of A−B at the trip point, and three cycles of the clk source in the same deck | jitter_ps (rms noise of A−B over the slope of A−B at its crossings), input-referred noise and density at 100 MHz, DC gain, gain peak over DC |
 | core | drico_core alone, three cycles at VDDIO/2 | delay_ns to the Y/YB crossing |
-| stage, combiner, hysteresis, lsdrv, term | block budgets, two drico_stage instances driving the combiner | swing, delay, split, S and SB levels, Y crossings, hysteresis, termination, divider |
+| stage, combiner, hysteresis, lsdrv, term | block budgets, two drico_stage instances driving the combiner | swing, delay, split, S and SB levels, Y swing beside A's settled level past the trip and the combiner current, Y crossings, hysteresis, termination, divider |
 | model | command bench (model/fit.py): block runs at the corner, the fit, then the model in Icarus against the whole receiver | delay_error_pct, range_delay_ns, fit_rms_ps |
 
 The clk bench takes two more parameters for the project's own rows: termination = 0 pulls TERM_EN low, and coupling = 1 couples the pins through 10 nF with ACC_EN high and 100 Ω across the pins outside the chip. The clk bench steps at 20 ps at most, which moves its figures by about 2 ps against 10 ps and 3 ps against 5 ps, and takes about a third of the time of 5 ps (doc/notes/bench-clk-step.md).
