@@ -84,3 +84,20 @@ The full set of corners was run on f1, which differs from f2 only in RG (105 um)
 ## Result
 
 f2 meets the peak, overshoot, Y swing, current, loop and startup rules where run. The receiver delay at ss_hot is 1.295 ns at cmpos 0 and 1.305 ns at cmpos 1, so cmpos 1 is 5 ps over the 1.30 ns aim. The tt overshoot (19.6%) and ff_hot overshoot (19.8%) leave almost no margin, so RG cannot be lengthened for the last ps. The clamp current is not taken from the references.
+
+## Crossings
+
+The stage and combiner benches ran once at the crossings of bench/crossings.toml with the degenerated clamp, the gain-tail slave and the lending block (`make crossings JOBS=3` at 9c29347, schematic leaves):
+
+| Crossing | Stage delay, worst cmpos (ns) | Y swing, least (%) | Combiner delay, worst (ns) |
+|---|---|---|---|
+| sf_cold | 0.493 | 100.7 | 0.172 |
+| sf_cold_core_high | 0.493 | 100.7 | 0.171 |
+| fs_cold_io_high | 0.465 | 100.0 | 0.144 |
+| ff_hot_low | 0.575 | 98.8 | 0.246 |
+| ss_bcs_cold | 0.492 | 100.7 | 0.200 |
+| ss_bcs_hot | 0.571 | 98.2 | 0.331 |
+| ff_wcs_cold | 0.506 | 100.0 | 0.132 |
+| ff_wcs_hot | 0.586 | 97.7 | 0.195 |
+
+Y now swings over at least 97.7% of VDDIO at every crossing, where the self-biased clamp left 83 to 85% at ff_wcs_hot. The Y crossings count 4 in two cycles everywhere. The stage misses its 0.5 ns stretch budget at the hot crossings (worst 0.586 ns at ff_wcs_hot, cmpos 0.5), because the settled swing the combiner needs at high VDDIO is also the distance OUT slews; the whole receiver's delay rows cover those corners' neighbours, and the stretch row prints the figure.
