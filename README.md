@@ -121,14 +121,15 @@ layout/drico_core.tcl draws drico_core in Magic with the kit's device generators
 
 | Drawn core | Figure | Run |
 |---|---|---|
-| Cell size | 313.42 × 48.86 µm (15,314 µm²) | `make layout-plot` at 37994a8 |
-| Devices drawn | 458: 402 MOS fingers, 44 shorted dummies, 12 rppd | counted in the GDS and the extracted netlist of `signoff run signoff/drico_core.toml` at 3dc3b09; RN and RP were lengthened since, which adds no device |
-| DRC, kit deck | 0 errors (front end, back end, maximal) | `signoff run signoff/drico_core.toml` in the CI run of 0a9348a |
-| LVS | 118 devices and 14 ports match | the same run |
-| Extracted wiring capacitance | 862.3 fF | the same run |
-| core_delay, pin crossing to Y/YB crossing, extracted (schematic) | tt 0.550 (0.482) ns, ss_hot 0.795 (0.688) ns, ff_hot 0.561 (0.496) ns | the same run, and `signoff sim signoff/drico_core.toml core --schematic` at 0a9348a |
-| A and B, S and SB, Y and YB wiring | 10.46 / 10.49 fF, 4.52 / 4.56 fF, 0.99 / 0.99 fF | `signoff extract signoff/drico_core.toml`, then `python3 layout/net_caps.py build/extracted/drico_core.spice`, at 0a9348a |
+| Cell size | 481.30 × 46.25 µm (22,260 µm²) | `signoff run signoff/drico_core.toml` in the CI run of ab75814 |
+| LVS | 164 devices and 14 ports match | the same run |
+| DRC, kit deck | no violation (front end, back end, maximal) | the same run |
+| Extracted wiring capacitance | 1312 fF | the same run |
+| core_delay, pin crossing to Y/YB crossing, extracted | tt 0.703 ns, ss_hot 0.967 ns, ff_hot 0.708 ns | the same run |
+| A and B, S and SB, Y and YB, dp and dpb, dn and dnb wiring | 12.22 / 12.25 fF, 7.35 / 7.44 fF, 0.99 / 0.99 fF, 13.79 / 17.31 fF, 19.36 / 23.64 fF | `python3 layout/net_caps.py build/extracted/drico_core.spice` on the same run's extraction |
 | Fault core_missing_contact | caught by LVS | the same run |
+
+The idle-tail lending block stands left of the input pairs, the current switches beside the mirror diodes they feed, and the S and SB feeds between each mirror's rows and its gutter, so that the mirror inputs and S and SB gain as little wiring as the floorplan allows (doc/notes/layout-flow.md gives each step with its capacitances and extracted delays). dpb and dnb still carry 3.5 and 4.3 fF more than dp and dn, because they run on metal 5 past the output block to the right mirror.
 
 The specification asks for LU.b (every N+ area within 20 µm of a substrate tie) and the wide-line spacing rules to be measured by a script of the project's own as well. The DRC logs that signoff writes for drico_core (build/signoff/drico_core/drc/) show that the kit deck ran LU.b in its front-end pass and M1.e, M1.f to M5.e, M5.f and TM1.b, TM2.b and TM2.bR in its back-end pass, with no violation; the core has no TopMetal. Because signoff makes that check, the project has no script of its own for them, and this is the one exception to the specification's request.
 
