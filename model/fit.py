@@ -16,9 +16,10 @@ from measure import MeasureError, crossings, load_table  # noqa: E402
 
 # FIT CONDITIONS
 # Amplitudes are peak-to-peak differential at the pins; the rows judge 100 mVppd at cmpos 0, 0.5
-# and 1, so none of these points is one of theirs.
+# and 1, so none of these points is one of theirs. cmpos 0.45 and 0.55 hold the mid-range level
+# between the handover bumps, which the lending block raises above the ends.
 AMPLITUDES_V = (0.06, 0.2)
-CM_FRACTIONS = (0.15, 0.35, 0.65, 0.85)
+CM_FRACTIONS = (0.15, 0.35, 0.45, 0.55, 0.65, 0.85)
 SLOPE_POINT = (0.2, 0.35)        # amplitude and cmpos of the supply and temperature points
 HANDOVER_WIDTH_V = 0.08
 INPUT_MIN_MV = 50.0
