@@ -101,3 +101,7 @@ The stage and combiner benches ran once at the crossings of bench/crossings.toml
 | ff_wcs_hot | 0.586 | 97.7 | 0.195 |
 
 Y now swings over at least 97.7% of VDDIO at every crossing, where the self-biased clamp left 83 to 85% at ff_wcs_hot. The Y crossings count 4 in two cycles everywhere. The stage misses its 0.5 ns stretch budget at the hot crossings (worst 0.586 ns at ff_wcs_hot, cmpos 0.5), because the settled swing the combiner needs at high VDDIO is also the distance OUT slews; the whole receiver's delay rows cover those corners' neighbours, and the stretch row prints the figure.
+
+## On the extracted core
+
+In the CI run of ab75814 the clk bench gave A and B an overshoot of up to 26.1% of their settled swing at ff_hot, 21.7% at tt, 19.0% at ss_hot, 15.4% at fs_cold and 12.4% at ss_cold, and the noise bench a gain peak of 2.2 to 2.6 dB above DC at tt. The wiring on cg and cd (6.65 and 2.93 fF) lengthens the clamp's lag beyond the schematic's, so the drawn stage rings a little more than the sheet. Shortening RG by the same proportion would restore the schematic figures at some cost in delay at ss_hot, which is already 0.02 ns over its 1.40 ns aim; this was not tried.
