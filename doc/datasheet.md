@@ -1,6 +1,6 @@
 # DRICO datasheet
 
-DRICO receives a low-swing differential reference clock on the 2.5 to 3.6 V I/O supply (VDDIO) and delivers a 1.2 V core clock (CLK_OUT) on IHP SG13G2. Two identical complementary self-biased stages, the second with its inputs swapped, make every CLK_OUT edge together, one with its pull-up and the other with its pull-down. A weak cross-coupled inverter pair merges the two stage outputs, and a level shifter with hv NMOS pull-downs carries both polarities to VDD and moves CLK_OUT only when both have switched. The duty cycle therefore stays within 0.1% of 50% over process, supply, temperature and common mode, and within 1.3% under mismatch, both on the extracted core (1.7% under mismatch on the schematic; see Electrical characteristics). The input side is built from sg13_hv devices and the core side from sg13_lv devices. There is no trim and no control logic.
+DRICO receives a low-swing differential reference clock on the 2.5 to 3.6 V I/O supply (VDDIO) and delivers a 1.2 V core clock (CLK_OUT) on IHP SG13G2. Two identical complementary self-biased stages, the second with its inputs swapped, make every CLK_OUT edge together, one with its pull-up and the other with its pull-down. A weak cross-coupled inverter pair merges the two stage outputs, and a level shifter with hv NMOS pull-downs carries both polarities to VDD and moves CLK_OUT only when both have switched. The duty cycle therefore stays within 0.06% of 50% over process, supply, temperature and common mode, and within 1.8% under mismatch, both on the extracted core (1.4% under mismatch on the schematic; see Electrical characteristics). The input side is built from sg13_hv devices and the core side from sg13_lv devices. There is no trim and no control logic.
 
 ```
             VDDIO domain (sg13_hv)                                        VDD domain
@@ -55,33 +55,33 @@ The rows are judged at five corners. The common mode is set by cmpos, with vcm =
 
 ## Electrical characteristics
 
-Every figure below comes from the whole CI run of commit 0a9348a in a clean clone by `.ci/run`, which runs `signoff run signoff/drico.toml`, `signoff run signoff/drico_schematic.toml` and `signoff run signoff/drico_core.toml`. The Run column names the configuration. In signoff/drico.toml the core (both stages and the combiner) is drawn and extracted with capacitance only, while drico_term, drico_lsdrv and the clock buffer are schematic. Those rows are marked "extracted core", although signoff prints "met on the schematic" for them. The clock bench runs at 100 MHz with 100 mVppd at the terminated pins unless noted, and judges 12 cycles after 4 settling cycles. Delay is taken from the pin differential crossing to CLK_OUT at VDD/2, worse edge, and the duty cycle is that of the cycle farthest from 50%.
+Every figure below comes from the whole CI run of commit 407a69c in a clean clone by `.ci/run`, which runs `signoff run signoff/drico.toml`, `signoff run signoff/drico_schematic.toml` and `signoff run signoff/drico_core.toml`. The Run column names the configuration. In signoff/drico.toml the core (both stages and the combiner) is drawn and extracted with capacitance only, while drico_term, drico_lsdrv and the clock buffer are schematic. Those rows are marked "extracted core", although signoff prints "met on the schematic" for them. The clock bench runs at 100 MHz with 100 mVppd at the terminated pins unless noted, and judges 12 cycles after 4 settling cycles. Delay is taken from the pin differential crossing to CLK_OUT at VDD/2, worse edge, and the duty cycle is that of the cycle farthest from 50%.
 
 | Parameter | Limit | Figure | Worst at | Netlist | Run |
 |---|---|---|---|---|---|
 | Bad cycles at tt (function_tt) | 0 | 0 | tt, cmpos 0, 0.5 and 1 | extracted core | drico |
 | Bad cycles at every corner (toggle) | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | extracted core | drico |
-| Duty cycle (duty) | 47 to 53% | 49.957 to 50.090% | ff_hot, cmpos 0 | extracted core | drico |
-| Delay (delay) | at most 1.5 ns | 0.861 to 1.353 ns | ss_hot, cmpos 0 | extracted core | drico |
-| Supply current, VDDIO and VDD, 1.65 V common mode (current) | at most 1.2 mA | 1.113 mA | tt, cmpos 0.5 | extracted core | drico |
-| Supply current at the common-mode ends (current_range, stretch) | at most 1.2 mA | 1.146 and 1.190 mA | tt, cmpos 1 | extracted core | drico |
+| Duty cycle (duty) | 47 to 53% | 49.947 to 50.055% | ff_hot, cmpos 0 | extracted core | drico |
+| Delay (delay) | at most 1.5 ns | 0.994 to 1.420 ns | ss_hot, cmpos 0.5 | extracted core | drico |
+| Supply current, VDDIO and VDD, 1.65 V common mode (current) | at most 1.2 mA | 1.119 mA | tt, cmpos 0.5 | extracted core | drico |
+| Supply current at the common-mode ends (current_range, stretch) | at most 1.2 mA | 1.147 and 1.184 mA | tt, cmpos 1 | extracted core | drico |
 | Bad cycles after a supply ramp, from the third (startup) | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | extracted core | drico |
-| Self-bias loop phase margin (loop_margin) | at least 60° | 64.1 to 71.9° | ss_cold, cmpos 0 | extracted core | drico |
+| Self-bias loop phase margin (loop_margin) | at least 60° | 67.5 to 70.8° | tt, cmpos 1 | extracted core | drico |
 | Bad cycles at 250 MHz (toggle_250, stretch) | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | extracted core | drico |
-| Additive jitter, estimate from .noise (jitter, stretch) | at most 1 ps rms | 1.33 to 2.72 ps | tt, cmpos 0 | extracted core | drico |
+| Additive jitter, estimate from .noise (jitter, stretch) | at most 1 ps rms | 1.29 to 1.64 ps | tt, cmpos 0 | extracted core | drico |
 | Bad cycles at the pair handover (toggle_handover) | 0 | 0 | every corner, cmpos 0.25 and 0.7 | extracted core | drico |
-| Duty cycle at the handover (duty_handover) | 47 to 53% | 49.962 to 50.057% | ss_cold, cmpos 0.25 | extracted core | drico |
-| Delay at the handover (delay_handover) | at most 1.5 ns | 0.874 to 1.346 ns | ss_hot, cmpos 0.7 | extracted core | drico |
-| Loop phase margin at the handover (loop_margin_handover) | at least 60° | 63.9 to 72.0° | ss_cold, cmpos 0.25 | extracted core | drico |
-| Model delay against the transistors (model_delay) | at most 10% | 0.04 to 3.56% | ff_hot, cmpos 0 | model against extracted core | drico, see Model |
+| Duty cycle at the handover (duty_handover) | 47 to 53% | 49.941 to 50.041% | fs_cold, cmpos 0.7 | extracted core | drico |
+| Delay at the handover (delay_handover) | at most 1.5 ns | 1.006 to 1.438 ns | ss_hot, cmpos 0.25 | extracted core | drico |
+| Loop phase margin at the handover (loop_margin_handover) | at least 60° | 67.5 to 70.6° | tt, cmpos 0.8 | extracted core | drico |
+| Model delay against the transistors (model_delay) | at most 10% | MODEL_DELAY | MODEL_WHERE | model against extracted core | drico, see Model |
 | CLK_OUT 20 to 80% edge (clock_edge, stretch) | at most 150 ps | 47 to 99 ps | ss_hot | schematic | drico_schematic |
-| Core delay, pin crossing to Y/YB crossing (core_delay) | at most 1.5 ns | 0.550 / 0.795 / 0.561 ns at tt / ss_hot / ff_hot | ss_hot | extracted core | drico_core |
+| Core delay, pin crossing to Y/YB crossing (core_delay) | at most 1.5 ns | 0.703 / 0.967 / 0.708 ns at tt / ss_hot / ff_hot | ss_hot | extracted core | drico_core |
 
-The handover rows sit where the NMOS input pair turns on (cmpos 0.25) and the PMOS pair turns off (cmpos 0.7), the worst points of the fine sweep below. The slowest corner is ss_hot, where the stage clamp current falls to about 0.3 of its typical value. The drawn core adds about 0.08 ns there against the schematic.
+The handover rows sit where the NMOS input pair turns on (cmpos 0.25) and the PMOS pair turns off (cmpos 0.7). With the idle-tail lending block the delay is now highest inside the handover, 20 to 40 ps above the common-mode ends (doc/sweeps/README.md). The slowest corner is ss_hot. The drawn core adds about 0.18 ns there against the schematic, most of it on the mirror inputs and S and SB (doc/notes/layout-flow.md).
 
 ![Delay and duty cycle against input common mode](delay_duty_vs_cm.png)
 
-*Delay (worse edge) and duty cycle against input common mode at the five corners, on the schematic leaves with no mismatch. From the recorded `make sweep-cmpos JOBS=3` run at commit 02e9ec4, with the clock bench at its 20 ps step (doc/sweeps). Drawn by `make plots` (doc/plots/delay_duty_vs_cm.py).*
+*Delay (worse edge) and duty cycle against input common mode at the five corners, on the schematic leaves with no mismatch. From the recorded `make sweep-cmpos JOBS=3` run at commit 9c29347, with the clock bench at its 20 ps step (doc/sweeps). Drawn by `make plots` (doc/plots/delay_duty_vs_cm.py).*
 
 ![CLK_OUT, pins and stage outputs at ss_hot](clk_out_waveform.png)
 
@@ -107,11 +107,11 @@ With 10 nF per pin the bias settles within about 8 ms of ACC_EN or power-up (doc
 
 ## Supply current
 
-The current limit of 1.2 mA applies at tt with 1.65 V common mode, where the receiver on the extracted core draws 1.113 mA. At tt the current rises toward the top of the common-mode range and reaches 1.190 mA at cmpos 1 (current_range, a stretch row). The two stage references were lengthened by 2% to hold that end under 1.2 mA (doc/notes/supply-current-trim.md). The VDD part is 20 to 72 µA, and the rest is drawn from VDDIO. At ff_hot (3.6 V, 1.32 V) the sweep reads 1.29 to 1.39 mA, and at the 2.5 V corners 0.70 to 0.88 mA. The clock buffer on CLK_OUT has its own supply in the bench and is not counted.
+The current limit of 1.2 mA applies at tt with 1.65 V common mode, where the receiver on the extracted core draws 1.119 mA. At tt the current rises toward the top of the common-mode range and reaches 1.184 mA at cmpos 1 (current_range, a stretch row). The VDD part is tens of µA, and the rest is drawn from VDDIO. At ff_hot (3.6 V, 1.32 V) the sweep reads 1.23 to 1.35 mA, and at the 2.5 V corners 0.83 to 1.01 mA. The clock buffer on CLK_OUT has its own supply in the bench and is not counted.
 
 ![Supply current against input common mode](current_vs_cm.png)
 
-*Current into VDDIO and VDD together (solid) and into VDDIO alone (dashed), left, and into VDD, right, against input common mode at the five corners, schematic leaves, no mismatch. From the same `make sweep-cmpos JOBS=3` run at 02e9ec4 (doc/sweeps), drawn by `make plots` (doc/plots/current_vs_cm.py).*
+*Current into VDDIO and VDD together (solid) and into VDDIO alone (dashed), left, and into VDD, right, against input common mode at the five corners, schematic leaves, no mismatch. From the same `make sweep-cmpos JOBS=3` run at 9c29347 (doc/sweeps), drawn by `make plots` (doc/plots/current_vs_cm.py).*
 
 ## Offset and duty cycle under mismatch
 
@@ -119,17 +119,17 @@ Mismatch runs take 30 samples with fixed seeds at tt, at cmpos 0, 0.5 and 1. The
 
 | Parameter | Limit | cmpos 0 | cmpos 0.5 | cmpos 1 | Netlist | Run |
 |---|---|---|---|---|---|---|
-| Offset sigma (offset) | at most 8 mV | 6.01 mV | 2.40 mV | 4.37 mV | extracted core | drico |
-| Offset sigma (offset_schematic) | at most 8 mV | 6.07 mV | 3.28 mV | 5.96 mV | schematic | drico_schematic |
-| Duty cycle, every sample (duty_mismatch) | 47 to 53% | 48.76 to 51.31% | 49.50 to 50.85% | 49.38 to 51.22% | extracted core | drico |
-| Duty cycle, every sample (duty_mismatch_schematic) | 47 to 53% | 49.47 to 51.58% | 49.52 to 51.00% | 49.30 to 51.68% | schematic | drico_schematic |
-| A/B crossing split, sigma (merge_skew, stretch) | at most 60 ps | 38.5 ps | 26.4 ps | 39.7 ps | schematic | drico_schematic |
+| Offset sigma (offset) | at most 8 mV | 5.63 mV | 3.33 mV | 3.29 mV | extracted core | drico |
+| Offset sigma (offset_schematic) | at most 8 mV | 5.03 mV | 3.03 mV | 4.04 mV | schematic | drico_schematic |
+| Duty cycle, every sample (duty_mismatch) | 47 to 53% | 48.22 to 51.54% | 48.22 to 51.18% | 48.56 to 51.22% | extracted core | drico |
+| Duty cycle, every sample (duty_mismatch_schematic) | 47 to 53% | 49.01 to 51.27% | 48.87 to 50.73% | 48.67 to 50.91% | schematic | drico_schematic |
+| A/B crossing split, sigma (merge_skew, stretch) | at most 60 ps | 54.8 ps | 35.8 ps | 46.4 ps | schematic | drico_schematic |
 
-The offset is largest at the ends of the common-mode range, where one input pair works alone.
+The offset is largest at the ends of the common-mode range, where one input pair works alone. The lending block's replica switches and the sources that restore the DC into S and SB add a mismatch path there, which widened the A/B crossing split from 39.7 to 54.8 ps sigma on the schematic.
 
 ## Additive jitter
 
-The jitter figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench holds the pins at the common mode, takes the noise of A − B from 100 kHz to 20 GHz, refers it to the pins by the low-frequency gain and divides it by the 0.3 mV/ps slope of the input at its crossing (100 mVppd with 200 ps 20 to 80% edges). At tt on the extracted core this gives 2.72 ps at cmpos 0, 1.33 ps at cmpos 0.5 and 2.40 ps at cmpos 1, against the 1 ps stretch target (jitter, `signoff run signoff/drico.toml`). The figure comes from the circuit and not from the referral. At cmpos 0 the A − B crossing in the clock bench is 9.1 times as steep as the pins, which equals the low-frequency gain, and the output noise over that slope gives 2.8 ps. The preamplifier's input-referred noise is about 13 nV/√Hz at the common-mode ends, from its mirrors, switches and loads as much as from the input pair, and the clamp raises the gain of A − B to about three times its DC value near 450 MHz, which widens the noise band. Meeting 1 ps would take about 2.4 times the preamplifier current or about half the bandwidth, which the current and delay limits do not leave. Three stage changes and the analysis are in doc/notes/jitter-estimate.md.
+The jitter figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench holds the pins at the common mode and takes the rms noise of A − B from 100 kHz to 20 GHz. In the same deck a short transient of the clock bench's trapezoid gives the slope of A − B at its crossings, and the estimate is the noise over that slope. At tt on the extracted core this gives 1.64 ps at cmpos 0, 1.29 ps at cmpos 0.5 and 1.40 ps at cmpos 1, against the 1 ps stretch target (jitter, `signoff run signoff/drico.toml`). Two changes took it down from 2.72 ps at cmpos 0: the conducting pair now borrows the idle pair's tail at a common-mode end, and the rebuilt clamp has no strong gain peak. The mirrors, current switches and lending block still make about half of the noise power at a common-mode end, and 1 ps would need about 6 nV/√Hz at the pins against 8.6 nV/√Hz at 100 MHz there (6.0 at cmpos 0.5, 6.9 at cmpos 1, noise bench in the same run). The attempts and the analysis are in doc/notes/jitter-estimate.md.
 
 ## Model
 
@@ -165,12 +165,11 @@ The limit is 10%, and the worst figure, 3.56% at ff_hot and cmpos 0, is within t
 
 ## Exceptions and open rows
 
-In that CI run signoff/drico.toml and signoff/drico_core.toml end SIGNOFF PASS, and signoff/drico_schematic.toml ends SIGNOFF OPEN, with its one failed row on the pending list (signoff/pending). These figures are not met:
+In that CI run all three configurations end SIGNOFF PASS. These figures are not met and are listed in signoff/pending:
 
-- Y swing of the combiner (combiner_toggle, schematic): 82.6% of VDDIO at ff_hot, cmpos 0, against 90%. The clamp is strongest at ff_hot and leaves the squaring inverters ratioed. Y still comes within about 0.3 V of each rail, which keeps the level shifter's pull-downs off, and combiner_edges shows exactly four Y crossings in two cycles at every corner. A second inverter would make Y full swing at a cost of 0.24 ns (doc/notes/combiner-squaring.md).
-- Combiner delay, a stretch budget: 0.356 ns at ss_hot, cmpos 1, against 0.25 ns, and 0.27 ns at ff_hot.
-- Level shifter delay, a stretch budget: 0.354 ns at ss_hot and 0.319 ns at ss_cold against 0.3 ns.
-- Jitter estimate, a stretch row: 2.72 ps against 1 ps (doc/notes/jitter-estimate.md).
-- The whole receiver takes 1.27 ns on the schematic at ss_hot (`make sweep-cmpos` at 02e9ec4, doc/sweeps/README.md) against a 1.1 ns design target, and 1.353 ns extracted against the 1.5 ns limit.
+- The stage output rules on the extracted core: A and B overshoot by up to 26.1% of their settled swing at ff_hot (21.7% at tt) against 20%, and the gain from the pins to A − B peaks 2.2 to 2.6 dB above DC at tt against 2 dB. The schematic meets both. The clamp still sets its own current through its source resistors rather than from a reference.
+- The delay budget's aim of 1.40 ns: the extracted receiver takes 1.420 ns at ss_hot, cmpos 0.5, inside the 1.5 ns limit.
+- Stretch budgets: the stage (0.631 ns against 0.5 ns at ss_hot), the combiner (0.298 ns against 0.25 ns at ss_hot), the level shifter (0.354 ns at ss_hot and 0.319 ns at ss_cold against 0.3 ns) and the jitter estimate (1.64 ps against 1 ps).
+- The hysteresis setting (HYS1, HYS0) for slow clipped-sine inputs is not in this release. It is built on a branch, and its cost in simulation time and delay is in doc/notes/hysteresis-cost.md.
 
 The specification asks for LU.b and the wide-line spacing rules to be measured by a script of the project's own. The kit's DRC deck, which signoff runs on drico_core, checks both with no violation, and the project has no script of its own for them. The operating point of the extracted core at ss_cold converges only with 1 TΩ from every node to ground (rshunt=1e12 in each configuration), and ngspice found some operating points of the loop bench only through its transient fallback, which signoff notes.
