@@ -130,7 +130,7 @@ The plan was read three times against the specification and the locked limits by
    * - DR24 delay margin spent without a budget
      - ss_hot, cmpos 0. The receiver read 1.353 ns extracted, and the hysteresis devices, the rebuilt clamp and the lending block each take part of the 0.147 ns left.
      - serious
-     - The margin is spent in named steps, each measured at ss_hot before and after (doc/notes/layout-flow.md, stage-output-degenerated-clamp.md). The 1.40 ns aim is missed by 14 to 17 ps; the figure stands in signoff/pending.
+     - The margin is spent in named steps, each measured at ss_hot before and after (doc/notes/layout-flow.md, stage-output-degenerated-clamp.md). The 1.40 ns aim is missed by 20 ps (1.420 ns at cmpos 0.5 in the CI run of 407a69c); the figure stands in signoff/pending.
      - delay row at ss_hot, cmpos 0 and 1, on the extracted core
    * - DR25 jitter budget on the wrong referral
      - tt, cmpos 0 and 1. A - B reaches only 0.70 to 0.77 of the DC gain times the pin slope, so dividing by the DC gain understated the estimate by about a quarter.
