@@ -37,7 +37,7 @@ Rows of the specification and the project's own rows on the whole receiver, from
 | current at the common-mode ends (stretch) | 1.2 mA | 1.147 and 1.184 mA | tt, cmpos 1 | met, reported |
 | startup, bad cycles from the third | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | met |
 | loop_margin | 60 deg | 67.5 deg | tt, cmpos 1 | met |
-| model_delay, model against the transistors | 10% | MODEL_DELAY | MODEL_WHERE | met (model bench, see Model below) |
+| model_delay, model against the transistors | 10% | 0.31 to 2.84% | fs_cold, cmpos 1 | met, and inside the 5% goal (model bench, see Model below) |
 | jitter, estimate from .noise over the slope of A − B (stretch) | 1 ps | 1.29 to 1.64 ps | tt, cmpos 0 | missed, reported |
 | toggle_250, bad cycles (stretch) | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | met |
 | toggle_unterminated (project) | 0 | 0 | every corner, TERM_EN low, 200 mVppd at the pins | met |
@@ -68,9 +68,9 @@ Mismatch, toggling and block budgets on the schematic leaves, from `signoff run 
 | termination over the common-mode range (stretch) | 80 to 120 ohm | 86.3 to 113.3 ohm | ff_hot and ss_hot | met |
 | AC-coupling bias against VDDIO/2 (stretch) | ±5% | -0.04 to +0.32% | ff_hot | met |
 | AC-coupling divider current (stretch) | 40 uA | 10.7 to 35.5 uA | ff_hot | met |
-| model_range_delay, the fitted model's delay over cmpos 0 to 1 at 100 mVppd (project) | 1.5 ns | RANGE_DELAY | ss_hot | met (model bench, see Model below) |
+| model_range_delay, the fitted model's delay over cmpos 0 to 1 at 100 mVppd (project) | 1.5 ns | 0.905 to 1.289 ns | ss_hot | met (model bench, see Model below) |
 | strong_latch fault (latch devices 6 um at minimum length) | caught | caught by combiner_edges | | met |
-| stage_slip fault (both Vgs/R reference resistors at twice their length) | caught | SLIP_CAUGHT | | met |
+| stage_slip fault (both Vgs/R reference resistors at twice their length) | caught | caught by model_range_delay (1.563 ns at ss_hot) | | met |
 
 The drawn core alone, from `signoff run signoff/drico_core.toml`: DRC and LVS clean, core_delay 0.703 / 0.967 / 0.708 ns extracted at tt / ss_hot / ff_hot against 1.5 ns, and the missing-contact fault caught by LVS.
 
@@ -160,7 +160,7 @@ The clk bench takes two more parameters for the project's own rows: termination 
 
 ## Status
 
-The whole CI run of commit 407a69c, in a fresh clone with an empty HOME (`/usr/bin/time -v bash .ci/run`, 8 cores), took CI_WALL of wall time and CI_CPU CPU-minutes (CI_USER s user and CI_SYS s system), under the 200 CPU-minutes and 30 minutes of the budget. The run before it, of ab75814, which differed only in the model fit's grid, took 26 min 45 s and 188 CPU-minutes, and failed model_delay at ss_cold (doc/notes/model-fit-handover-grid.md). The clk runs, the mismatch samples among them, take most of the time, and every bench on the extracted core now takes about 1.2 times as long as before the lending block, which added 46 devices to the drawn core (164 against 118 in LVS).
+The whole CI run of commit 407a69c, in a fresh clone with an empty HOME (`/usr/bin/time -v bash .ci/run`, 8 cores), took 28 min 26 s of wall time and 210 CPU-minutes (12,524 s user and 90 s system): inside the 30 minutes of the budget, but 10 CPU-minutes over its 200. The run before it, of ab75814, which differed only in the model fit's grid, took 26 min 45 s and 188 CPU-minutes, and failed model_delay at ss_cold (doc/notes/model-fit-handover-grid.md). The two grid points added to the fit cost the difference, because the model bench fits afresh for each of its 15 rows' points, three at each corner, from the same block runs. The clk runs, the mismatch samples among them, take most of the time, and every bench on the extracted core now takes about 1.2 times as long as before the lending block, which added 46 devices to the drawn core (164 against 118 in LVS). A fit shared by the three points of a corner would bring the run back under 200 CPU-minutes; it is not built yet and stands in signoff/pending.
 
 Every part of the specification is built: the four blocks, the drawn core, the real-number model with its fit, and the three planted faults (strong_latch and stage_slip in signoff/drico_schematic.toml, core_missing_contact in signoff/drico_core.toml).
 

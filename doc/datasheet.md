@@ -73,7 +73,7 @@ Every figure below comes from the whole CI run of commit 407a69c in a clean clon
 | Duty cycle at the handover (duty_handover) | 47 to 53% | 49.941 to 50.041% | fs_cold, cmpos 0.7 | extracted core | drico |
 | Delay at the handover (delay_handover) | at most 1.5 ns | 1.006 to 1.438 ns | ss_hot, cmpos 0.25 | extracted core | drico |
 | Loop phase margin at the handover (loop_margin_handover) | at least 60° | 67.5 to 70.6° | tt, cmpos 0.8 | extracted core | drico |
-| Model delay against the transistors (model_delay) | at most 10% | MODEL_DELAY | MODEL_WHERE | model against extracted core | drico, see Model |
+| Model delay against the transistors (model_delay) | at most 10% | 0.31 to 2.84% | fs_cold, cmpos 1 | model against extracted core | drico, see Model |
 | CLK_OUT 20 to 80% edge (clock_edge, stretch) | at most 150 ps | 47 to 99 ps | ss_hot | schematic | drico_schematic |
 | Core delay, pin crossing to Y/YB crossing (core_delay) | at most 1.5 ns | 0.703 / 0.967 / 0.708 ns at tt / ss_hot / ff_hot | ss_hot | extracted core | drico_core |
 
@@ -147,17 +147,17 @@ The parameters of one corner are read from a file at time zero, given by the PAR
 
 The delay of each edge is the mean of one stage's rising and falling delays, plus the combiner's and the level shifter's delays for that edge, plus the time that the input takes past its crossing to reach the overdrive that the stage needs. That overdrive depends on which input pairs conduct at the common mode. VDDIO, VDD and temperature enter as first-order terms about the fit point. Below 50 mVppd at the pins CLK_OUT holds, and with VDDIO below 2.5 V or VDD below 1.08 V it is unknown. The model reads the pins as piecewise linear between updates, so they must be updated every 10 ps or finer through each edge. It has no input loading, mismatch, offset or noise. The equations and the fit are in doc/notes/model-fit.md.
 
-The model_delay row compares the model with the whole receiver on the extracted core. At each corner the command bench fits the parameters from runs of drico_core into drico_lsdrv at 60 and 200 mVppd and cmpos 0.15 to 0.85, then plays the receiver's pin waveform at 100 mVppd and cmpos 0, 0.5 and 1 into the model in Icarus. From the same CI run of 0a9348a:
+The model_delay row compares the model with the whole receiver on the extracted core. At each corner the command bench fits the parameters from runs of drico_core into drico_lsdrv at 60 and 200 mVppd and cmpos 0.15 to 0.85, then plays the receiver's pin waveform at 100 mVppd and cmpos 0, 0.5 and 1 into the model in Icarus. From the same CI run of 407a69c:
 
 | Corner | Model against transistors, worse edge (model_delay) | Worst at |
 |---|---|---|
-| tt | 0.04 to 1.90% | cmpos 0.5 |
-| ss_cold | 1.05 to 2.40% | cmpos 0.5 |
-| ss_hot | 0.06 to 2.99% | cmpos 0.5 |
-| ff_hot | 1.12 to 3.56% | cmpos 0 |
-| fs_cold | 0.16 to 2.35% | cmpos 0.5 |
+| tt | 0.31 to 2.10% | cmpos 0 |
+| ss_cold | 1.29 to 2.44% | cmpos 0 |
+| ss_hot | 0.77 to 0.94% | cmpos 0 |
+| ff_hot | 0.48 to 1.83% | cmpos 1 |
+| fs_cold | 1.54 to 2.84% | cmpos 1 |
 
-The limit is 10%, and the worst figure, 3.56% at ff_hot and cmpos 0, is within the 5% goal as well.
+The limit is 10%, and the worst figure, 2.84% at fs_cold and cmpos 1, is within the 5% goal as well. The fit grid takes cmpos 0.15, 0.35, 0.45, 0.55, 0.65 and 0.85 (doc/notes/model-fit-handover-grid.md).
 
 ![Model delay against common mode, amplitude, supplies and temperature](model_sweep.png)
 
