@@ -85,7 +85,7 @@ The handover rows sit where the NMOS input pair turns on (cmpos 0.25) and the PM
 
 ![CLK_OUT, pins and stage outputs at ss_hot](clk_out_waveform.png)
 
-*Pins, stage outputs A and B, and CLK_OUT over the last 2.5 cycles at ss_hot, cmpos 1 (2.2 V common mode), on the receiver with the extracted core. From `signoff sim signoff/drico.toml clk --corner ss_hot --at cmpos=1 --at fclk_mhz=100 --at termination=1 --at coupling=0 --samples 0` at 37994a8, run by `make plots` into build/plots. The run reads 1.352 ns delay, 50.036% duty and a 101 ps CLK_OUT edge. A and B overshoot after each edge until the stage clamp, whose gate lags, takes hold.*
+*Pins, stage outputs A and B, and CLK_OUT over the last 2.5 cycles at ss_hot, cmpos 1 (2.2 V common mode), on the receiver with the extracted core. From `signoff sim signoff/drico.toml clk --corner ss_hot --at cmpos=1 --at fclk_mhz=100 --at termination=1 --at coupling=0 --samples 0` at a6bec4d, whose circuit is that of 407a69c, run by `make plots` into build/plots. The run reads 1.417 ns delay, 50.013% duty, a 101 ps CLK_OUT edge and 19.0% overshoot of A and B over their settled swing. A and B settle about 0.5 V on either side of the combiner trip, where the degenerated clamp holds them.*
 
 ## Input modes
 
