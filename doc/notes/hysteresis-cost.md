@@ -16,7 +16,7 @@ HYS 00 was already 2.0 to 9.6 mV before any hysteresis device existed. drico_lsd
 The setting was not merged into main, for two reasons measured on the drawn core.
 
 - Cost. The form adds about 70 devices to each stage. The extracted, finger-merged core then holds 316 devices against 172 without the setting, and one clk run at tt (`signoff sim signoff/drico.toml clk --corner tt --at cmpos=0.5`, one thread) takes 58 s against 30 s, one ramp run 25 s against 12.5 s. Every locked row runs on that core, so the whole CI run would take about twice its time, far over the 200 CPU-minutes of the budget.
-- Wiring and delay. The first drawing brought FB and FBB from Y and YB on buses below both stages, which put 30 fF on each of Y and YB (0.99 fF before) and 1.9 fF more on A and B, and the receiver took 1.771 and 1.796 ns at ss_hot, cmpos 0 and 1, on the extracted core. The second drawing (b912492 on branch helper_layout, merged into hysteresis-wip) runs Y and YB on metal 5 straight to the state gates at each stage's inner edge, which leaves 6.80 and 6.75 fF on them. The receiver then takes 1.532 and 1.540 ns there, still over the 1.5 ns limit: the share devices, the longer OUT bus across the state column (A and B 14.2 fF against 12.2) and Y and YB together cost 118 to 123 ps. Each setting also reads 3 to 3.5 mV wider than on the schematic (HYS 01 15.04 mV at tt, cmpos 0.5, against its 15 mV top).
+- Wiring and delay. The first drawing brought FB and FBB from Y and YB on buses below both stages, which put 30 fF on each of Y and YB (0.99 fF before) and 1.9 fF more on A and B, and the receiver took 1.771 and 1.796 ns at ss_hot, cmpos 0 and 1, on the extracted core. The second drawing (b912492 on branch core-layout, merged into hysteresis-wip) runs Y and YB on metal 5 straight to the state gates at each stage's inner edge, which leaves 6.80 and 6.75 fF on them. The receiver then takes 1.532 and 1.540 ns there, still over the 1.5 ns limit: the share devices, the longer OUT bus across the state column (A and B 14.2 fF against 12.2) and Y and YB together cost 118 to 123 ps. Each setting also reads 3 to 3.5 mV wider than on the schematic (HYS 01 15.04 mV at tt, cmpos 0.5, against its 15 mV top).
 
 ## Fix, still to be done
 

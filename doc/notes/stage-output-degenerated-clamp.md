@@ -20,7 +20,7 @@ The clamp current still comes from the inverter and its resistors, not from the 
 
 ## Runs
 
-Every variant is an edit of build/netlist/drico_stage.spice in a scratch copy of helper_stage_output at 136df2e (main at 798013a merged), run on the schematic with
+Every variant is an edit of build/netlist/drico_stage.spice in a scratch copy of stage-output at 136df2e (main at 798013a merged), run on the schematic with
 
 ```
 signoff sim signoff/drico.toml clk --schematic --corner ss_hot --at cmpos=0 --at fclk_mhz=100 --at termination=1 --at coupling=0 --samples 0 -j 2
@@ -60,7 +60,7 @@ The overshoot at tt is higher than at ss_hot. The clk bench at tt, cmpos 0, gave
 
 ## The sheet (f2)
 
-xschem/drico_stage.sch holds f2, and build/netlist/drico_stage.spice made from it is the f2 netlist apart from the names of two inner nodes. Its figures are from the schematic with the uncommitted sheet of helper_stage_output on 136df2e.
+xschem/drico_stage.sch holds f2, and build/netlist/drico_stage.spice made from it is the f2 netlist apart from the names of two inner nodes. Its figures are from the schematic with the uncommitted sheet of stage-output on 136df2e.
 
 | Bench | Corner | cmpos | Result | Rule |
 |---|---|---|---|---|

@@ -10,7 +10,7 @@ Three forms of the stage output were tried in a first round on the schematic aga
 | (c) followers a drop from each rail, divider load | stage-output-rail-clamps.md | 1.883 | 97.3 | peak not run, 2.5% | yes |
 | (d) degenerated clamp, RG 108, RD 6.5 um, tail 48 + 40 units | stage-output-degenerated-clamp.md | 1.295 (1.305 at cmpos 1) | 92.1 | at most 1.85 dB, at most 19.8% | no |
 
-Every figure is from the runs named in each note (schematic, scratch copies of helper_stage_output at 1326527 for a to c, at 136df2e for d).
+Every figure is from the runs named in each note (schematic, scratch copies of stage-output at 1326527 for a to c, at 136df2e for d).
 
 ## What sets the limit
 

@@ -4,7 +4,7 @@ The clamp (MCP, MCN, RD, RG) was replaced by one rppd resistor RL from OUT to a 
 
 ## Runs
 
-Each variant is an edit of build/netlist/drico_stage.spice in a scratch copy of helper_stage_output at 1326527, run on the schematic with `signoff sim signoff/drico_schematic.toml stage combiner --corner ss_hot,ff_hot --at cmpos=0 --samples 0 -j 2` and, for one variant, `signoff sim signoff/drico.toml clk --schematic --corner ss_hot --at cmpos=0 --at fclk_mhz=100 --at termination=1 --at coupling=0 --samples 0 -j 2`. The base is the same sheet unedited. cmpos 1 was not run.
+Each variant is an edit of build/netlist/drico_stage.spice in a scratch copy of stage-output at 1326527, run on the schematic with `signoff sim signoff/drico_schematic.toml stage combiner --corner ss_hot,ff_hot --at cmpos=0 --samples 0 -j 2` and, for one variant, `signoff sim signoff/drico.toml clk --schematic --corner ss_hot --at cmpos=0 --at fclk_mhz=100 --at termination=1 --at coupling=0 --samples 0 -j 2`. The base is the same sheet unedited. cmpos 1 was not run.
 
 | Variant | stage delay_ns, ss_hot / ff_hot | swing past trip, ss_hot (mV) | swing past trip, ff_hot (mV) | combiner delay_ns, ss_hot | y_swing_pct, ss_hot / ff_hot | receiver delay_ns, ss_hot |
 |---|---|---|---|---|---|---|

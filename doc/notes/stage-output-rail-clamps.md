@@ -14,7 +14,7 @@ Every current that limits OUT is the gain current, which the followers pass, and
 
 ## Runs
 
-Each variant is an edit of build/netlist/drico_stage.spice in a scratch copy of helper_stage_output at 1326527, run on the schematic with `signoff sim signoff/drico_schematic.toml stage combiner --corner ss_hot,ff_hot --at cmpos=0 --samples 0 -j 2`, and where noted with the clk bench of signoff/drico.toml (`--schematic --at fclk_mhz=100 --at termination=1 --at coupling=0`). cmpos 1 was not run.
+Each variant is an edit of build/netlist/drico_stage.spice in a scratch copy of stage-output at 1326527, run on the schematic with `signoff sim signoff/drico_schematic.toml stage combiner --corner ss_hot,ff_hot --at cmpos=0 --samples 0 -j 2`, and where noted with the clk bench of signoff/drico.toml (`--schematic --at fclk_mhz=100 --at termination=1 --at coupling=0`). cmpos 1 was not run.
 
 | Variant | stage delay_ns, ss_hot / ff_hot | swing past trip, ss_hot (mV) | swing past trip, ff_hot (mV) | y_swing_pct, ss_hot / ff_hot | receiver delay_ns, ss_hot |
 |---|---|---|---|---|---|

@@ -4,7 +4,7 @@ The present clamp was kept and its gate lag shortened (RG) while RD was lengthen
 
 ## Runs
 
-Each variant is an edit of RG and RD in build/netlist/drico_stage.spice in a scratch copy of helper_stage_output at 1326527 (rppd, w 0.5 um, about 0.52 kOhm per um of length), run on the schematic with
+Each variant is an edit of RG and RD in build/netlist/drico_stage.spice in a scratch copy of stage-output at 1326527 (rppd, w 0.5 um, about 0.52 kOhm per um of length), run on the schematic with
 
 ```
 signoff sim signoff/drico.toml clk --schematic --corner ss_hot,ff_hot --at cmpos=0 --at fclk_mhz=100 --at termination=1 --at coupling=0 --samples 0 -j 2
