@@ -7,6 +7,9 @@ DRICO clk bench: whole receiver toggling for 16 cycles
 .param vcm = {0.3 + cmfrac*(vddio - 0.6)}
 .param termination = 1
 .param coupling = 0
+.param hys = 0
+.param hys1_on = {floor(hys/2)}
+.param hys0_on = {hys - 2*floor(hys/2)}
 .param term_on = {termination}
 .param ac_on = {coupling}
 .param period = {1u/fclk}
@@ -22,6 +25,9 @@ vvdd vdd 0 {vdd}
 vvddload vddload 0 {vdd}
 vterm_en term_en 0 {term_on*vddio}
 vacc_en acc_en 0 {ac_on*vddio}
+* The straps rise before the first edge, so the operating point is found with HYS 00.
+vhys1 hys1 0 pwl(0 0 0.5n {hys1_on*vddio})
+vhys0 hys0 0 pwl(0 0 0.5n {hys0_on*vddio})
 
 * SOURCE
 * Trapezoid of +/-50 mV on each side behind 50 ohm. With coupling = 1 the pins are coupled
@@ -41,7 +47,7 @@ rshortn padn inn {ac_on > 0.5 ? 1e12 : 1m}
 rext inp inn {ac_on > 0.5 ? 100 : 1e12}
 
 * RECEIVER AND LOAD
-xdut inp inn term_en acc_en clk_out vddio vdd 0 drico
+xdut inp inn term_en acc_en hys1 hys0 clk_out vddio vdd 0 drico
 xload load clk_out vddload 0 sg13g2_buf_16
 cload load 0 200f
 

@@ -8,8 +8,13 @@ DRICO core bench: both stages and the combiner alone, three clock cycles at the 
 .param edge = {200p/0.6}
 .param start = 1n
 .param clocks = 3
+.param hys = 0
+.param hys1_on = {floor(hys/2)}
+.param hys0_on = {hys - 2*floor(hys/2)}
 
 vvddio vddio 0 {vddio}
+vhys1 hys1 0 {hys1_on*vddio}
+vhys0 hys0 0 {hys0_on*vddio}
 vsrcp srcp 0 pulse({vcm - 0.05} {vcm + 0.05} {start} {edge} {edge} {period/2 - edge} {period})
 vsrcn srcn 0 pulse({vcm + 0.05} {vcm - 0.05} {start} {edge} {edge} {period/2 - edge} {period})
 rsrcp srcp inp 50
@@ -18,7 +23,7 @@ rterm inp inn 100
 
 * CORE
 * Each self-bias loop is closed by wire at its break ports, as in drico.spice.
-xdut inp inn y yb vddio 0 nbias_a nbias_a pbias_a pbias_a nbias_b nbias_b pbias_b pbias_b drico_core
+xdut inp inn hys1 hys0 y yb vddio 0 nbias_a nbias_a pbias_a pbias_a nbias_b nbias_b pbias_b pbias_b drico_core
 cloady y 0 10f
 cloadyb yb 0 10f
 

@@ -8,12 +8,17 @@ DRICO noise bench: output noise of the core at the trip point, for the jitter es
 .param vcm = {0.3 + cmfrac*(vddio - 0.6)}
 .param period = 10n
 .param ramp = {200p/0.6}
+.param hys = 0
+.param hys1_on = {floor(hys/2)}
+.param hys0_on = {hys - 2*floor(hys/2)}
 
 vvddio vddio 0 {vddio}
 vvdd vdd 0 {vdd}
 vvddload vddload 0 {vdd}
 vterm_en term_en 0 {vddio}
 vacc_en acc_en 0 0
+vhys1 hys1 0 {hys1_on*vddio}
+vhys0 hys0 0 {hys0_on*vddio}
 
 * SOURCE
 * The transient adds the clk bench's trapezoid, +/-100 mV differential at the source, as a
@@ -27,7 +32,7 @@ rsrcp srcp inp 50 noisy=0
 rsrcn srcn inn 50 noisy=0
 
 * RECEIVER AND LOAD
-xdut inp inn term_en acc_en clk_out vddio vdd 0 drico
+xdut inp inn term_en acc_en hys1 hys0 clk_out vddio vdd 0 drico
 xload load clk_out vddload 0 sg13g2_buf_16
 cload load 0 200f
 

@@ -8,6 +8,9 @@ DRICO stage bench: twin input stages on the real combiner
 .param period = 10n
 .param ramp = {200p/0.6}
 .param delay = 2n
+.param hys = 0
+.param hys1_on = {floor(hys/2)}
+.param hys0_on = {hys - 2*floor(hys/2)}
 .csparam vddio_c = {vddio}
 .csparam mid_c = {vddio/2}
 
@@ -18,6 +21,8 @@ vvddtrip vddtrip 0 {vddio}
 vvddio_a vddio vddio_a 0
 vvdd vdd 0 {vdd}
 vvddload vddload 0 {vdd}
+vhys1 hys1 0 {hys1_on*vddio}
+vhys0 hys0 0 {hys0_on*vddio}
 
 * SOURCE
 * vofs is swept only in the dc analyses, where the pulse sources sit at the common mode.
@@ -29,8 +34,8 @@ rsrcn srcn inn 50
 rterm inp inn 100
 
 * STAGES
-xstage_a inp inn a vddio_a 0 nbias_a nbias_a pbias_a pbias_a drico_stage
-xstage_b inn inp b vddio 0 nbias_b nbias_b pbias_b pbias_b drico_stage
+xstage_a inp inn a vddio_a 0 nbias_a nbias_a pbias_a pbias_a hys1 hys0 y yb drico_stage
+xstage_b inn inp b vddio 0 nbias_b nbias_b pbias_b pbias_b hys1 hys0 yb y drico_stage
 
 * LOAD
 xcombiner a b y yb vddio 0 drico_combiner

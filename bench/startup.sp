@@ -10,6 +10,9 @@ DRICO startup bench: supplies ramp with the input idle, then the input toggles
 .param period = 10n
 .param ramp = {200p/0.6}
 .param tstop = {start + 20.3*period}
+.param hys = 0
+.param hys1_on = {floor(hys/2)}
+.param hys0_on = {hys - 2*floor(hys/2)}
 
 * SUPPLIES
 vvddio vddio 0 pwl(0 0 {rise} {vddio})
@@ -17,6 +20,8 @@ vvdd vdd 0 pwl(0 0 {rise} {vdd})
 vvddload vddload 0 pwl(0 0 {rise} {vdd})
 vterm_en term_en 0 pwl(0 0 {rise} {vddio})
 vacc_en acc_en 0 0
+vhys1 hys1 0 pwl(0 0 {rise} {hys1_on*vddio})
+vhys0 hys0 0 pwl(0 0 {rise} {hys0_on*vddio})
 
 * SOURCE
 * The common mode tracks the ramping VDDIO as vcm = 0.3 + cmpos*(VDDIO - 0.6), held at
@@ -29,7 +34,7 @@ rsrcp srcp inp 50
 rsrcn srcn inn 50
 
 * RECEIVER AND LOAD
-xdut inp inn term_en acc_en clk_out vddio vdd 0 drico
+xdut inp inn term_en acc_en hys1 hys0 clk_out vddio vdd 0 drico
 xload load clk_out vddload 0 sg13g2_buf_16
 cload load 0 200f
 

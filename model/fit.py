@@ -105,7 +105,7 @@ def block_deck(point, output, header, netlist, pdk_root, temp=None):
     lines += source_lines("", vcm_of(point["cm_fraction"], point["vddio"]), point["amplitude"])
     lines += [
         "rterm inp inn 100",
-        "xcore inp inn y yb vddio 0 nba nba pba pba nbb nbb pbb pbb drico_core",
+        "xcore inp inn 0 0 y yb vddio 0 nba nba pba pba nbb nbb pbb pbb drico_core",
         "xlsdrv y yb clk vdd 0 drico_lsdrv",
         "cy y 0 10f", "cyb yb 0 10f", "cclk clk 0 10f",
         "xload load clk vdd 0 sg13g2_buf_16",
@@ -123,7 +123,7 @@ def whole_deck(vddio, vdd, cm_fraction, header, netlist, pdk_root):
     lines += [f"vvddio vddio 0 {vddio:g}", f"vvdd vdd 0 {vdd:g}", f"vvddload vddload 0 {vdd:g}",
               f"vterm_en term_en 0 {vddio:g}", "vacc_en acc_en 0 0"]
     lines += source_lines("", vcm_of(cm_fraction, vddio), 0.1)
-    lines += ["xdut inp inn term_en acc_en clk_out vddio vdd 0 drico",
+    lines += ["xdut inp inn term_en acc_en 0 0 clk_out vddio vdd 0 drico",
               "xload load clk_out vddload 0 sg13g2_buf_16", "cload load 0 200f", ""]
     lines += control_lines(["v(inp)", "v(inn)", "v(clk_out)"], "whole.txt")
     return "\n".join(lines) + "\n"
