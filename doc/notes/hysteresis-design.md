@@ -94,6 +94,8 @@ Every deck that instantiates drico, drico_core or drico_stage sets `.param hys =
 
 tests/faults/hys_swapped.patch swaps HYS1 and HYS0 in the port list of drico_core, and the [[fault]] entry aims it at row hysteresis_01.
 
+Applied once to a copy of c6a00a9 with `make netlist build/netlist/drico_core_lvs.spice`, `signoff sim signoff/drico.toml ramp --schematic --corner tt --at cmpos=0,0.5,1 --at hys=1,2 --samples 0` (run fault_ramp) gave 18.28, 19.99 and 21.06 mV with HYS 01 at cmpos 0, 0.5 and 1, all above the 15 mV top of its window, so hysteresis_01 fails at tt alone. HYS 10 gave 10.78, 12.01 and 12.84 mV, so hysteresis_10 would fail at cmpos 0 only. The fault was not run through `signoff run`, and on the extracted core it is caught only if the extracted port order follows spice/drico_core.spice.
+
 ## Not run
 
 The rows were run on the schematic only. The extracted core carries no hysteresis devices until layout/drico_core.tcl draws them, and its port list then has to follow spice/drico_core.spice. Mismatch was not run with a setting on, and the offset rows were not rerun.
