@@ -12,7 +12,7 @@ JOBS ?= 2
 SIM_OUT ?= build
 SWEEP_CMPOS := 0,0.05,0.1,0.15,0.2,0.25,0.3,0.4,0.5,0.6,0.7,0.75,0.8,0.85,0.9,0.95,1
 
-.PHONY: all netlist test signoff check clk sweep-cmpos crossings layout layout-plot plots model-params model-sweep clean
+.PHONY: all netlist test signoff check clk sweep-cmpos crossings chatter layout layout-plot plots model-params model-sweep clean
 
 all: netlist
 
@@ -93,6 +93,18 @@ model-params: netlist layout build/extracted/drico_core_merged.spice
 	for corner in $(CORNERS); do \
 	  signoff sim signoff/drico.toml model --corner $$corner --at cmpos=0.5 --out $(SIM_OUT)/model-params || exit 1; \
 	  cp $(SIM_OUT)/model-params/spec/model/$${corner}_cmpos_0.5/drico_model.params model/params/$$corner.txt; \
+	done
+
+# Noisy slow sine with HYS 10 and 11 at every corner, on the drawn core (recorded, not in CI).
+# Each corner's noise figure is the one its chatter row in signoff/drico.toml uses.
+CHATTER_NOISE := tt:195 ss_cold:163 ss_hot:252 ff_hot:247 fs_cold:164
+
+chatter: netlist layout build/extracted/drico_core_merged.spice
+	@mkdir -p doc/sweeps
+	for entry in $(CHATTER_NOISE); do \
+	  corner=$${entry%%:*}; noise=$${entry##*:}; \
+	  signoff sim signoff/drico.toml chatter --corner $$corner --at cmpos=0.5 --at hys=2,3 \
+	    --at noise_uv=$$noise --samples 0 -j $(JOBS) --out $(SIM_OUT)/chatter > doc/sweeps/chatter_$$corner.txt 2>&1; \
 	done
 
 # The model over amplitude, common mode, supplies and temperature with the typical parameters
