@@ -62,6 +62,27 @@ def crossings(t, v, level, direction):
     return found
 
 
+def signal_crossings(t, v, direction, band=1e-3):
+    """Zero crossings of a differential input in one direction, each counted only once the input
+    has gone from beyond -band to beyond +band (for direction +1), so solver noise on an idle
+    input makes none. The time is the last zero crossing before the input passed the band."""
+    found = []
+    armed = False
+    last = None
+    for i in range(1, len(t)):
+        value = direction * v[i]
+        if value <= -band:
+            armed, last = True, None
+            continue
+        a, b = direction * v[i - 1], value
+        if a < 0 <= b:
+            last = t[i - 1] + (t[i] - t[i - 1]) * a / (a - b)
+        if armed and value >= band and last is not None:
+            found.append(last)
+            armed, last = False, None
+    return found
+
+
 def extreme(t, v, start, stop, pick):
     values = [value for time, value in zip(t, v) if start <= time <= stop]
     return pick(values) if values else None
@@ -112,8 +133,8 @@ def judge_cycles(t, vin, vout, vdd, period, skip, count=None):
     A cycle is good when CLK_OUT crosses vdd/2 exactly once up and once down, in that
     order, each within half a period of its input crossing, and reaches 90 % and 10 % of vdd.
     """
-    rises = crossings(t, vin, 0.0, +1)
-    falls = crossings(t, vin, 0.0, -1)
+    rises = signal_crossings(t, vin, +1)
+    falls = signal_crossings(t, vin, -1)
     if len(rises) <= skip:
         raise MeasureError(f"only {len(rises)} input cycles, {skip} are skipped")
     mid, top, bottom = vdd / 2, 0.9 * vdd, 0.1 * vdd

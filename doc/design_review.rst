@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read three times against the specification and the locked limits by reviewers with no part in it. Each round worked on paper only, and ran no simulation. The first round (DR1 to DR11) worked its failing cases from the kit's model cards and Liberty files. The second (DR12 to DR15) read the plan and the first netlists for four more cases. The third (DR16 to DR20) read the stage's split into a preamplifier and a gain stage against the first cut's netlists and measured results. Each case was then covered by the shortest bench or row that shows it, named in the last column.
+The plan was read three times against the specification and the locked limits by reviewers with no part in it. Each round worked on paper only, and ran no simulation. The first round (DR1 to DR11) worked its failing cases from the kit's model cards and Liberty files. The second (DR12 to DR15) read the plan and the first netlists for four more cases. The third (DR16 to DR20) read the stage's split into a preamplifier and a gain stage against the first cut's netlists and measured results. The fourth (DR21 to DR27) read the hysteresis setting, the stage output rules and the remaining layout against the built netlists and notes. Each case was then covered by the shortest bench or row that shows it, named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,38 @@ The plan was read three times against the specification and the locked limits by
      - moderate
      - The clk bench settles 4 cycles and judges 12. It also steps at 20 ps instead of 5 ps, which takes about a third of the time and moves its figures by about 3 ps (doc/notes/bench-clk-step.md).
      - one timed whole CI run, recorded in the README
+   * - DR21 hysteresis over the common-mode range
+     - HYS 01 at tt, cmpos 0 against 0.5. A current injected after the sum is referred to the pins through whichever pairs conduct, and the gain to A - B is about twice as high with both pairs on, which alone fills the window of each setting.
+     - serious
+     - Each hysteresis device is a narrow copy of one input device with its drain on that device's drain and its gate switched between the pin and the pair's common source, so the offset it adds scales with that pair's own current and gm (doc/notes/hysteresis-design.md). Nothing is injected on S, SB, OUT, A or B.
+     - rows hysteresis_01, hysteresis_10 and hysteresis_11 at every corner and cmpos 0, 0.5 and 1 in signoff/drico.toml; the hys_swapped fault
+   * - DR22 CI time of the hysteresis rows
+     - Sine runs at both frequencies with every setting at every corner, sine mismatch at 19.2 MHz and chatter at four settings would add about 130 CPU-minutes.
+     - serious
+     - Clipped-sine rows at 52 MHz with 2 settling and 4 judged cycles at every corner, 19.2 MHz at tt only, the sine mismatch row at 52 MHz with 2 judged cycles, chatter with HYS 01 at every corner in CI and HYS 10 and 11 in `make chatter`, and the trapezoid with a setting at cmpos 0.5 only.
+     - one timed whole CI run, recorded in the README with its CPU-minutes
+   * - DR23 stage swing and Y at 3.6 V
+     - ff_hot and ff_wcs_cold. The self-biased clamp grew several times stronger at 3.6 V, so OUT settled only 140 to 150 mV past the 1.87 V trip and Y swung over 82.6% of VDDIO.
+     - serious
+     - The clamp inverter has an rppd in each source (RSN, RSP), so its conductance stops growing with VDDIO and OUT settles 0.57 to 0.87 V past the trip at ff_hot on the schematic (doc/notes/stage-output-degenerated-clamp.md). The combiner bench prints A's settled level beside Y's swing and the combiner current.
+     - combiner_toggle in signoff/drico_schematic.toml at every corner, ff_hot and ff_wcs_cold included
+   * - DR24 delay margin spent without a budget
+     - ss_hot, cmpos 0. The receiver read 1.353 ns extracted, and the hysteresis devices, the rebuilt clamp and more extracted blocks each take part of the 0.147 ns left.
+     - serious
+     - The margin is spent in named steps, each measured at ss_hot with HYS 00 before and after: the hysteresis devices (+17 to +19 ps on the schematic), the rebuilt clamp, the idle-tail lending block and its layout. The 1.40 ns aim is not met; the figure stands in signoff/pending with the steps that make it up.
+     - delay row at ss_hot, cmpos 0 and 1, on the extracted core; delay_hysteresis printed with every setting
+   * - DR25 jitter budget on the wrong referral
+     - tt, cmpos 0 and 1. A - B reaches only 0.70 to 0.77 of the DC gain times the pin slope, so dividing by the DC gain understated the estimate by about a quarter.
+     - moderate
+     - The noise bench divides the rms noise of A - B by the slope of A - B at its crossings, taken from a transient of the clk source in the same deck. The conducting pair borrows the idle pair's tail at a common-mode end (doc/notes/jitter-estimate.md). 1 ps is not reached; the best figure stays printed.
+     - jitter row at tt, cmpos 0, 0.5 and 1; measurement tests on a known slope and noise and on missing or garbled files
+   * - DR26 reference loop margin
+     - ss_cold, cmpos 0 and 0.25. The loops keep about 63 degrees against 60, and new currents mirrored straight from nb or pb would take the rest.
+     - moderate
+     - The second gain tail MGT2 runs from its own slave (MGS on pb into the diode MGD), the lending block from replicas of the current switches, and the hysteresis devices carry no mirrored current. The clamp still sets its own current through its source resistors.
+     - loop_margin and loop_margin_handover at every corner, cmpos 0, 0.25, 0.5, 0.7, 0.8 and 1
+   * - DR27 largest setting against the least input
+     - A 40 mV setting would leave the 100 mVppd trapezoid 20 mV of overdrive at its window's top of 60 mV, which a 2.5 sigma offset uses up.
+     - moderate
+     - Settings of 10, 20 and 30 mV, the last within 18 to 45 mV.
+     - toggle_hysteresis at every corner with HYS 01, 10 and 11, its delay printed by delay_hysteresis

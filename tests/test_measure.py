@@ -57,6 +57,29 @@ def clock_table(cycles=16, rise_delay=0.8e-9, fall_delay=0.5e-9, vdd=1.2, drop=(
 
 # CLOCK BENCH
 
+def test_signal_crossings_skip_noise_on_an_idle_input():
+    t = [i * 1e-11 for i in range(3000)]
+    v = [(1e-10 if (i // 7) % 2 else -1e-10) for i in range(1000)]
+    v += [0.05 * math.sin(2 * math.pi * 1e8 * (time - t[1000])) for time in t[1000:]]
+    rises = measure.signal_crossings(t, v, +1)
+    falls = measure.signal_crossings(t, v, -1)
+    assert rises == pytest.approx([20e-9], abs=2e-12)
+    assert falls == pytest.approx([15e-9, 25e-9], abs=2e-12)
+    assert measure.crossings(t, v, 0.0, +1)[0] < 10e-9
+
+
+def test_clock_ignores_noise_before_the_first_edge():
+    table = clock_table()
+    vin_p, vin_n = table["v(inp)"], table["v(inn)"]
+    for i, time in enumerate(table["time"]):
+        if time < 0.9e-9:
+            wiggle = 1e-10 if (i // 3) % 2 else -1e-10
+            vin_p[i], vin_n[i] = 1.65 + wiggle, 1.65
+    figures = measure.clk_figures(table, 1.2, 100.0)
+    assert figures["bad_cycles"] == 0
+    assert figures["duty_pct"] == pytest.approx(47.0, abs=0.05)
+
+
 def test_clock_known_answer():
     figures = measure.clk_figures(clock_table(), 1.2, 100.0)
     assert figures["bad_cycles"] == 0
