@@ -1024,6 +1024,289 @@ proc draw_references {x0} {
     return [expr {$vddio_x + 0.6}]
 }
 
+# STAGE: HYSTERESIS SHARE DEVICES
+# The share devices stand in the pair rows between the pair and the diode, on the pair's common
+# source and drain tracks, which run past them to the gutter anyway. Each device keeps its fingers
+# together around shared drains. A device on the upper drain track takes its gate out below and
+# one on the lower track above, so that no gate exit runs beside a drain riser. Each gate goes
+# straight to metal 4 at its exit and on to its own metal 5 bus beyond the other buses of its
+# half, so that no gate wire runs beside a drain track.
+
+proc gate_of {device} {
+    return [lindex [part $device nodes] 1]
+}
+
+# Share devices of one pair as a dict by gate net, with the side of their gates
+proc share_devices {model} {
+    global devices
+    if {$model eq "sg13_hv_nmos"} {
+        lassign [list [drain M1] [drain M2] csn] upper lower source
+    } else {
+        lassign [list [drain M3] [drain M4] csp] upper lower source
+    }
+    set found [dict create]
+    foreach drain_net [list $upper $lower] side {b t} {
+        foreach name [lsort [dict keys $devices MH*]] {
+            lassign [part $name nodes] d g s
+            if {[part $name model] eq $model && $d eq $drain_net && $s eq $source} {
+                dict set found $g [dict create device $name side $side drain $drain_net]
+            }
+        }
+    }
+    return $found
+}
+
+proc share_sequence {model source} {
+    set spec [list $source]
+    dict for {gate entry} [share_devices $model] {
+        set device [dict get $entry device]
+        set spec [chain $spec [alternate $device [dict get $entry side] [fingers $device] $source \
+            [dict get $entry drain]]]
+    }
+    return $spec
+}
+
+proc share_exits {id model} {
+    dict for {gate entry} [share_devices $model] {
+        set side [dict get $entry side]
+        set bus [lindex [bus_parts $id $side $gate] 0]
+        set via_y [expr {[dict get $bus y] + [dict get $bus direction] * 0.2}]
+        set x [gate_exit $id $side $gate 0 $via_y 0]
+        spine $gate $x [list c $via_y b [bus_y $gate]]
+    }
+}
+
+# STAGE: HYSTERESIS STEERING
+# Left of the inputs, on the pair rows' csn and csp tracks: one column for the strap and state
+# gates, then one column for each branch with its transmission gates and resets at the middle
+# rails and its NAND and inverter further out. Nets that stay in a column use the same levels in
+# every column. The straps, the state nets and VDDIO run on levels of their own through all the
+# columns, and the inputs on the pair rows' INP and INN levels. FB, FBB, HYS1 and HYS0 leave at
+# the bottom edge like INP and INN.
+
+# One finger between its drain and source, or source first
+proc single {device side {flipped 0}} {
+    lassign [part $device nodes] d - s
+    if {$flipped} {return [list $s [list $device $side] $d]}
+    return [list $d [list $device $side] $s]
+}
+
+# A contact that joins only its own two fingers still needs the metal 2 minimum area around its
+# via. The pad reaches away from the gate exits, toward 'direction' (1 up, -1 down).
+proc cap_contacts {id net direction} {
+    global rows
+    set y [dict get $rows($id) y]
+    foreach x [contacts_of $id $net] {
+        rect m2 [expr {$x - 0.13}] [expr {$y - $direction * 0.1}] [expr {$x + 0.13}] [expr {$y + $direction * 0.5}]
+    }
+}
+
+# Levels shared by every column
+proc hysteresis_levels {} {
+    global stage
+    set vss_y [dict get $stage vss_y]
+    set vddio_y [dict get $stage vddio_y]
+    lassign [pair_rows] n_y p_y
+    set n_reach [expr {[finger_width M1] / 2.0 + 1.0}]
+    set p_reach [expr {[finger_width M3] / 2.0 + 1.0}]
+    set levels [dict create \
+        n [dict create INP [expr {$n_y + $n_reach}] INN [expr {$n_y - $n_reach}] csn $n_y] \
+        p [dict create INP [expr {$p_y - $p_reach}] INN [expr {$p_y + $p_reach}] csp $p_y VDDIO [expr {$vddio_y + 14.0}]]]
+    foreach net [list [gate_of MA0N2] [gate_of MA1N2] [gate_of MA0N1] [gate_of MB0N1]] offset {0 0.6 1.2 1.8} {
+        dict set levels n $net [expr {$vss_y - 10.95 - $offset}]
+        dict set levels p $net [expr {$vddio_y + 11.6 + $offset}]
+    }
+    return $levels
+}
+
+proc draw_hysteresis {x0} {
+    global stage
+    set vss_y [dict get $stage vss_y]
+    set vddio_y [dict get $stage vddio_y]
+    set levels [hysteresis_levels]
+    set x [draw_state_column $x0 $levels]
+    foreach branch {A0 B0 A1 B1} {
+        set x [draw_branch_column $branch $x $levels]
+    }
+    dict set stage nmos_bottom hysteresis [expr {$vss_y - 13.4}]
+    dict set stage pmos_top hysteresis [expr {$vddio_y + 14.6}]
+    return $x
+}
+
+# STRAP AND STATE GATES
+# The NMOS row hangs under the middle VSS rail and the PMOS row stands on VDDIO, and every net that
+# joins them runs on a spine in the column's gutter, so that no riser crosses the band. A gate
+# that leaves beside a contact leaves the other way from that contact's riser.
+
+proc draw_state_column {x0 levels} {
+    global stage
+    set vss_y [dict get $stage vss_y]
+    set vddio_y [dict get $stage vddio_y]
+    set fb [drain MSAN]
+    set fbb [drain MSBN]
+    set hon [gate_of MSAN]
+    set hoff [gate_of MSAR]
+    set fbi [source_net MSAN]
+    set fbbi [source_net MSBN]
+    set fbn [drain MSAIN]
+    set fbp [drain MSBIN]
+    set hys1 [gate_of MH1N]
+    set hys0 [gate_of MH0N]
+    set x [expr {$x0 + 1.2}]
+
+    # NMOS
+    set y [expr {$vss_y - 3.5}]
+    set spec [concat [single MSAN t] |1.2 [single MSBN t] |1.2 [chain [single MSAR b] [single MSBR b 1]] |1.2 \
+        [chain [single MHIN b] [single MSAIN t 1]] |1.2 [chain [single MSBIN t] [single MH1N t 1] [single MH0N b]]]
+    row state_n $x $y $spec
+    set n [dict create $hon [expr {$vss_y - 0.6}] $fbi [expr {$vss_y - 1.2}] $fbbi [expr {$vss_y - 1.8}] \
+        $hys1 [expr {$vss_y - 2.4}] $hoff [expr {$vss_y - 4.9}] $fb [expr {$vss_y - 5.5}] \
+        $fbb [expr {$vss_y - 6.1}]]
+    foreach net [list $hys0 $fbp $fbn] {dict set n $net [dict get $levels n $net]}
+    foreach net [list $fb $fbi $fbb $fbbi $hon $fbn $fbp $hoff] {connect state_n $net [dict get $n $net]}
+    foreach vss_x [contacts_of state_n VSS] {dict lappend stage drops [list VSS $vss_x $y]}
+    gate_exit state_n t $hon L [dict get $n $hon]
+    gate_exit state_n b $hoff L [dict get $n $hoff]
+    gate_exit state_n t $fbi 0 [dict get $n $fbi]
+    gate_exit state_n t $fbbi 0 [dict get $n $fbbi]
+    gate_exit state_n t $hys1 0 [dict get $n $hys1]
+    gate_exit state_n b $hys0 R [dict get $n $hys0]
+
+    # PMOS
+    set y [expr {$vddio_y + 3.4}]
+    set spec [concat [single MSAP t 1] |1.2 [single MSBP t 1] |1.2 [chain [single MHIP t] [single MSAIP b 1]] |1.2 \
+        [chain [single MSBIP b] [single MH1P b 1] [single MH0P b 1]]]
+    row state_p $x $y $spec
+    cap_contacts state_p [source_net MH0P] 1
+    set p [dict create $fbi [expr {$vddio_y + 0.6}] $fbbi [expr {$vddio_y + 1.2}] $hys1 [expr {$vddio_y + 1.8}] \
+        $hys0 [expr {$vddio_y + 2.4}] $hoff [expr {$vddio_y + 5.2}] $fb [expr {$vddio_y + 5.8}] \
+        $fbb [expr {$vddio_y + 6.4}] $hon [expr {$vddio_y + 7.0}]]
+    foreach net [list $fbp $fbn VDDIO] {dict set p $net [dict get $levels p $net]}
+    foreach net [list $fb $fbi $fbb $fbbi $hon $fbn $fbp $hoff VDDIO] {connect state_p $net [dict get $p $net]}
+    gate_exit state_p t $hoff L [dict get $p $hoff]
+    gate_exit state_p b $fbi 0 [dict get $p $fbi]
+    gate_exit state_p b $fbbi 0 [dict get $p $fbbi]
+    gate_exit state_p b $hys1 0 [dict get $p $hys1]
+    gate_exit state_p b $hys0 0 [dict get $p $hys0]
+
+    # GUTTER
+    set nets [list $fbi $fbbi $hon $hoff $fb $fbb $hys1 $hys0 $fbp $fbn]
+    set xs [gutter [expr {[rows_right {state_n state_p}] + 0.8}] [expr {[llength $nets] + 1}]]
+    foreach net $nets spine_x [lrange $xs 0 end-1] {
+        set points [list t [dict get $n $net] t [dict get $p $net]]
+        if {$net in [list $hys1 $hys0]} {
+            lappend points t [dict get $levels n $net] t [dict get $levels p $net]
+        }
+        spine $net $spine_x $points
+        if {$net in [list $fb $fbb $hys1 $hys0]} {
+            dict set stage inputs $net [list $spine_x [dict get $n $net]]
+        }
+    }
+    power_spine VDDIO [lindex $xs end] [list [dict get $levels p VDDIO]]
+    return [expr {[lindex $xs end] + 1.2}]
+}
+
+# STEERING BRANCH
+# The transmission gates and the resets of the branch's two share gates stand on the csn and
+# csp tracks, the NAND and inverter (L = 4 um) beyond the INP and INN levels. Every gate of the
+# gate rows leaves past the end of a diffusion, clear of the contact risers.
+
+proc draw_branch_column {branch x0 levels} {
+    global devices stage
+    set vss_y [dict get $stage vss_y]
+    set vddio_y [dict get $stage vddio_y]
+    set inverter M${branch}N3
+    set out [drain $inverter]
+    set bar [gate_of $inverter]
+    set hys [gate_of M${branch}N2]
+    set fb [gate_of M${branch}N1]
+    set inner [source_net M${branch}N1]
+
+    # Share gates of the branch, through its NMOS transmission gates
+    set share [dict create]
+    dict for {name entry} $devices {
+        lassign [dict get $entry nodes] d g s
+        if {[string match MT*N $name] && $g eq $out} {
+            set type [expr {[dict exists [share_devices sg13_hv_nmos] $s] ? "n" : "p"}]
+            dict set share $type [dict create gate $s input $d nmos $name]
+        }
+    }
+    if {[dict size $share] != 2} {error "branch $branch does not steer one NMOS and one PMOS share gate"}
+    dict for {type entry} $share {
+        set gate [dict get $entry gate]
+        dict for {name other} $devices {
+            lassign [dict get $other nodes] d g s
+            if {$d eq $gate && [string match MT*P $name]} {dict set share $type pmos $name}
+            if {$d eq $gate && [string match MR* $name]} {dict set share $type reset $name}
+        }
+    }
+    set gate_n [dict get $share n gate]
+    set gate_p [dict get $share p gate]
+    set x [expr {$x0 + 1.2}]
+
+    # NMOS GATE ROW
+    set y [expr {$vss_y - 2.7}]
+    set spec [concat [single [dict get $share p nmos] t 1] |1.2 [single [dict get $share n nmos] t] |1.2 \
+        [single [dict get $share n reset] b]]
+    row steer_n_$branch $x $y $spec
+    set n [dict merge [dict get $levels n] [dict create $gate_n [expr {$vss_y - 3.075}] \
+        $gate_p [expr {$vss_y - 1.275}]]]
+    set out_n [expr {$vss_y - 1.875}]
+    set bar_n [expr {$vss_y - 9.15}]
+    foreach net [list $gate_n $gate_p INP INN csn] {connect steer_n_$branch $net [dict get $n $net]}
+    gate_exit steer_n_$branch t $out L $out_n
+    gate_exit steer_n_$branch b $bar R $bar_n
+
+    # NMOS NAND AND INVERTER
+    set y [expr {$vss_y - 10.0}]
+    row control_n_$branch [expr {$x0 + 0.6}] $y [list $out [list $inverter t] VSS [list M${branch}N2 b] $inner \
+        [list M${branch}N1 b] $bar]
+    set out_far [expr {$vss_y - 8.55}]
+    connect control_n_$branch $out $out_far
+    connect control_n_$branch $bar $bar_n
+    cap_contacts control_n_$branch $inner 1
+    foreach vss_x [contacts_of control_n_$branch VSS] {dict lappend stage drops [list VSS $vss_x $y]}
+    gate_exit control_n_$branch t $bar 0 $bar_n
+    gate_exit control_n_$branch b $hys 0 [dict get $levels n $hys]
+    gate_exit control_n_$branch b $fb 0 [dict get $levels n $fb]
+
+    # PMOS GATE ROW
+    set y [expr {$vddio_y + 3.2}]
+    set spec [concat [single [dict get $share n pmos] b] |1.2 [single [dict get $share p pmos] b 1] |1.2 \
+        [single [dict get $share p reset] t]]
+    row steer_p_$branch $x $y $spec
+    set p [dict merge [dict get $levels p] [dict create $gate_n [expr {$vddio_y + 1.2}] \
+        $gate_p [expr {$vddio_y + 2.4}]]]
+    set out_p [expr {$vddio_y + 5.2}]
+    set bar_p [expr {$vddio_y + 1.8}]
+    foreach net [list $gate_n $gate_p INP INN csp] {connect steer_p_$branch $net [dict get $p $net]}
+    gate_exit steer_p_$branch b $bar L $bar_p
+    gate_exit steer_p_$branch t $out R $out_p
+
+    # PMOS NAND AND INVERTER
+    set y [expr {$vddio_y + 10.7}]
+    row control_p_$branch [expr {$x0 + 0.6}] $y [list $out [list M${branch}P3 b] VDDIO [list M${branch}P2 t] $bar \
+        [list M${branch}P1 t] VDDIO]
+    set out_far_p [expr {$vddio_y + 9.2}]
+    set bar_far_p [expr {$vddio_y + 9.8}]
+    connect control_p_$branch $out $out_far_p
+    connect control_p_$branch $bar $bar_far_p
+    connect control_p_$branch VDDIO [dict get $levels p VDDIO]
+    gate_exit control_p_$branch b $bar 0 $bar_far_p
+    gate_exit control_p_$branch t $hys 0 [dict get $levels p $hys]
+    gate_exit control_p_$branch t $fb 0 [dict get $levels p $fb]
+
+    # GUTTER
+    set right [rows_right [list steer_n_$branch steer_p_$branch control_n_$branch control_p_$branch]]
+    lassign [gutter [expr {$right + 0.8}] 5] out_x bar_x gate_n_x gate_p_x vddio_x
+    spine $out $out_x [list t $out_n t $out_far t $out_p t $out_far_p]
+    spine $bar $bar_x [list t $bar_n t $bar_p t $bar_far_p]
+    spine $gate_n $gate_n_x [list t [dict get $n $gate_n] t [dict get $p $gate_n] b [bus_y $gate_n]]
+    spine $gate_p $gate_p_x [list t [dict get $n $gate_p] t [dict get $p $gate_p] b [bus_y $gate_p]]
+    power_spine VDDIO $vddio_x [list [dict get $levels p VDDIO]]
+    return [expr {$vddio_x + 1.2}]
+}
+
 # STAGE: INPUT PAIRS, TAILS AND CURRENT SWITCHES
 # Each pair row lies next to its middle rail with the two tail rows beyond it. The switch level
 # devices close the rows: MZ and MY the pair rows, MYS and MZS the inner tail rows.
@@ -1039,8 +1322,10 @@ proc draw_inputs {x0} {
     lassign [pair_rows] n_pair p_pair
     set inp_n [expr {$n_pair + $w / 2.0 + 1.0}]
     set inn_n [expr {$n_pair - $w / 2.0 - 1.0}]
-    row in_n $x $n_pair [concat [interleaved M1 t M2 b csn b] |1.2 [list VSS {MZ b} vsn]]
+    row in_n $x $n_pair [concat [interleaved M1 t M2 b csn b] |1.2 [share_sequence sg13_hv_nmos csn] |1.2 \
+        [list VSS {MZ b} vsn]]
     neck in_n b vsn
+    share_exits in_n sg13_hv_nmos
     connect in_n dp [expr {$n_pair + 1.8}]
     connect in_n csn $n_pair
     connect in_n dpb [expr {$n_pair - 1.8}]
@@ -1070,8 +1355,10 @@ proc draw_inputs {x0} {
     set w [finger_width M3]
     set inp_p [expr {$p_pair - $w / 2.0 - 1.0}]
     set inn_p [expr {$p_pair + $w / 2.0 + 1.0}]
-    row in_p $x $p_pair [concat [interleaved M3 b M4 t csp t] |1.2 [list VDDIO {MY b} vsp]]
+    row in_p $x $p_pair [concat [interleaved M3 b M4 t csp t] |1.2 [share_sequence sg13_hv_pmos csp] |1.2 \
+        [list VDDIO {MY b} vsp]]
     neck in_p b vsp
+    share_exits in_p sg13_hv_pmos
     connect in_p dn [expr {$p_pair + 1.8}]
     connect in_p csp $p_pair
     connect in_p dnb [expr {$p_pair - 1.8}]
@@ -1101,7 +1388,8 @@ proc draw_inputs {x0} {
     lassign [gutter [expr {$x0 + 0.6}] 5] inp_x inn_x tail_x bias_x power_x
     spine INP $inp_x [list t $inp_n t $inp_p]
     spine INN $inn_x [list t $inn_n t $inn_p]
-    dict set stage inputs [dict create INP [list $inp_x $inp_n] INN [list $inn_x $inn_n]]
+    dict set stage inputs INP [list $inp_x $inp_n]
+    dict set stage inputs INN [list $inn_x $inn_n]
     spine csn $tail_x [list t $n_pair t [expr {$n_upper + 0.6}] t [expr {$n_lower + 0.6}]]
     spine csp $tail_x [list t $p_pair t [expr {$p_upper - 0.6}] t [expr {$p_lower - 0.6}]]
     spine nb $bias_x [list t $nb_y b [bus_y nb]]
@@ -1856,6 +2144,7 @@ proc draw_combiner {} {
 
     # Squaring inverters from the axis outwards, the last of each chain innermost
     set outputs [dict create]
+    set drops [dict create]
     foreach side {-1 1} node {A B} track [list $track_a $track_b] {
         set inner 0.6
         set placed {}
@@ -1872,7 +2161,9 @@ proc draw_combiner {} {
             strap m1 [expr {$side * $low}] $track [expr {$side * [lindex $drains end]}] $track
         }
         set port [lindex [dict get $chains $node] end 3]
-        dict set outputs $port [list [expr {$side * [lindex [dict get [lindex $placed end] drains] 0]}] $track]
+        set drain_x [expr {$side * [lindex [dict get [lindex $placed end] drains] 0]}]
+        dict set outputs $port [list $drain_x $track]
+        dict set drops $port [list $drain_x [expr {-[finger_width [lindex [dict get $chains $node] end 0]] / 2.0}]]
         dict set first $node [dict get [lindex $placed 0] gate]
         set inverter_outer [dict get [lindex $placed 0] outer]
     }
@@ -1969,7 +2260,7 @@ proc draw_combiner {} {
     pin VDDIO m1 0 [expr {$vddio_y + 0.225}]
     pin VSS m1 0 [expr {$vss_y - 0.225}]
     return [dict create vss_y $vss_y vddio_y $vddio_y track_a $track_a track_b $track_b edge $edge \
-        outputs $outputs well_bottom [expr {$channel - 0.62}] well_top [expr {$vddio_y + 0.9}]]
+        outputs $outputs drops $drops well_bottom [expr {$channel - 0.62}] well_top [expr {$vddio_y + 0.9}]]
 }
 
 
@@ -1992,7 +2283,10 @@ proc draw_stage {combiner} {
 
     # Metal 5 buses between sections. mdn and mdp keep a free slot from the x and dnb buses, which
     # run beside them past the whole output block. ng runs in the gain tail's section only.
-    foreach side {-1 1} nets {{nb t {} dp {} dpb {} x ng mdn csn vsn} {pb {} dn {} dnb {} mdp csp vsp}} {
+    # The share device gates follow on their own buses.
+    set n_nets [concat {nb t {} dp {} dpb {} x ng mdn csn vsn} [dict keys [share_devices sg13_hv_nmos]]]
+    set p_nets [concat {pb {} dn {} dnb {} mdp csp vsp} [dict keys [share_devices sg13_hv_pmos]]]
+    foreach side {-1 1} nets [list $n_nets $p_nets] {
         set y [expr {$side < 0 ? $vss_y - 2.3 : $vddio_y + 2.3}]
         foreach net $nets {
             if {$net ne ""} {dict set stage bus $net $y}
@@ -2003,6 +2297,7 @@ proc draw_stage {combiner} {
     set x [draw_references 0]
     set x [expr {max([draw_gain_tail $x], [draw_load_source $x])}]
     set x [draw_lending $x]
+    set x [draw_hysteresis $x]
     set x [draw_inputs $x]
 
     set x [draw_mirror left $x]
@@ -2134,18 +2429,36 @@ proc draw_core {} {
         strap m2 $jog $track [expr {$side * $edge}] $track
     }
 
-    # INPUTS
+    # INPUTS, STRAPS AND STATE
+    # Y and YB lie between the two strap buses, so that each has one static neighbour and the
+    # other. Every Y and YB drop runs down to the lower of the two, so that both carry the same
+    # metal 4.
     lassign [dict get $stage pins INP] - pin_y
-    set bus_y [dict create INP [expr {$pin_y - 0.8}] INN [expr {$pin_y - 1.6}]]
+    set bus_y [dict create]
+    foreach net {INP INN HYS0 Y YB HYS1} offset {0.8 1.6 2.4 3.2 4.0 4.8} {
+        dict set bus_y $net [expr {$pin_y - $offset}]
+    }
+    set state_end [expr {min([dict get $bus_y Y], [dict get $bus_y YB])}]
+    set joins [dict create A [list INP INP INN INN HYS1 HYS1 HYS0 HYS0 FB Y FBB YB] \
+        B [list INP INN INN INP HYS1 HYS1 HYS0 HYS0 FB YB FBB Y]]
+    set drops {}
     foreach copy {A B} {
         lassign [dict get $to_core $copy] sign shift
-        foreach pin {INP INN} {
-            set net [expr {$copy eq "A" ? $pin : ($pin eq "INP" ? "INN" : "INP")}]
-            set x [expr {$shift + $sign * [lindex [dict get $stage pins $pin] 0]}]
-            strap m4 $x $pin_y $x [dict get $bus_y $net]
-            via $x [dict get $bus_y $net] 3 4
-            line_point m3 $net [dict get $bus_y $net] $x
+        dict for {pin net} [dict get $joins $copy] {
+            lappend drops [list $net [expr {$shift + $sign * [lindex [dict get $stage pins $pin] 0]}] $pin_y]
         }
+    }
+    dict for {net point} [dict get $combiner drops] {
+        lassign $point x y
+        via $x $y 1 4
+        lappend drops [list $net $x $y]
+    }
+    foreach drop $drops {
+        lassign $drop net x y
+        set end [expr {$net in {Y YB} ? $state_end : [dict get $bus_y $net]}]
+        strap m4 $x $y $x $end
+        via $x [dict get $bus_y $net] 3 4
+        line_point m3 $net [dict get $bus_y $net] $x
     }
     draw_lines
 
@@ -2153,6 +2466,8 @@ proc draw_core {} {
     # Order of spice/drico_core.spice
     pin INP m3 -3 [dict get $bus_y INP]
     pin INN m3 3 [dict get $bus_y INN]
+    pin HYS1 m3 3 [dict get $bus_y HYS1]
+    pin HYS0 m3 -3 [dict get $bus_y HYS0]
     foreach port {Y YB} {pin $port m1 {*}[dict get $combiner outputs $port]}
     pin VDDIO m1 0 $vddio_y
     pin VSS m1 0 $vss_y
