@@ -1077,12 +1077,13 @@ proc share_exits {id model} {
 }
 
 # STAGE: HYSTERESIS STEERING
-# Left of the inputs, on the pair rows' csn and csp tracks: one column for the strap and state
-# gates, then one column for each branch with its transmission gates and resets at the middle
-# rails and its NAND and inverter further out. Nets that stay in a column use the same levels in
-# every column. The straps, the state nets and VDDIO run on levels of their own through all the
-# columns, and the inputs on the pair rows' INP and INN levels. FB, FBB, HYS1 and HYS0 leave at
-# the bottom edge like INP and INN.
+# Left of the inputs, on the pair rows' csn and csp tracks, one column for each branch with its
+# transmission gates and resets at the middle rails and its NAND and inverter further out. Nets
+# that stay in a column use the same levels in every column. The straps, the state nets and VDDIO
+# run on levels of their own through all the columns, and the inputs on the pair rows' INP and
+# INN levels. The strap and state gates stand at the inner edge next to the combiner, so that Y
+# and YB stay short, and the straps and state nets come from there on metal 5 buses, which are
+# static with HYS 00. FB, FBB, HYS1 and HYS0 leave at the bottom edge like INP and INN.
 
 # One finger between its drain and source, or source first
 proc single {device side {flipped 0}} {
@@ -1101,6 +1102,11 @@ proc cap_contacts {id net direction} {
     }
 }
 
+# Straps and state nets shared by the columns, in bus order
+proc hysteresis_nets {} {
+    return [list [gate_of MA0N2] [gate_of MA1N2] [gate_of MA0N1] [gate_of MB0N1]]
+}
+
 # Levels shared by every column
 proc hysteresis_levels {} {
     global stage
@@ -1112,7 +1118,7 @@ proc hysteresis_levels {} {
     set levels [dict create \
         n [dict create INP [expr {$n_y + $n_reach}] INN [expr {$n_y - $n_reach}] csn $n_y] \
         p [dict create INP [expr {$p_y - $p_reach}] INN [expr {$p_y + $p_reach}] csp $p_y VDDIO [expr {$vddio_y + 14.0}]]]
-    foreach net [list [gate_of MA0N2] [gate_of MA1N2] [gate_of MA0N1] [gate_of MB0N1]] offset {0 0.6 1.2 1.8} {
+    foreach net [hysteresis_nets] offset {0 0.6 1.2 1.8} {
         dict set levels n $net [expr {$vss_y - 10.95 - $offset}]
         dict set levels p $net [expr {$vddio_y + 11.6 + $offset}]
     }
@@ -1124,7 +1130,12 @@ proc draw_hysteresis {x0} {
     set vss_y [dict get $stage vss_y]
     set vddio_y [dict get $stage vddio_y]
     set levels [hysteresis_levels]
-    set x [draw_state_column $x0 $levels]
+    set x [expr {$x0 + 0.6}]
+    foreach net [hysteresis_nets] {
+        spine $net $x [list t [dict get $levels n $net] t [dict get $levels p $net] b [bus_y $net]]
+        set x [expr {$x + 0.8}]
+    }
+    set x [expr {$x + 0.4}]
     foreach branch {A0 B0 A1 B1} {
         set x [draw_branch_column $branch $x $levels]
     }
@@ -1138,7 +1149,7 @@ proc draw_hysteresis {x0} {
 # joins them runs on a spine in the column's gutter, so that no riser crosses the band. A gate
 # that leaves beside a contact leaves the other way from that contact's riser.
 
-proc draw_state_column {x0 levels} {
+proc draw_state_column {x0} {
     global stage
     set vss_y [dict get $stage vss_y]
     set vddio_y [dict get $stage vddio_y]
@@ -1158,52 +1169,51 @@ proc draw_state_column {x0 levels} {
     set y [expr {$vss_y - 3.5}]
     set spec [concat [single MSAN t] |1.2 [single MSBN t] |1.2 [chain [single MSAR b] [single MSBR b 1]] |1.2 \
         [chain [single MHIN b] [single MSAIN t 1]] |1.2 [chain [single MSBIN t] [single MH1N t 1] [single MH0N b]]]
-    row state_n $x $y $spec
+    row state_n $x $y [reversed $spec]
     set n [dict create $hon [expr {$vss_y - 0.6}] $fbi [expr {$vss_y - 1.2}] $fbbi [expr {$vss_y - 1.8}] \
-        $hys1 [expr {$vss_y - 2.4}] $hoff [expr {$vss_y - 4.9}] $fb [expr {$vss_y - 5.5}] \
-        $fbb [expr {$vss_y - 6.1}]]
-    foreach net [list $hys0 $fbp $fbn] {dict set n $net [dict get $levels n $net]}
+        $hys1 [expr {$vss_y - 2.4}] $fb [expr {$vss_y - 4.9}] $hoff [expr {$vss_y - 5.5}] \
+        $fbb [expr {$vss_y - 6.1}] $hys0 [expr {$vss_y - 6.7}] $fbp [expr {$vss_y - 7.3}] $fbn [expr {$vss_y - 7.9}]]
     foreach net [list $fb $fbi $fbb $fbbi $hon $fbn $fbp $hoff] {connect state_n $net [dict get $n $net]}
     foreach vss_x [contacts_of state_n VSS] {dict lappend stage drops [list VSS $vss_x $y]}
-    gate_exit state_n t $hon L [dict get $n $hon]
-    gate_exit state_n b $hoff L [dict get $n $hoff]
+    gate_exit state_n t $hon R [dict get $n $hon]
+    gate_exit state_n b $hoff R [dict get $n $hoff]
     gate_exit state_n t $fbi 0 [dict get $n $fbi]
     gate_exit state_n t $fbbi 0 [dict get $n $fbbi]
     gate_exit state_n t $hys1 0 [dict get $n $hys1]
-    gate_exit state_n b $hys0 R [dict get $n $hys0]
+    gate_exit state_n b $hys0 L [dict get $n $hys0]
 
     # PMOS
     set y [expr {$vddio_y + 3.4}]
     set spec [concat [single MSAP t 1] |1.2 [single MSBP t 1] |1.2 [chain [single MHIP t] [single MSAIP b 1]] |1.2 \
         [chain [single MSBIP b] [single MH1P b 1] [single MH0P b 1]]]
-    row state_p $x $y $spec
+    row state_p $x $y [reversed $spec]
     cap_contacts state_p [source_net MH0P] 1
     set p [dict create $fbi [expr {$vddio_y + 0.6}] $fbbi [expr {$vddio_y + 1.2}] $hys1 [expr {$vddio_y + 1.8}] \
-        $hys0 [expr {$vddio_y + 2.4}] $hoff [expr {$vddio_y + 5.2}] $fb [expr {$vddio_y + 5.8}] \
-        $fbb [expr {$vddio_y + 6.4}] $hon [expr {$vddio_y + 7.0}]]
-    foreach net [list $fbp $fbn VDDIO] {dict set p $net [dict get $levels p $net]}
+        $hys0 [expr {$vddio_y + 2.4}] $fb [expr {$vddio_y + 5.2}] $hoff [expr {$vddio_y + 5.8}] \
+        $fbb [expr {$vddio_y + 6.4}] $hon [expr {$vddio_y + 7.0}] $fbp [expr {$vddio_y + 7.6}] \
+        $fbn [expr {$vddio_y + 8.2}] VDDIO [expr {$vddio_y + 8.8}]]
     foreach net [list $fb $fbi $fbb $fbbi $hon $fbn $fbp $hoff VDDIO] {connect state_p $net [dict get $p $net]}
-    gate_exit state_p t $hoff L [dict get $p $hoff]
+    gate_exit state_p t $hoff R [dict get $p $hoff]
     gate_exit state_p b $fbi 0 [dict get $p $fbi]
     gate_exit state_p b $fbbi 0 [dict get $p $fbbi]
     gate_exit state_p b $hys1 0 [dict get $p $hys1]
     gate_exit state_p b $hys0 0 [dict get $p $hys0]
 
     # GUTTER
-    set nets [list $fbi $fbbi $hon $hoff $fb $fbb $hys1 $hys0 $fbp $fbn]
+    # FB and FBB nearest the rows, with a static spine between them
+    set nets [list $fb $hoff $fbb $fbi $fbbi $hon $hys1 $hys0 $fbp $fbn]
     set xs [gutter [expr {[rows_right {state_n state_p}] + 0.8}] [expr {[llength $nets] + 1}]]
-    foreach net $nets spine_x [lrange $xs 0 end-1] {
+    # VDDIO first, because the core's OUT via stack stands 0.6 um beyond the last spine
+    power_spine VDDIO [lindex $xs 0] [list [dict get $p VDDIO]]
+    foreach net $nets spine_x [lrange $xs 1 end] {
         set points [list t [dict get $n $net] t [dict get $p $net]]
-        if {$net in [list $hys1 $hys0]} {
-            lappend points t [dict get $levels n $net] t [dict get $levels p $net]
-        }
+        if {$net in [hysteresis_nets]} {lappend points b [bus_y $net]}
         spine $net $spine_x $points
         if {$net in [list $fb $fbb $hys1 $hys0]} {
             dict set stage inputs $net [list $spine_x [dict get $n $net]]
         }
     }
-    power_spine VDDIO [lindex $xs end] [list [dict get $levels p VDDIO]]
-    return [expr {[lindex $xs end] + 1.2}]
+    return [expr {[lindex $xs end] + 0.6}]
 }
 
 # STEERING BRANCH
@@ -2283,8 +2293,9 @@ proc draw_stage {combiner} {
 
     # Metal 5 buses between sections. mdn and mdp keep a free slot from the x and dnb buses, which
     # run beside them past the whole output block. ng runs in the gain tail's section only.
-    # The share device gates follow on their own buses.
-    set n_nets [concat {nb t {} dp {} dpb {} x ng mdn csn vsn} [dict keys [share_devices sg13_hv_nmos]]]
+    # The share device gates and the hysteresis straps and state nets follow on their own buses.
+    set n_nets [concat {nb t {} dp {} dpb {} x ng mdn csn vsn} [dict keys [share_devices sg13_hv_nmos]] \
+        [hysteresis_nets]]
     set p_nets [concat {pb {} dn {} dnb {} mdp csp vsp} [dict keys [share_devices sg13_hv_pmos]]]
     foreach side {-1 1} nets [list $n_nets $p_nets] {
         set y [expr {$side < 0 ? $vss_y - 2.3 : $vddio_y + 2.3}]
@@ -2304,6 +2315,7 @@ proc draw_stage {combiner} {
     set x [draw_gain_pair $x]
     set x [draw_mirror right $x]
     set x [draw_clamp $x]
+    set x [draw_state_column $x]
     draw_load_resistors
     check_drawn
     set width [on_grid $x]
@@ -2430,12 +2442,12 @@ proc draw_core {} {
     }
 
     # INPUTS, STRAPS AND STATE
-    # Y and YB lie between the two strap buses, so that each has one static neighbour and the
-    # other. Every Y and YB drop runs down to the lower of the two, so that both carry the same
-    # metal 4.
+    # Y lies between INN and HYS0 and YB between HYS0 and INP, so that each has one static
+    # neighbour and one input. Every Y and YB drop runs down to the lower of the two, so that both
+    # carry the same metal 4.
     lassign [dict get $stage pins INP] - pin_y
     set bus_y [dict create]
-    foreach net {INP INN HYS0 Y YB HYS1} offset {0.8 1.6 2.4 3.2 4.0 4.8} {
+    foreach net {HYS1 INN Y HYS0 YB INP} offset {0.8 1.6 2.4 3.2 4.0 4.8} {
         dict set bus_y $net [expr {$pin_y - $offset}]
     }
     set state_end [expr {min([dict get $bus_y Y], [dict get $bus_y YB])}]
