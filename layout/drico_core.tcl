@@ -1083,7 +1083,8 @@ proc share_exits {id model} {
 # run on levels of their own through all the columns, and the inputs on the pair rows' INP and
 # INN levels. The strap and state gates stand at the inner edge next to the combiner, so that Y
 # and YB stay short, and the straps and state nets come from there on metal 5 buses, which are
-# static with HYS 00. FB, FBB, HYS1 and HYS0 leave at the bottom edge like INP and INN.
+# static with HYS 00. HYS1 and HYS0 leave at the bottom edge like INP and INN, and FB and FBB
+# meet the combiner's Y and YB tracks on metal 5 at the column's inner end.
 
 # One finger between its drain and source, or source first
 proc single {device side {flipped 0}} {
@@ -1146,8 +1147,12 @@ proc draw_hysteresis {x0} {
 
 # STRAP AND STATE GATES
 # The NMOS row hangs under the middle VSS rail and the PMOS row stands on VDDIO, and every net that
-# joins them runs on a spine in the column's gutter, so that no riser crosses the band. A gate
-# that leaves beside a contact leaves the other way from that contact's riser.
+# joins them runs on a spine in the gutter at the column's outer end, so that no riser crosses the
+# band. A gate that leaves beside a contact leaves the other way from that contact's riser. FB and
+# FBB are the exception. MSAN, MSBN, MSAP and MSBP stand at the inner end of their rows, the PMOS
+# row is moved so that their FB and FBB contacts line up with the NMOS ones, and each of the two
+# nets is one metal 4 spine straight from its NMOS contact to its PMOS contact, which the core's
+# Y and YB tracks meet on metal 5 near the stage's edge.
 
 proc draw_state_column {x0} {
     global stage
@@ -1163,57 +1168,70 @@ proc draw_state_column {x0} {
     set fbp [drain MSBIN]
     set hys1 [gate_of MH1N]
     set hys0 [gate_of MH0N]
-    set x [expr {$x0 + 1.2}]
+
+    # GUTTER
+    set nets [list $hoff $fbi $fbbi $hon $hys1 $hys0 $fbp $fbn]
+    set xs [gutter [expr {$x0 + 0.6}] [expr {[llength $nets] + 1}]]
+    set x [expr {[lindex $xs end] + 1.8}]
+    set exits {}
 
     # NMOS
-    set y [expr {$vss_y - 3.5}]
+    set n_y [expr {$vss_y - 3.5}]
     set spec [concat [single MSAN t] |1.2 [single MSBN t] |1.2 [chain [single MSAR b] [single MSBR b 1]] |1.2 \
         [chain [single MHIN b] [single MSAIN t 1]] |1.2 [chain [single MSBIN t] [single MH1N t 1] [single MH0N b]]]
-    row state_n $x $y [reversed $spec]
+    set n_spec [reversed $spec]
+    row state_n $x $n_y $n_spec
     set n [dict create $hon [expr {$vss_y - 0.6}] $fbi [expr {$vss_y - 1.2}] $fbbi [expr {$vss_y - 1.8}] \
-        $hys1 [expr {$vss_y - 2.4}] $fb [expr {$vss_y - 4.9}] $hoff [expr {$vss_y - 5.5}] \
-        $fbb [expr {$vss_y - 6.1}] $hys0 [expr {$vss_y - 6.7}] $fbp [expr {$vss_y - 7.3}] $fbn [expr {$vss_y - 7.9}]]
-    foreach net [list $fb $fbi $fbb $fbbi $hon $fbn $fbp $hoff] {connect state_n $net [dict get $n $net]}
-    foreach vss_x [contacts_of state_n VSS] {dict lappend stage drops [list VSS $vss_x $y]}
-    gate_exit state_n t $hon R [dict get $n $hon]
-    gate_exit state_n b $hoff R [dict get $n $hoff]
+        $hys1 [expr {$vss_y - 2.4}] $hoff [expr {$vss_y - 5.5}] \
+        $hys0 [expr {$vss_y - 6.7}] $fbp [expr {$vss_y - 7.3}] $fbn [expr {$vss_y - 7.9}]]
+    foreach net [list $fbi $fbbi $hon $fbn $fbp $hoff] {connect state_n $net [dict get $n $net]}
+    foreach vss_x [contacts_of state_n VSS] {dict lappend stage drops [list VSS $vss_x $n_y]}
+    lappend exits [gate_exit state_n t $hon R [dict get $n $hon]]
+    lappend exits [gate_exit state_n b $hoff R [dict get $n $hoff]]
     gate_exit state_n t $fbi 0 [dict get $n $fbi]
     gate_exit state_n t $fbbi 0 [dict get $n $fbbi]
     gate_exit state_n t $hys1 0 [dict get $n $hys1]
     gate_exit state_n b $hys0 L [dict get $n $hys0]
 
     # PMOS
-    set y [expr {$vddio_y + 3.4}]
-    set spec [concat [single MSAP t 1] |1.2 [single MSBP t 1] |1.2 [chain [single MHIP t] [single MSAIP b 1]] |1.2 \
+    # The gap between MSAP and MSBP is 0.05 um wider than in the NMOS row, because the PMOS
+    # fingers are 0.05 um shorter.
+    set p_y [expr {$vddio_y + 3.4}]
+    set spec [concat [single MSAP t 1] |1.25 [single MSBP t 1] |1.2 [chain [single MHIP t] [single MSAIP b 1]] |1.2 \
         [chain [single MSBIP b] [single MH1P b 1] [single MH0P b 1]]]
-    row state_p $x $y [reversed $spec]
+    set p_spec [reversed $spec]
+    row state_p [expr {$x + [row_span $n_spec] - [row_span $p_spec]}] $p_y $p_spec
     cap_contacts state_p [source_net MH0P] 1
     set p [dict create $fbi [expr {$vddio_y + 0.6}] $fbbi [expr {$vddio_y + 1.2}] $hys1 [expr {$vddio_y + 1.8}] \
-        $hys0 [expr {$vddio_y + 2.4}] $fb [expr {$vddio_y + 5.2}] $hoff [expr {$vddio_y + 5.8}] \
-        $fbb [expr {$vddio_y + 6.4}] $hon [expr {$vddio_y + 7.0}] $fbp [expr {$vddio_y + 7.6}] \
+        $hys0 [expr {$vddio_y + 2.4}] $hoff [expr {$vddio_y + 5.8}] \
+        $hon [expr {$vddio_y + 7.0}] $fbp [expr {$vddio_y + 7.6}] \
         $fbn [expr {$vddio_y + 8.2}] VDDIO [expr {$vddio_y + 8.8}]]
-    foreach net [list $fb $fbi $fbb $fbbi $hon $fbn $fbp $hoff VDDIO] {connect state_p $net [dict get $p $net]}
-    gate_exit state_p t $hoff R [dict get $p $hoff]
+    foreach net [list $fbi $fbbi $hon $fbn $fbp $hoff VDDIO] {connect state_p $net [dict get $p $net]}
+    lappend exits [gate_exit state_p t $hoff R [dict get $p $hoff]]
     gate_exit state_p b $fbi 0 [dict get $p $fbi]
     gate_exit state_p b $fbbi 0 [dict get $p $fbbi]
     gate_exit state_p b $hys1 0 [dict get $p $hys1]
     gate_exit state_p b $hys0 0 [dict get $p $hys0]
 
-    # GUTTER
-    # FB and FBB nearest the rows, with a static spine between them
-    set nets [list $fb $hoff $fbb $fbi $fbbi $hon $hys1 $hys0 $fbp $fbn]
-    set xs [gutter [expr {[rows_right {state_n state_p}] + 0.8}] [expr {[llength $nets] + 1}]]
-    # VDDIO first, because the core's OUT via stack stands 0.6 um beyond the last spine
+    # FB AND FBB
+    foreach net [list $fb $fbb] {
+        set spine_x [contacts_of state_n $net]
+        if {abs([contacts_of state_p $net] - $spine_x) > 0.001} {error "state rows: $net contacts do not line up"}
+        spine $net $spine_x [list c $n_y c $p_y]
+        dict set stage feedback $net [list $spine_x $n_y $p_y]
+    }
+
+    # GUTTER SPINES
     power_spine VDDIO [lindex $xs 0] [list [dict get $p VDDIO]]
     foreach net $nets spine_x [lrange $xs 1 end] {
         set points [list t [dict get $n $net] t [dict get $p $net]]
         if {$net in [hysteresis_nets]} {lappend points b [bus_y $net]}
         spine $net $spine_x $points
-        if {$net in [list $fb $fbb $hys1 $hys0]} {
+        if {$net in [list $hys1 $hys0]} {
             dict set stage inputs $net [list $spine_x [dict get $n $net]]
         }
     }
-    return [expr {[lindex $xs end] + 0.6}]
+    return [expr {max([rows_right {state_n state_p}], [tcl::mathfunc::max {*}$exits] + 0.2) + 0.6}]
 }
 
 # STEERING BRANCH
@@ -2154,7 +2172,7 @@ proc draw_combiner {} {
 
     # Squaring inverters from the axis outwards, the last of each chain innermost
     set outputs [dict create]
-    set drops [dict create]
+    set taps [dict create]
     foreach side {-1 1} node {A B} track [list $track_a $track_b] {
         set inner 0.6
         set placed {}
@@ -2173,7 +2191,20 @@ proc draw_combiner {} {
         set port [lindex [dict get $chains $node] end 3]
         set drain_x [expr {$side * [lindex [dict get [lindex $placed end] drains] 0]}]
         dict set outputs $port [list $drain_x $track]
-        dict set drops $port [list $drain_x [expr {-[finger_width [lindex [dict get $chains $node] end 0]] / 2.0}]]
+        # Inner drain contacts of the last inverter as {x bottom top}, NMOS first
+        lassign [lindex [dict get $chains $node] end] nmos pmos
+        set points {}
+        foreach device [list $nmos $pmos] bottom [list [expr {-[finger_width $nmos]}] $channel] {
+            set start [expr {[dict get [lindex $placed end] outer] - [inverter_span $device]}]
+            foreach contact [inverter_contacts $device $start] {
+                if {[lindex $contact 1] eq "D"} {
+                    lappend points [list [expr {$side * [lindex $contact 0]}] $bottom \
+                        [expr {$bottom + [finger_width $device]}]]
+                    break
+                }
+            }
+        }
+        dict set taps $port $points
         dict set first $node [dict get [lindex $placed 0] gate]
         set inverter_outer [dict get [lindex $placed 0] outer]
     }
@@ -2270,7 +2301,7 @@ proc draw_combiner {} {
     pin VDDIO m1 0 [expr {$vddio_y + 0.225}]
     pin VSS m1 0 [expr {$vss_y - 0.225}]
     return [dict create vss_y $vss_y vddio_y $vddio_y track_a $track_a track_b $track_b edge $edge \
-        outputs $outputs drops $drops well_bottom [expr {$channel - 0.62}] well_top [expr {$vddio_y + 0.9}]]
+        outputs $outputs taps $taps well_bottom [expr {$channel - 0.62}] well_top [expr {$vddio_y + 0.9}]]
 }
 
 
@@ -2374,8 +2405,8 @@ proc draw_stage {combiner} {
 }
 
 # CORE
-# Stage A is placed left of the combiner and stage B right of it as the mirror image. INP and
-# INN run below the stages, stage B taking them the other way round.
+# Stage A is placed left of the combiner and stage B right of it as the mirror image. INP, INN,
+# HYS1 and HYS0 run below the stages, stage B taking INP and INN the other way round.
 
 proc start_cell {name} {
     global drawing port_index
@@ -2441,36 +2472,56 @@ proc draw_core {} {
         strap m2 $jog $track [expr {$side * $edge}] $track
     }
 
-    # INPUTS, STRAPS AND STATE
-    # Y lies between INN and HYS0 and YB between HYS0 and INP, so that each has one static
-    # neighbour and one input. Every Y and YB drop runs down to the lower of the two, so that both
-    # carry the same metal 4.
+    # INPUTS AND STRAPS
+    # HYS0 lies between INN and INP
     lassign [dict get $stage pins INP] - pin_y
     set bus_y [dict create]
-    foreach net {HYS1 INN Y HYS0 YB INP} offset {0.8 1.6 2.4 3.2 4.0 4.8} {
+    foreach net {HYS1 INN HYS0 INP} offset {0.8 1.6 2.4 3.2} {
         dict set bus_y $net [expr {$pin_y - $offset}]
     }
-    set state_end [expr {min([dict get $bus_y Y], [dict get $bus_y YB])}]
-    set joins [dict create A [list INP INP INN INN HYS1 HYS1 HYS0 HYS0 FB Y FBB YB] \
-        B [list INP INN INN INP HYS1 HYS1 HYS0 HYS0 FB YB FBB Y]]
-    set drops {}
+    set joins [dict create A [list INP INP INN INN HYS1 HYS1 HYS0 HYS0] \
+        B [list INP INN INN INP HYS1 HYS1 HYS0 HYS0]]
     foreach copy {A B} {
         lassign [dict get $to_core $copy] sign shift
         dict for {pin net} [dict get $joins $copy] {
-            lappend drops [list $net [expr {$shift + $sign * [lindex [dict get $stage pins $pin] 0]}] $pin_y]
+            set x [expr {$shift + $sign * [lindex [dict get $stage pins $pin] 0]}]
+            set y [dict get $bus_y $net]
+            strap m4 $x $pin_y $x $y
+            via $x $y 3 4
+            line_point m3 $net $y $x
         }
     }
-    dict for {net point} [dict get $combiner drops] {
-        lassign $point x y
-        via $x $y 1 4
-        lappend drops [list $net $x $y]
+
+    # FEEDBACK
+    # Y and YB run on metal 5 straight from the last inverter across the gaps to the FB and FBB
+    # spines of both state columns. Y leaves from the middle of its NMOS drain contact and YB from
+    # low on its PMOS drain contact, so that the tracks lie 4.5 um apart, clear of OUT at the
+    # band and of the via pads at the ends of the FB and FBB spines.
+    lassign [dict get $stage feedback FB] - - state_p_y
+    lassign [lindex [dict get $combiner taps Y] 0] - bottom top
+    set heights [dict create Y [expr {($bottom + $top) / 2.0}]]
+    lassign [lindex [dict get $combiner taps YB] 1] - bottom top
+    dict set heights YB [expr {min(($bottom + $top) / 2.0, $state_p_y - 0.7)}]
+    if {[dict get $heights YB] < $bottom + 0.2} {error "YB track below its PMOS drain contact"}
+    set joins [dict create A {FB Y FBB YB} B {FB YB FBB Y}]
+    set spines {}
+    foreach copy {A B} {
+        lassign [dict get $to_core $copy] sign shift
+        dict for {pin net} [dict get $joins $copy] {
+            lappend spines [list $net [expr {$shift + $sign * [lindex [dict get $stage feedback $pin] 0]}]]
+        }
     }
-    foreach drop $drops {
-        lassign $drop net x y
-        set end [expr {$net in {Y YB} ? $state_end : [dict get $bus_y $net]}]
-        strap m4 $x $y $x $end
-        via $x [dict get $bus_y $net] 3 4
-        line_point m3 $net [dict get $bus_y $net] $x
+    foreach net {Y YB} tap {0 1} {
+        set x [lindex [dict get $combiner taps $net] $tap 0]
+        set y [dict get $heights $net]
+        via $x $y 1 5
+        line_point m5 $net $y $x
+        foreach spine $spines {
+            lassign $spine spine_net spine_x
+            if {$spine_net ne $net} continue
+            via $spine_x $y 4 5
+            line_point m5 $net $y $spine_x
+        }
     }
     draw_lines
 
