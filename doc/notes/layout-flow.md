@@ -21,11 +21,11 @@ The stage's middle VSS rail lies on the combiner's, so VSS runs straight through
 - the input pairs M1/M2 and M3/M4, each interleaved ABBA with a shorted dummy at each end, and the tails MTN and MTP in two rows each. The NMOS pair row carries only dp and dpb and the PMOS pair row only dn and dnb, so no pair drain crosses the band here. The drain tracks run 1.8 µm off the csn or csp track in the row centre, and the right gutter takes the drains, csn, csp, vsn and vsp to metal 5. The share devices MHN1 to MHN4 and MHP1 to MHP4 stand in the pair rows between the pair and the diode MZ or MY, with their fingers around shared drains, on the pair's own common-source and drain tracks. A device on the upper drain track (dp, dn) has its gates contacted below and one on the lower track (dpb, dnb) above, so that no gate exit runs beside a drain riser. Each gate (gh1 to gh8) goes straight up to metal 4 at its exit and on to a metal 5 bus of its own beyond the other buses of its half, so that no gate wire runs beside a drain track. The PMOS share devices make the PMOS pair row the longest row of the section,
 - the output block: the left mirror (MLN1/MLN2, MLP1/MLP2) around S with the feeds MBN1 and MBP1 between its rows and its gutter, the gain pair MG1/MG2 with its load MGL1/MGL2, and the right mirror (MLN4/MLN3, MLP4/MLP3) around SB with MBN2 and MBP2 as the mirror image. The current switches MSN1 and MSP1 stand in their own rows between the left feeds and the left gutter, and MSN2 and MSP2 as the mirror image right of the right feeds. Each switch drain lands on the mirror input's own track (dn, dp, dnb or dpb), which crosses the feed rows to the gutter anyway, so the switches add one contact to each mirror input and nothing to S or SB. Each mirror gutter holds, from the outer edge, the switch gates (vsn and vsp in one column), the switch sources (csn and csp in one column) and the two mirror inputs. The feeds join the mirror's own S or SB tracks, and their degeneration resistors (snakes of three segments) hang under the feed NMOS rows. RS and RSB lie under the mirrors as mirror images, each with its upper end right under the S or SB contact, and MX sits under them on x,
 - the output clamp, where OUT leaves. MCN and MCP share a column with their drain node cd, and RD lies flat in the band between them, from the cd spine to a metal 4 riser that meets OUT's metal 5 bus. RG (a snake of nine segments) hangs under MCN with its cd end at the top, so that its body and the cg spine load cg rather than cd,
-- the strap and state gates at the inner edge, next to the combiner, so that Y and YB stay short. The NMOS row hangs 3.5 µm under the middle VSS rail and the PMOS row stands 3.4 µm above VDDIO. Every net that joins the two rows runs on a spine in the column's gutter, so no riser crosses the band, and a gate that leaves beside a contact leaves the other way from that contact's riser. MSAN, MSBN, MSAP and MSBP stand at the gutter end of their rows, and FB and FBB take the first two spines with hoff between them. OUT's metal 5 bus crosses this column in the band.
+- the strap and state gates at the inner edge, next to the combiner, so that Y and YB stay short. The NMOS row hangs 3.5 µm under the middle VSS rail and the PMOS row stands 3.4 µm above VDDIO. MSAN, MSBN, MSAP and MSBP stand at the inner end of their rows, and the PMOS row is shifted inwards so that its FB and FBB contacts line up with the NMOS ones. FB and FBB each run on one metal 4 spine straight from the NMOS contact to the PMOS contact, 1.4 and 3.4 µm from the stage's edge, and take no metal 3. Every other net that joins the two rows runs on a spine in the gutter at the column's outer end, so no riser crosses the band, and a gate that leaves beside a contact leaves the other way from that contact's riser. OUT's metal 5 bus crosses this column in the band.
 
 The mirrors and the gain pair have one finger per device, so they cannot be interdigitated. Each of these pairs is drawn with its two drains facing across a 1.2 µm diffusion break and a shorted dummy outside each source, so that both fingers have the same neighbours and the dummies add nothing to S, SB, OUT or gd. The gain pair's dummies sit on the tail node t.
 
-Substrate ties run along the outer and middle VSS rails over the whole width, and the rppd rings are ties too. Every rppd stands below the middle VSS rail, out of the n-well, so RAP, RDP, RBP1 and RBP2 reach the middle VDDIO rail and the sources of MAP, MDP, MBP1 and MBP2 across the band on metal 4. RD is the one rppd without a ring, because the band has no room for one. Its body lies 0.64 µm above the tie implant of the middle VSS rail. N-well ties run along both VDDIO rails. Below the stages six metal 3 buses run from stage A's pins to stage B's, from the top HYS1, INN, Y, HYS0, YB and INP, so that Y lies between INN and HYS0 and YB between HYS0 and INP. Stage B takes INP and INN, and FB and FBB, the other way round, so Y joins stage A's FB and stage B's FBB, and YB the other two. Y and YB come down on metal 4 from the drain contact of the last squaring inverter, and every Y and YB drop runs to the lower of the two buses, so both carry the same metal 4. Each stage's OUT leaves at its inner edge on metal 5 and reaches the combiner's A or B track through a metal 2 jog in the 1 µm gap.
+Substrate ties run along the outer and middle VSS rails over the whole width, and the rppd rings are ties too. Every rppd stands below the middle VSS rail, out of the n-well, so RAP, RDP, RBP1 and RBP2 reach the middle VDDIO rail and the sources of MAP, MDP, MBP1 and MBP2 across the band on metal 4. RD is the one rppd without a ring, because the band has no room for one. Its body lies 0.64 µm above the tie implant of the middle VSS rail. N-well ties run along both VDDIO rails. Below the stages four metal 3 buses run from stage A's pins to stage B's, from the top HYS1, INN, HYS0 and INP, so that the static HYS0 lies between the inputs. Stage B takes INP and INN the other way round. Y and YB join the state columns on metal 5 in the core cell, straight from the last squaring inverter across the combiner and both gaps. Y leaves from the middle of its NMOS drain contact (0.5 µm under the combiner's diffusion tops) and YB from 0.8 µm above the bottom of its PMOS drain contact, so the two tracks lie 4.5 µm apart and keep clear of OUT and of the via pads at the ends of the FB and FBB spines. Stage B takes FB and FBB the other way round, so the Y track ends on stage A's FB and stage B's FBB, and the YB track on the other two. By the mirror symmetry, each track is 43.6 µm long and crosses the other net's spine once. Each stage's OUT leaves at its inner edge on metal 5 and reaches the combiner's A or B track through a metal 2 jog in the 1 µm gap.
 
 The combiner's latch devices M1 to M8 are placed by name. Its squaring inverters are found in build/netlist/drico_combiner.spice by their connections, as a chain from A or B to Y or YB of NMOS to VSS and PMOS to VDDIO sharing gate and drain. Each inverter is drawn with the finger count of its netlist, NMOS and PMOS fingers on their own rows, gates joined by a poly bar at the side's track height and drains by a metal 1 bar that runs on to the next inverter's gate. The last inverter of each chain is nearest the axis. Both chains must have the same sizes, or the script stops.
 
@@ -41,15 +41,15 @@ The combiner's latch devices M1 to M8 are placed by name. Its squaring inverters
 
 ## Results
 
-The figures below are from bd1cb05 on the layout branch, which draws the sheet of main at e003e1e with the hysteresis devices (148 devices in each stage). DRC, LVS and the fault come from `make netlist build/netlist/drico_core_lvs.spice layout` followed by `signoff run signoff/drico_core.toml --only drc -j 2`, `--only lvs` and `--only faults`, each of which passed.
+The figures below are from b912492 on the layout branch, which draws the sheet of main at e003e1e with the hysteresis devices (148 devices in each stage). DRC, LVS and the fault come from `make netlist build/netlist/drico_core_lvs.spice layout` followed by `signoff run signoff/drico_core.toml --only drc -j 2`, `--only lvs` and `--only faults`, each of which passed.
 
 | Check | Result |
 |---|---|
-| Cell size | 714.62 × 49.45 µm |
+| Cell size | 713.52 × 47.85 µm |
 | DRC, Magic | 0 errors in the full style |
 | DRC, kit deck | passed (`--only drc`) |
 | LVS | passed (`--only lvs`), 16 ports |
-| Extracted wiring | 2452.9 fF in all |
+| Extracted wiring | 2397.7 fF in all |
 | Fault core_missing_contact | caught (`--only faults`) |
 
 The clock bench of the whole receiver runs on the extracted core (build/extracted/drico_core_merged.spice from `make build/extracted/drico_core_merged.spice`) in signoff/drico.toml. Each layout below was run at ss_hot, terminated, with `signoff sim signoff/drico.toml clk --corner ss_hot --at cmpos=0,1 --at fclk_mhz=100 --at termination=1 --at coupling=0 --samples 0 -j 2`, and the wiring comes from `python3 layout/net_caps.py build/extracted/drico_core.spice` (stage A, fF):
@@ -62,21 +62,30 @@ The clock bench of the whole receiver runs on the extracted core (build/extracte
 | f8b29d9, lending block left of the pairs | 13.79 | 17.31 | 19.36 | 23.64 | 7.35 | 7.44 | 12.22 | 1.414 | 1.417 |
 | e95da8b, hysteresis devices, state column left of the inputs | 15.85 | 19.50 | 22.72 | 26.72 | 7.35 | 7.44 | 12.23 | 2.947 | 3.062 |
 | bd1cb05, state column at the inner edge | 15.85 | 19.50 | 22.72 | 26.72 | 7.35 | 7.44 | 14.15 | 1.771 | 1.796 |
+| b912492, Y and YB on metal 5 to FB and FBB spines at the inner end | 15.85 | 19.50 | 22.72 | 26.72 | 7.35 | 7.44 | 14.20 | 1.532 | 1.540 |
 
-Every row of these runs had no bad cycles. Up to f8b29d9 the duty cycle stayed at 50.01% and the current at 0.835 and 0.860 mA, and on bd1cb05 (run clk) they are 50.05% and 0.855 and 0.880 mA. Up to f8b29d9 the schematic reads 1.233 and 1.220 ns with the same command and `--schematic`, so extraction still adds 181 and 197 ps. The unterminated and AC-coupled benches, tt, ff_hot and bench/core.sp were not run on these layouts. The aim is 1.38 ns at both common modes, so f8b29d9 was still 34 to 37 ps too slow.
+Every row of these runs had no bad cycles. Up to f8b29d9 the duty cycle stayed at 50.01% and the current at 0.835 and 0.860 mA, on bd1cb05 they were 50.05% and 0.855 and 0.880 mA, and on b912492 (run clk) they are 50.03% and 0.839 and 0.865 mA. Up to f8b29d9 the schematic reads 1.233 and 1.220 ns with the same command and `--schematic`, so extraction still adds 181 and 197 ps. The unterminated and AC-coupled benches, tt, ff_hot and bench/core.sp were not run on these layouts. The aim is 1.38 ns at both common modes, so f8b29d9 was still 34 to 37 ps too slow.
 
-The hysteresis devices cost 357 and 379 ps on bd1cb05, against the 20 ps of the delay budget, so row delay (at most 1.5 ns) is missed on the extracted core. Most of it is the feedback wiring on Y and YB (30.2 fF each against 0.99 fF before), and 1.9 fF of it is on A and B, where OUT's metal 5 bus now crosses the state column. The share devices add 2.1 and 2.2 fF to dp and dpb and 3.4 and 3.1 fF to dn and dnb. On e95da8b, with the state column left of the inputs, Y and YB ran about 500 µm between the stages and carried 114.8 fF. Moving FB and FBB to the gutter end of the state rows with hoff between them, and ordering the core buses so that Y and YB have no common edge, took Y and YB from 47.3 to 30.2 fF and their mutual coupling from 23.0 to 4.3 fF. Of the 30.2 fF, the buses below the stages and the metal 4 drops to them carry most (4.9 fF to HYS0, 4.5 fF to INN, 4.3 fF to YB, 3.8 fF to VSS). The state column also adds its 24 µm to OUT. With a setting on, the trapezoid reads 1.943 ns at cmpos 0 and 1.993 ns at cmpos 1 for every setting (same run).
+The hysteresis devices cost 118 and 123 ps on b912492 against f8b29d9, so row delay (at most 1.5 ns) is still missed on the extracted core, by 32 and 40 ps. On bd1cb05 they cost 357 and 379 ps, most of it in the feedback wiring on Y and YB (30.2 fF each against 0.99 fF before). There FB and FBB left each state column at the stage's bottom edge and reached Y and YB on metal 3 buses below both stages, with metal 4 drops from the combiner, and their gutter spines and tracks ran beside hoff over most of their length (6.8 fF from Y to the two hoff nets). With the metal 5 tracks of the floorplan above and FB and FBB on single spines over their own contacts, Y and YB carry 6.80 and 6.75 fF. Of Y's 6.80 fF, 2.61 fF is to VSS, 0.87 fF to VDDIO, 1.47 fF to YB and 0.72 fF to A and B, and the state nets hon, hoff, fbi and fbbi of both stages take 0.1 to 0.2 fF each. Neither track can be shorter than the combiner is wide, because Y is driven on stage B's side and must reach stage A's FB, and YB the other way round. On e95da8b, with the state column left of the inputs, Y and YB ran about 500 µm between the stages and carried 114.8 fF.
 
-Hysteresis at the pins on the extracted core of bd1cb05, `signoff sim signoff/drico.toml ramp --corner tt --at cmpos=0.5 --at hys=0,1,2,3 --samples 0 -j 2` (run ramp), against the schematic at the same point (run ramp_final3 in hysteresis-design):
+A and B carry 14.20 fF against 12.2 fF on f8b29d9, because OUT's metal 5 bus still crosses the 22.5 µm of the state column. The share devices add 2.1 and 2.2 fF to dp and dpb and 3.4 and 3.1 fF to dn and dnb. With a setting on, the trapezoid reads 1.687 ns at cmpos 0 and 1.713 ns at cmpos 1 for every setting (run clk), against 1.943 and 1.993 ns on bd1cb05.
 
-| Setting | Extracted | Schematic | Window |
-|---|---|---|---|
-| 00 | 5.19 mV | 3.44 mV | at most 2 mV |
-| 01 | 15.51 mV | 12.01 mV | 6 to 15 mV |
-| 10 | 23.85 mV | 19.99 mV | 12 to 30 mV |
-| 11 | 32.17 mV | 27.82 mV | 18 to 45 mV |
+We tried three other arrangements on b912492's script and compared them with Magic's flat extraction of the GDS, which gives the same Y, YB and mutual figures as `make build/extracted/drico_core_merged.spice` on b912492. None of them was taken:
 
-The hysteresis rises with the setting, but every setting reads 3.5 to 4.3 mV wider than the schematic, so HYS 01 lies 0.5 mV above its window at tt, cmpos 0.5. The other corners and common modes were not run on the extracted core.
+- The state column drawn left of the clamp takes it off OUT's path, but Y and YB then cross the 20 µm clamp and carry 10.1 and 9.5 fF.
+- A 3.0 µm break between MSAN and MSBN (1.2 µm in b912492) takes the Y to YB coupling from 1.47 to 1.14 fF and Y to 6.68 fF, and lengthens OUT by 1.8 µm. A 6.0 µm break gives 1.00 fF.
+- The gutter spines drawn over the state rows, which would shorten OUT by about 8 µm, fail Magic's M3.b wherever a spine's via pad stands at the same x as a riser's landing pad 0.6 µm above or below it, at every row offset tried, from 1.2 to 3.0 µm in steps of 0.2 µm.
+
+Hysteresis at the pins on the extracted core, `signoff sim signoff/drico.toml ramp --corner tt --at cmpos=0.5 --at hys=0,1,2,3 --samples 0 -j 2` (run ramp on each layout), against the schematic at the same point (run ramp_final3 in hysteresis-design):
+
+| Setting | Extracted, bd1cb05 | Extracted, b912492 | Schematic | Window |
+|---|---|---|---|---|
+| 00 | 5.19 mV | 4.63 mV | 3.44 mV | at most 2 mV |
+| 01 | 15.51 mV | 15.04 mV | 12.01 mV | 6 to 15 mV |
+| 10 | 23.85 mV | 23.40 mV | 19.99 mV | 12 to 30 mV |
+| 11 | 32.17 mV | 31.72 mV | 27.82 mV | 18 to 45 mV |
+
+The hysteresis rises with the setting. On b912492 every setting reads 0.45 to 0.56 mV narrower than on bd1cb05 and still 1.2 to 3.9 mV wider than the schematic, so HYS 01 lies 0.04 mV above its window at tt, cmpos 0.5. No extra crossing was counted at any setting. The other corners and common modes were not run on the extracted core.
 
 Each step takes wiring off the mirror inputs:
 
@@ -108,17 +117,17 @@ The clock bench of the whole receiver, on the extracted core of that layout, was
 
 Every row of the bench was met, with no bad cycles. The terminated delay at ss_hot fell from 1.373 ns before RD. The receiver current at tt, terminated, is 1.158 mA against the 1.2 mA limit.
 
-Extracted wiring capacitance of the matched nets on bd1cb05, summed over every capacitor on the net, comes from `make build/extracted/drico_core_merged.spice` and then `python3 layout/net_caps.py build/extracted/drico_core.spice`:
+Extracted wiring capacitance of the matched nets on b912492, summed over every capacitor on the net, comes from `make build/extracted/drico_core_merged.spice` and then `python3 layout/net_caps.py build/extracted/drico_core.spice`:
 
 | Nets | First | Second | Mismatch |
 |---|---|---|---|
-| A, B (stage outputs, combiner included) | 14.15 fF | 14.18 fF | 0.03 fF |
+| A, B (stage outputs, combiner included) | 14.20 fF | 14.23 fF | 0.03 fF |
 | S, SB of stage A | 7.35 fF | 7.44 fF | 0.09 fF |
 | S of stage A and of stage B | 7.35 fF | 7.35 fF | 0.00 fF |
-| Y, YB | 30.20 fF | 30.13 fF | 0.07 fF |
+| Y, YB | 6.80 fF | 6.75 fF | 0.04 fF |
 | dp, dpb of stage A | 15.85 fF | 19.50 fF | 3.65 fF |
 | dn, dnb of stage A | 22.72 fF | 26.72 fF | 3.99 fF |
-| cg of stage A and of stage B | 6.89 fF | 6.89 fF | 0.00 fF |
+| cg of stage A and of stage B | 7.01 fF | 7.01 fF | 0.00 fF |
 | cd of stage A and of stage B | 2.93 fF | 2.93 fF | 0.00 fF |
 
 A and B match because the stages are one cell placed twice. The largest coupling left on dn and dnb is to csp (9.9 and 10.5 fF), and on dp and dpb to csn (4.5 and 5.0 fF). Most of it lies inside the interleaved pair rows, where every drain contact stands between two common-source contacts. dpb and dnb still reach the right mirror's outer gutter on metal 5 past the whole output block, which is most of their excess over dp and dn, and dnb couples 2.0 fF into mdp. These differences are the same in both stages and act on both edges alike. On an earlier stage the delay at ss_hot grew by about 19 ps for each fF on A and B and 11 ps/fF on S and SB, and the floorplan keeps those nets short.
@@ -156,7 +165,7 @@ The combiner section was drawn from two trial netlists while the squaring invert
 - A track registered by `land` or a `t` spine point runs between every point of its net at that height, so the gate and supply ends of the two feed columns, which share heights, join their spines through `c` points (metal 2 to 4, no track).
 - Every point of one net at one height joins a single metal 3 track, wherever it lies in the stage. The state column's levels for HYS0, HYS1, fbp and fbn first matched those of the steering columns and made one track across the whole output block, so the state column has levels of its own and the two meet on metal 5 only.
 - The gate exit of a 0.55 µm finger leaves 0.7 µm from the row centre, so it cannot land on a level 0.6 µm off the row. The share gates go to metal 4 at the exit via instead.
-- The core's OUT via stack stands 0.6 µm beyond the stage's last spine. A spine with a rail via at the middle VDDIO rail there comes 0.2 µm from it, so the state column's VDDIO spine is its first.
+- The core's OUT via stack stands at the stage's edge. A spine with a rail via at the middle VDDIO rail 0.6 µm inside the edge came 0.2 µm from it, so no such spine stands at the inner end of the state column.
 - SPICE names are not case-sensitive. A trial combiner whose inner inverter node was called yb was the same net as the port YB, and LVS failed on it. Inner nodes of the combiner need names of their own.
 - With the stage's band as tall as the combiner's rails (8.8 µm) and the mirrors, loads and gain stage in separate columns, S and SB carried 18 to 21 fF and the extracted delay at ss_hot was 1.62 ns. The output block and the 3 µm band brought it to 1.21 ns on the earlier stage.
 
