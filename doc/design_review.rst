@@ -115,8 +115,8 @@ The plan was read three times against the specification and the locked limits by
    * - DR21 hysteresis over the common-mode range
      - HYS 01 at tt, cmpos 0 against 0.5. A current injected after the sum is referred to the pins through whichever pairs conduct, and the gain to A - B is about twice as high with both pairs on, which alone fills the window of each setting.
      - serious
-     - Each hysteresis device is a narrow copy of one input device with its drain on that device's drain and its gate switched between the pin and the pair's common source, so the offset it adds scales with that pair's own current. Nothing is injected on S, SB, OUT, A or B. Built on branch hysteresis-wip, not yet on main (doc/notes/hysteresis-cost.md).
-     - not yet covered on main: hysteresis rows at every corner and cmpos 0, 0.5 and 1 on branch hysteresis-wip, listed in signoff/pending
+     - Each hysteresis device is a narrow copy of one input device with its drain on that device's drain and its gate switched between the pin and the pair's common source, so the offset it adds scales with that pair's own current. Nothing is injected on S, SB, OUT, A or B. Built at commit 7642045 (kept in main's history by the merge 4f9b5bc), not yet on main (doc/notes/hysteresis-cost.md).
+     - not yet covered on main: hysteresis rows at every corner and cmpos 0, 0.5 and 1 at commit 7642045 (kept in main's history by the merge 4f9b5bc), listed in signoff/pending
    * - DR22 CI time of the hysteresis rows
      - Sine runs at both frequencies with every setting at every corner, sine mismatch at 19.2 MHz and chatter at four settings would add about 130 CPU-minutes.
      - serious
@@ -145,5 +145,5 @@ The plan was read three times against the specification and the locked limits by
    * - DR27 largest setting against the least input
      - A 40 mV setting would leave the 100 mVppd trapezoid 20 mV of overdrive at its window's top of 60 mV, which a 2.5 sigma offset uses up.
      - moderate
-     - Settings of 10, 20 and 30 mV, the last within 18 to 45 mV (branch hysteresis-wip).
+     - Settings of 10, 20 and 30 mV, the last within 18 to 45 mV (commit 7642045).
      - not yet covered on main: toggle_hysteresis with every setting, listed in signoff/pending

@@ -166,7 +166,7 @@ Every part of the specification is built: the four blocks, the drawn core, the r
 
 The stage output was rebuilt in this round. The clamp inverter has an rppd in each source, so its conductance no longer grows with VDDIO, and combiner_toggle is met at every corner (Y over 96.2% of VDDIO, 82.6% before). A second gain tail on its own slave of the PMOS reference steers more current into OUT. At a common-mode end the idle pair's tail is lent to the conducting pair through a lending block with degenerated replicas of the current switches. The forms tried for the output and the noise attempts are in doc/notes/stage-output-forms.md and doc/notes/jitter-estimate.md.
 
-The hysteresis setting (HYS1, HYS0) is built and meets its windows on the schematic on branch hysteresis-wip, with its layout drawn, but it is not on main. Its form adds about 70 devices to each stage, which would double the run time of every bench on the extracted core, and the drawn block costs 118 to 123 ps at ss_hot, over the 1.5 ns limit (doc/notes/hysteresis-cost.md). Its rows, benches and fault are listed in signoff/pending as not built.
+The hysteresis setting (HYS1, HYS0) is built and meets its windows on the schematic at commit 7642045 (kept in main's history by the merge 4f9b5bc), with its layout drawn, but it is not on main. Its form adds about 70 devices to each stage, which would double the run time of every bench on the extracted core, and the drawn block costs 118 to 123 ps at ss_hot, over the 1.5 ns limit (doc/notes/hysteresis-cost.md). Its rows, benches and fault are listed in signoff/pending as not built.
 
 These figures are not met and are listed in signoff/pending with their reasons:
 
