@@ -15,11 +15,11 @@ The stage is drawn in rows of one-finger generator cells that share their contac
 The stage's middle VSS rail lies on the combiner's, so VSS runs straight through the core. NMOS rows hang below it and PMOS rows stand on the stage's middle VDDIO rail 3 µm above, which the core joins to the combiner's VDDIO rail beside it. The band between the middle rails is kept this narrow because S, SB, OUT and the pair drains cross it. From the outer edge inwards the stage holds:
 
 - the references and start-ups, with RN and RP (snakes of ten segments) at the outer edge and MP2 in its own well tied to pb,
-- the gain tail MGT in four rows of twelve fingers, with the load source MIB in two rows of eight above it,
+- the gain tail in four rows, each holding twelve fingers of MGT on nb, ten of MGT2 on ng and one of its diode MGD, with the load source MIB in two rows of eight above it and the slave MGS (two fingers a row) at the end of those rows, ng reaching the tail rows on its own spine and metal 5 bus,
 - the tail lending block: MSNR, MAN and MDN in one NMOS row on the csn track of the NMOS pair row, MSPR, MAP and MDP in one PMOS row on the csp track, and RAP, RAN, RDP and RDN (snakes of two and six segments) under the NMOS row. mdp and mdn leave on metal 5 buses for the feeds, and the gates of MSNR and MSPR come down from the vsn and vsp buses,
 - the input pairs M1/M2 and M3/M4, each interleaved ABBA with a shorted dummy at each end, and the tails MTN and MTP in two rows each. The NMOS pair row carries only dp and dpb and the PMOS pair row only dn and dnb, so no pair drain crosses the band here. The drain tracks run 1.8 µm off the csn or csp track in the row centre, and the right gutter takes the drains, csn, csp, vsn and vsp to metal 5. Each pair row holds only its pair and the diode MZ or MY, so further devices on the pair drains can go at the row ends by widening the section,
 - the output block: the left mirror (MLN1/MLN2, MLP1/MLP2) around S with the feeds MBN1 and MBP1 between its rows and its gutter, the gain pair MG1/MG2 with its load MGL1/MGL2, and the right mirror (MLN4/MLN3, MLP4/MLP3) around SB with MBN2 and MBP2 as the mirror image. The current switches MSN1 and MSP1 stand in their own rows between the left feeds and the left gutter, and MSN2 and MSP2 as the mirror image right of the right feeds. Each switch drain lands on the mirror input's own track (dn, dp, dnb or dpb), which crosses the feed rows to the gutter anyway, so the switches add one contact to each mirror input and nothing to S or SB. Each mirror gutter holds, from the outer edge, the switch gates (vsn and vsp in one column), the switch sources (csn and csp in one column) and the two mirror inputs. The feeds join the mirror's own S or SB tracks, and their degeneration resistors (snakes of three segments) hang under the feed NMOS rows. RS and RSB lie under the mirrors as mirror images, each with its upper end right under the S or SB contact, and MX sits under them on x,
-- the output clamp at the inner edge, where OUT leaves. MCN and MCP share a column with their drain node cd, and RD lies flat in the band between them, from the cd spine to a metal 4 riser that meets OUT's metal 5 bus. RG (a snake of nine segments) hangs under MCN with its cd end at the top, so that its body and the cg spine load cg rather than cd.
+- the output clamp at the inner edge, where OUT leaves. MCN and MCP share a column with their drain node cd, their gates leaving upward and their sources downward to the source resistors. RD lies flat in the band between them, from the cd spine to a metal 4 riser that meets OUT's metal 5 bus. RG (a snake of nine segments) hangs under MCN with its cd end at the top, so that its body and the cg spine load cg rather than cd. RSN and RSP (snakes of two segments, both ends at the foot) stand beside RG; RSP is a substrate device like every rppd, so MCP's source reaches it on a spine through the band.
 
 The mirrors and the gain pair have one finger per device, so they cannot be interdigitated. Each of these pairs is drawn with its two drains facing across a 1.2 µm diffusion break and a shorted dummy outside each source, so that both fingers have the same neighbours and the dummies add nothing to S, SB, OUT or gd. The gain pair's dummies sit on the tail node t.
 
