@@ -160,7 +160,7 @@ The clk bench takes two more parameters for the project's own rows: termination 
 
 ## Status
 
-The whole CI run of commit 407a69c, in a fresh clone with an empty HOME (`/usr/bin/time -v bash .ci/run`, 8 cores), took 28 min 26 s of wall time and 210 CPU-minutes (12,524 s user and 90 s system): inside the 30 minutes of the budget, but 10 CPU-minutes over its 200. The run before it, of ab75814, which differed only in the model fit's grid, took 26 min 45 s and 188 CPU-minutes, and failed model_delay at ss_cold (doc/notes/model-fit-handover-grid.md). The two grid points added to the fit cost the difference, because the model bench fits afresh for each of its 15 rows' points, three at each corner, from the same block runs. The clk runs, the mismatch samples among them, take most of the time, and every bench on the extracted core now takes about 1.2 times as long as before the lending block, which added 46 devices to the drawn core (164 against 118 in LVS). A fit shared by the three points of a corner would bring the run back under 200 CPU-minutes; it is not built yet and stands in signoff/pending.
+The whole CI run of commit 407a69c, in a fresh clone with an empty HOME (`/usr/bin/time -v bash .ci/run`, 8 cores), took 28 min 26 s of wall time and 210 CPU-minutes (12,524 s user and 90 s system): inside the 30 minutes of the budget, but 10 CPU-minutes over its 200. The run before it, of ab75814, which differed only in the model fit's grid, took 26 min 45 s and 188 CPU-minutes, and failed model_delay at ss_cold (doc/notes/model-fit-handover-grid.md). The two grid points added to the fit cost the difference, because the model bench fits afresh for each of its 15 rows' points, three at each corner, from the same block runs. The clk runs, the mismatch samples among them, take most of the time, and every bench on the extracted core now takes about 1.2 times as long as before the lending block, which added 46 devices to the drawn core (164 against 118 in LVS). A fit shared by the three points of a corner would bring the run back under 200 CPU-minutes; it is not built yet and stands in signoff/pending. The same run of e00afd5, which changed only documents, pending reasons, the recorded model parameters and plots, ended SIGNOFF PASS for all three configurations and took 26 min 3 s and 191.5 CPU-minutes (11,409 s user and 83 s system); the spread between the two runs comes from the machine's load.
 
 Every part of the specification is built: the four blocks, the drawn core, the real-number model with its fit, and the three planted faults (strong_latch and stage_slip in signoff/drico_schematic.toml, core_missing_contact in signoff/drico_core.toml).
 
