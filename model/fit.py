@@ -3,10 +3,12 @@
 
 import argparse
 import glob
+import itertools
 import math
 import os
 import subprocess
 import sys
+import tomllib
 
 import numpy
 
@@ -34,6 +36,7 @@ TSTOP = 13.2e-9
 JUDGED = {+1: 0, -1: 1}          # the pins start high, so the first fall only wakes the circuit
 
 MODEL_SOURCES = ("model/drico.sv", "model/replay_tb.sv")
+LIMITS = "signoff/drico.limits.toml"
 
 
 class FitError(Exception):
@@ -117,16 +120,18 @@ def block_deck(point, output, header, netlist, pdk_root, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def whole_deck(vddio, vdd, cm_fraction, header, netlist, pdk_root):
+def whole_deck(vddio, vdd, cm_fraction, header, netlist, pdk_root, temp=None, output="whole.txt"):
     """The receiver as in the clk bench: drico_term, the core and drico_lsdrv with their wire loads."""
     lines = deck_head("DRICO model check: whole receiver", header, netlist, pdk_root)
     lines += [f".include {os.path.join(ROOT, 'spice/drico.spice')}", ""]
+    if temp is not None:
+        lines += [f".temp {temp:g}", ""]
     lines += [f"vvddio vddio 0 {vddio:g}", f"vvdd vdd 0 {vdd:g}", f"vvddload vddload 0 {vdd:g}",
               f"vterm_en term_en 0 {vddio:g}", "vacc_en acc_en 0 0"]
     lines += source_lines("", vcm_of(cm_fraction, vddio), 0.1)
     lines += ["xdut inp inn term_en acc_en clk_out vddio vdd 0 drico",
               "xload load clk_out vddload 0 sg13g2_buf_16", "cload load 0 200f", ""]
-    lines += control_lines(["v(inp)", "v(inn)", "v(clk_out)"], "whole.txt")
+    lines += control_lines(["v(inp)", "v(inn)", "v(clk_out)"], output)
     return "\n".join(lines) + "\n"
 
 
@@ -424,13 +429,14 @@ def write_wave(path, t, inp, inn):
             handle.write(f"{time * 1e9:.6f} {p:.7f} {n:.7f}\n")
 
 
-def run_model(folder, params_path, wave_path, vddio, vdd, temp):
+def run_model(folder, params_path, wave_path, vddio, vdd, temp, edges_name="model_edges.txt"):
     binary = os.path.join(folder, "replay.vvp")
-    sources = [os.path.join(ROOT, source) for source in MODEL_SOURCES]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources, capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise FitError("iverilog failed: " + compiled.stderr.strip())
-    edges_path = os.path.join(folder, "model_edges.txt")
+    if not os.path.exists(binary):
+        sources = [os.path.join(ROOT, source) for source in MODEL_SOURCES]
+        compiled = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources, capture_output=True, text=True)
+        if compiled.returncode != 0:
+            raise FitError("iverilog failed: " + compiled.stderr.strip())
+    edges_path = os.path.join(folder, edges_name)
     ran = subprocess.run(["vvp", "-n", binary, f"+drico_params={params_path}", f"+wave={wave_path}",
                           f"+edges={edges_path}", f"+vddio={vddio}", f"+vdd={vdd}", f"+temp={temp}"],
                          capture_output=True, text=True, timeout=300)
@@ -471,6 +477,83 @@ def model_edge_delays(t, vd, edges, judged=JUDGED):
 def delay_error_pct(model, circuit):
     """Worse edge of |model - circuit| / circuit, in percent."""
     return max(100.0 * abs(model[e] - circuit[e]) / circuit[e] for e in (+1, -1))
+
+
+# CROSSINGS OF THE RANGES
+
+def read_corners(path):
+    """(name, process, temperature) of each corner in a limits file."""
+    with open(path, "rb") as handle:
+        try:
+            corners = tomllib.load(handle).get("corner", [])
+        except tomllib.TOMLDecodeError as error:
+            raise FitError(f"{path}: {error}")
+    if not corners:
+        raise FitError(f"{path}: no corners")
+    try:
+        return [(c["name"], c["process"], float(c["temp"])) for c in corners]
+    except (KeyError, TypeError, ValueError) as error:
+        raise FitError(f"{path}: corner without name, process or temperature ({error})")
+
+
+def served_temperatures(corner, corners):
+    """Ends of the temperature range for which this corner's parameters are the ones to take.
+
+    At each end a user takes the file of the same process whose fit temperature lies nearest.
+    """
+    own = [c for c in corners if c[0] == corner]
+    if len(own) != 1:
+        raise FitError(f"corner {corner} is not in the limits file once")
+    process = own[0][1]
+    served = []
+    for end in TEMP_RANGE:
+        nearest = min((c for c in corners if c[1] == process), key=lambda c: (abs(c[2] - end), c[0]))
+        if nearest[0] == corner:
+            served.append(end)
+    return served
+
+
+def crossing_points(temperatures, vddio, vdd, temp):
+    """Each temperature end with each supply end, less the fit point itself."""
+    points = []
+    for end, io, core in itertools.product(temperatures, VDDIO_RANGE, VDD_RANGE):
+        if (end, io, core) != (temp, vddio, vdd):
+            points.append({"temp": end, "vddio": io, "vdd": core})
+    return points
+
+
+def check_whole(folder, name, params_path, header, netlist, pdk_root, vddio, vdd, temp, cm_fraction,
+                moved_temp=None):
+    """Whole receiver and model at one condition: circuit and model delay of each edge, in s."""
+    run_ngspice(folder, name, whole_deck(vddio, vdd, cm_fraction, header, netlist, pdk_root, moved_temp,
+                                         name + ".txt"))
+    table = load_table(os.path.join(folder, name + ".txt"))
+    t = table[next(iter(table))]
+    inp, inn, clk = table["v(inp)"], table["v(inn)"], table["v(clk_out)"]
+    vd = [p - n for p, n in zip(inp, inn)]
+    circuit = {}
+    for direction, (when, _) in input_crossings(t, vd).items():
+        circuit[direction] = next_crossing(t, clk, vdd / 2, direction, when) - when
+    wave_path = os.path.join(folder, name + "_pins.txt")
+    write_wave(wave_path, t, inp, inn)
+    edges = run_model(folder, params_path, wave_path, vddio, vdd, temp, name + "_edges.txt")
+    return circuit, model_edge_delays(t, vd, edges)
+
+
+def signed_error_pct(model, circuit):
+    """The worse edge's (model - circuit) / circuit, in percent, with its sign."""
+    return max((100.0 * (model[e] - circuit[e]) / circuit[e] for e in (+1, -1)), key=abs)
+
+
+def format_crossings(rows, corner, cm_fraction):
+    lines = [f"# model against the whole receiver at the crossings served by corner {corner}, cmpos "
+             f"{cm_fraction:g}, written by model/fit.py",
+             "temp_c vddio_v vdd_v circuit_rise_ns circuit_fall_ns model_rise_ns model_fall_ns error_pct"]
+    for point, circuit, model in rows:
+        lines.append(f"{point['temp']:.0f} {point['vddio']:.2f} {point['vdd']:.2f} "
+                     f"{1e9 * circuit[+1]:.4f} {1e9 * circuit[-1]:.4f} {1e9 * model[+1]:.4f} {1e9 * model[-1]:.4f} "
+                     f"{signed_error_pct(model, circuit):+.2f}")
+    return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
@@ -516,20 +599,27 @@ def main(argv=None):
 
     # WHOLE RECEIVER AND MODEL
     cm_fraction = float(env("SIGNOFF_CMPOS"))
-    run_ngspice(folder, "whole", whole_deck(vddio, vdd, cm_fraction, header, netlist, pdk_root))
-    table = load_table(os.path.join(folder, "whole.txt"))
-    t = table[next(iter(table))]
-    inp, inn, clk = table["v(inp)"], table["v(inn)"], table["v(clk_out)"]
-    vd = [p - n for p, n in zip(inp, inn)]
-    circuit = {}
-    for direction, (when, _) in input_crossings(t, vd).items():
-        circuit[direction] = next_crossing(t, clk, vdd / 2, direction, when) - when
-    wave_path = os.path.join(folder, "pins.txt")
-    write_wave(wave_path, t, inp, inn)
-    model = model_edge_delays(t, vd, run_model(folder, params_path, wave_path, vddio, vdd, temp))
+    circuit, model = check_whole(folder, "whole", params_path, header, netlist, pdk_root, vddio, vdd, temp,
+                                 cm_fraction)
     print(f"circuit_delay_ns = {1e9 * max(circuit.values()):.4g}")
     print(f"model_delay_ns = {1e9 * max(model.values()):.4g}")
     print(f"delay_error_pct = {delay_error_pct(model, circuit):.4g}")
+
+    # CROSSINGS SERVED BY THIS CORNER'S PARAMETERS
+    # The run's own header sets the process and corner models; each crossing moves the supplies
+    # and the temperature and keeps the parameters fitted above.
+    served = served_temperatures(env("SIGNOFF_CORNER"), read_corners(os.path.join(ROOT, LIMITS)))
+    points = crossing_points(served, vddio, vdd, temp)
+    if not points:
+        raise FitError(f"corner {corner} serves no crossing of the ranges")
+    rows = []
+    for index, point in enumerate(points):
+        rows.append((point,) + check_whole(folder, f"crossing{index}", params_path, header, netlist, pdk_root,
+                                           point["vddio"], point["vdd"], point["temp"], cm_fraction,
+                                           point["temp"]))
+    with open(os.path.join(folder, "crossings.txt"), "w") as handle:
+        handle.write(format_crossings(rows, corner, cm_fraction))
+    print(f"crossing_error_pct = {max(delay_error_pct(m, c) for _, c, m in rows):.4g}")
     return 0
 
 

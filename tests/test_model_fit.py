@@ -198,3 +198,46 @@ def test_cycle_figures_held_and_unknown():
     assert [r["status"] for r in sweep.cycle_figures([(0.0, "0"), (40e-9, "0")], crossings)] == ["held", "held"]
     assert [r["status"] for r in sweep.cycle_figures([(0.0, "x"), (40e-9, "x")], crossings)] == \
         ["unknown", "unknown"]
+
+
+# CROSSINGS OF THE RANGES
+
+def test_served_temperatures_of_the_locked_corners():
+    corners = fit.read_corners(os.path.join(ROOT, fit.LIMITS))
+    served = {name: fit.served_temperatures(name, corners) for name, _, _ in corners}
+    assert served == {"tt": [-40.0, 105.0], "ss_cold": [-40.0], "ss_hot": [105.0],
+                      "ff_hot": [-40.0, 105.0], "fs_cold": [-40.0, 105.0]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_served_temperatures_take_the_nearest_fit(order):
+    corners = [("slow_warm", "ss", 60.0), ("slow_cool", "ss", 0.0), ("typical", "tt", 27.0)][::order]
+    assert fit.served_temperatures("slow_cool", corners) == [-40.0]
+    assert fit.served_temperatures("slow_warm", corners) == [105.0]
+    assert fit.served_temperatures("typical", corners) == [-40.0, 105.0]
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(fit.FitError):
+        fit.served_temperatures("nokit_corner", [("tt", "tt", 27.0)])
+
+
+def test_crossing_points_leave_out_the_fit_point():
+    at_end = fit.crossing_points([-40.0], 2.5, 1.08, -40.0)
+    assert len(at_end) == 3
+    assert {"temp": -40.0, "vddio": 3.6, "vdd": 1.32} in at_end
+    assert {"temp": -40.0, "vddio": 2.5, "vdd": 1.08} not in at_end
+    assert len(fit.crossing_points([-40.0, 105.0], 3.3, 1.2, 27.0)) == 8
+
+
+@pytest.mark.parametrize("name", ["limits_garbled.toml", "limits_no_temp.toml", "limits_no_corner.toml"])
+def test_bad_limits_fail(name):
+    with pytest.raises(fit.FitError):
+        fit.read_corners(os.path.join(CASES, name))
+
+
+def test_signed_error_takes_worse_edge_both_orders():
+    circuit = {+1: 1.0e-9, -1: 2.0e-9}
+    assert fit.signed_error_pct({+1: 0.8e-9, -1: 2.1e-9}, circuit) == pytest.approx(-20.0)
+    assert fit.signed_error_pct({+1: 1.1e-9, -1: 1.6e-9}, circuit) == pytest.approx(-20.0)
+    assert fit.signed_error_pct({+1: 1.3e-9, -1: 1.9e-9}, circuit) == pytest.approx(30.0)

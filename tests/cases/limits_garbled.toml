@@ -1,0 +1,5 @@
+# Deliberately garbled: the corner table is never closed.
+[[corner]
+name = "tt"
+process = "tt"
+temp = 27

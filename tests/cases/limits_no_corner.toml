@@ -1,0 +1,2 @@
+# No corner at all.
+kind = "models"
