@@ -87,12 +87,15 @@ build/netlist/drico_core_lvs.spice: spice/drico_core.spice build/netlist/drico_s
 clean:
 	rm -rf build
 
-# Model parameters of each corner, fitted on the extracted core as in CI (committed, not in CI)
+# Model parameters of each corner, fitted on the extracted core as in CI, and their check at the
+# crossings of the ranges that each serves (committed, not in CI)
 model-params: netlist layout build/extracted/drico_core_merged.spice
-	@mkdir -p model/params
+	@mkdir -p model/params doc/model
 	for corner in $(CORNERS); do \
-	  signoff sim signoff/drico.toml model --corner $$corner --at cmpos=0.5 --out $(SIM_OUT)/model-params || exit 1; \
+	  signoff sim signoff/drico.toml model --corner $$corner --at cmpos=0,0.5,1 -j 3 \
+	    --out $(SIM_OUT)/model-params > doc/model/check_$$corner.txt 2>&1 || exit 1; \
 	  cp $(SIM_OUT)/model-params/spec/model/$${corner}_cmpos_0.5/drico_model.params model/params/$$corner.txt; \
+	  cat $(SIM_OUT)/model-params/spec/model/$${corner}_cmpos_*/crossings.txt > doc/model/crossings_$$corner.txt; \
 	done
 
 # The model over amplitude, common mode, supplies and temperature with the typical parameters

@@ -21,10 +21,10 @@ module drico #(
   real lsdrv_rise_ns, lsdrv_fall_ns;
   real overdrive_n_mv, overdrive_p_mv;
   real cm_n_on_v, headroom_p_v, handover_width_v;
-  real k_vddio_per_v, k_vdd_per_v, k_temp_per_k;
+  real share_vddio, vddio_knee_v, share_vdd, vdd_knee_v, k_temp_per_k;
   real input_min_mv, vddio_min_v, vdd_min_v;
 
-  bit [19:0] seen = 0;
+  bit [21:0] seen = 0;
 
   task automatic take(input string name, input real value);
     int index;
@@ -42,12 +42,14 @@ module drico #(
     else if (name == "cm_n_on_v") begin cm_n_on_v = value; index = 11; end
     else if (name == "headroom_p_v") begin headroom_p_v = value; index = 12; end
     else if (name == "handover_width_v") begin handover_width_v = value; index = 13; end
-    else if (name == "k_vddio_per_v") begin k_vddio_per_v = value; index = 14; end
-    else if (name == "k_vdd_per_v") begin k_vdd_per_v = value; index = 15; end
-    else if (name == "k_temp_per_k") begin k_temp_per_k = value; index = 16; end
-    else if (name == "input_min_mv") begin input_min_mv = value; index = 17; end
-    else if (name == "vddio_min_v") begin vddio_min_v = value; index = 18; end
-    else if (name == "vdd_min_v") begin vdd_min_v = value; index = 19; end
+    else if (name == "share_vddio") begin share_vddio = value; index = 14; end
+    else if (name == "vddio_knee_v") begin vddio_knee_v = value; index = 15; end
+    else if (name == "share_vdd") begin share_vdd = value; index = 16; end
+    else if (name == "vdd_knee_v") begin vdd_knee_v = value; index = 17; end
+    else if (name == "k_temp_per_k") begin k_temp_per_k = value; index = 18; end
+    else if (name == "input_min_mv") begin input_min_mv = value; index = 19; end
+    else if (name == "vddio_min_v") begin vddio_min_v = value; index = 20; end
+    else if (name == "vdd_min_v") begin vdd_min_v = value; index = 21; end
     else $fatal(1, "drico: unknown parameter %s", name);
     if (seen[index]) $fatal(1, "drico: parameter %s given twice", name);
     seen[index] = 1'b1;
@@ -87,6 +89,8 @@ module drico #(
     if (!(&seen)) $fatal(1, "drico: %s: parameters missing (mask %b)", path, seen);
     if (overdrive_n_mv <= 0 || overdrive_p_mv <= 0 || handover_width_v <= 0 || input_min_mv <= 0)
       $fatal(1, "drico: %s: overdrive, handover width and least input must be positive", path);
+    if (vddio_knee_v >= vddio_min_v || vdd_knee_v >= vdd_min_v)
+      $fatal(1, "drico: %s: supply knees must lie below the least supplies", path);
   end
 
   // DELAY
@@ -106,13 +110,22 @@ module drico #(
     return 1e-3 / (weight_n / overdrive_n_mv + weight_p / overdrive_p_mv);
   endfunction
 
+  // The share of a delay that is a slew at a current growing with the supply above its knee
+  // scales as 1/(supply - knee); the rest does not move with the supply. The core follows
+  // VDDIO and the level shifter VDD. At or below the knee CLK_OUT is unknown anyway, so the
+  // scale is held at 1 there rather than divided by zero.
+  function automatic real supply_scale(input real share, input real supply, input real fit, input real knee);
+    if (supply <= knee) return 1.0;
+    return 1.0 - share + share * (fit - knee) / (supply - knee);
+  endfunction
+
   function automatic real edge_delay_ns(input bit rising, input real slope_v_per_ns, input real cm);
     real core, lsdrv, thermal;
     thermal = 1.0 + k_temp_per_k * (TEMP - temp_fit);
     core = 0.5 * (stage_rise_ns + stage_fall_ns) + (rising ? merge_rise_ns : merge_fall_ns)
            + overdrive_v(cm, VDDIO) / slope_v_per_ns;
-    core = core * (1.0 + k_vddio_per_v * (VDDIO - vddio_fit)) * thermal;
-    lsdrv = (rising ? lsdrv_rise_ns : lsdrv_fall_ns) * (1.0 + k_vdd_per_v * (VDD - vdd_fit)) * thermal;
+    core = core * supply_scale(share_vddio, VDDIO, vddio_fit, vddio_knee_v) * thermal;
+    lsdrv = (rising ? lsdrv_rise_ns : lsdrv_fall_ns) * supply_scale(share_vdd, VDD, vdd_fit, vdd_knee_v) * thermal;
     return core + lsdrv;
   endfunction
 

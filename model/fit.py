@@ -24,6 +24,11 @@ AMPLITUDES_V = (0.06, 0.2)
 CM_FRACTIONS = (0.15, 0.35, 0.45, 0.55, 0.65, 0.85)
 SLOPE_POINT = (0.2, 0.35)        # amplitude and cmpos of the supply and temperature points
 HANDOVER_WIDTH_V = 0.08
+# Knees of the supply terms. With each share fitted at both ends of its range, these knees give
+# the least error in the middle over the block grid of doc/notes/model-fit.md, and any knee from
+# 1.7 to 1.9 V and 0.65 to 0.75 V does within 0.4% of the best.
+VDDIO_KNEE_V = 1.75
+VDD_KNEE_V = 0.70
 INPUT_MIN_MV = 50.0
 VDDIO_RANGE = (2.5, 3.6)
 VDD_RANGE = (1.08, 1.32)
@@ -47,9 +52,9 @@ def vcm_of(cm_fraction, vddio):
     return 0.3 + cm_fraction * (vddio - 0.6)
 
 
-def step_inside(value, span, low, high):
-    """A step of span away from value that stays inside [low, high]."""
-    return span if value + span <= high else -span
+def far_end(value, low, high):
+    """The end of [low, high] farther from value, the lower one where both are as far."""
+    return low if value - low >= high - value - 1e-9 else high
 
 
 # DECKS
@@ -83,16 +88,16 @@ def source_lines(suffix, vcm, amplitude):
 
 
 def block_points(vddio, vdd):
-    """The fit grid, then one point each with VDDIO and VDD moved."""
+    """The fit grid, then one point each with VDDIO and VDD at the far end of their ranges."""
     points = []
     for amplitude in AMPLITUDES_V:
         for fraction in CM_FRACTIONS:
             points.append({"amplitude": amplitude, "cm_fraction": fraction, "vddio": vddio, "vdd": vdd})
     amplitude, fraction = SLOPE_POINT
     points.append({"amplitude": amplitude, "cm_fraction": fraction, "vdd": vdd,
-                   "vddio": vddio + step_inside(vddio, 0.4, *VDDIO_RANGE)})
+                   "vddio": far_end(vddio, *VDDIO_RANGE)})
     points.append({"amplitude": amplitude, "cm_fraction": fraction, "vddio": vddio,
-                   "vdd": vdd + step_inside(vdd, 0.08, *VDD_RANGE)})
+                   "vdd": far_end(vdd, *VDD_RANGE)})
     return points
 
 
@@ -252,6 +257,10 @@ def run_points(folder, prefix, points, header, netlist, pdk_root, temp=None):
 # MODEL EQUATIONS
 # These are the equations of model/drico.sv, in seconds and volts.
 
+def supply_scale(share, supply, fit, knee):
+    return 1.0 - share + share * (fit - knee) / (supply - knee)
+
+
 def pair_weight(margin, width=HANDOVER_WIDTH_V):
     return 1.0 / (1.0 + numpy.exp(-numpy.asarray(margin) / width))
 
@@ -267,13 +276,13 @@ def core_delay_s(rising, slope, cm, vddio, temp, params):
     core = 1e-9 * (0.5 * (params["stage_rise_ns"] + params["stage_fall_ns"]) + merge)
     core = core + overdrive_v(cm, vddio, params) / slope
     thermal = 1.0 + params["k_temp_per_k"] * (temp - params["temp_fit"])
-    return core * (1.0 + params["k_vddio_per_v"] * (vddio - params["vddio_fit"])) * thermal
+    return core * supply_scale(params["share_vddio"], vddio, params["vddio_fit"], params["vddio_knee_v"]) * thermal
 
 
 def total_delay_s(rising, slope, cm, vddio, vdd, temp, params):
     lsdrv = 1e-9 * (params["lsdrv_rise_ns"] if rising else params["lsdrv_fall_ns"])
     thermal = 1.0 + params["k_temp_per_k"] * (temp - params["temp_fit"])
-    lsdrv = lsdrv * (1.0 + params["k_vdd_per_v"] * (vdd - params["vdd_fit"])) * thermal
+    lsdrv = lsdrv * supply_scale(params["share_vdd"], vdd, params["vdd_fit"], params["vdd_knee_v"]) * thermal
     return core_delay_s(rising, slope, cm, vddio, temp, params) + lsdrv
 
 
@@ -339,7 +348,8 @@ def fit_handover(samples, stage_mean_s):
 def fit_params(results, thermal_results, vddio, vdd, temp, temp_step):
     """Parameters from the grid, the VDDIO and VDD points and the temperature point."""
     grid, io_point, core_point = results[:-2], results[-2], results[-1]
-    params = {"vddio_fit": vddio, "vdd_fit": vdd, "temp_fit": temp, "handover_width_v": HANDOVER_WIDTH_V}
+    params = {"vddio_fit": vddio, "vdd_fit": vdd, "temp_fit": temp, "handover_width_v": HANDOVER_WIDTH_V,
+              "vddio_knee_v": VDDIO_KNEE_V, "vdd_knee_v": VDD_KNEE_V}
 
     def mean(values):
         return sum(values) / len(values)
@@ -360,9 +370,13 @@ def fit_params(results, thermal_results, vddio, vdd, temp, temp_step):
     stage_mean = 0.5e-9 * (params["stage_rise_ns"] + params["stage_fall_ns"])
     handover, rms = fit_handover(samples, stage_mean)
     params.update(handover)
-    params.update({"k_vddio_per_v": 0.0, "k_vdd_per_v": 0.0, "k_temp_per_k": 0.0})
+    params.update({"share_vddio": 0.0, "share_vdd": 0.0, "k_temp_per_k": 0.0})
 
-    # Supply terms: the measured delay against the model's at the moved supply, both edges
+    # Supply and temperature terms
+    # Each moved run is taken against the grid's run of the same point at the fit conditions,
+    # so that the fit's residual at that point does not enter the terms.
+    reference = next(r for r in grid if (r["amplitude"], r["cm_fraction"]) == SLOPE_POINT)
+
     def ratio(result, part):
         cm = vcm_of(result["cm_fraction"], result["vddio"])
         measured, modelled = 0.0, 0.0
@@ -375,13 +389,15 @@ def fit_params(results, thermal_results, vddio, vdd, temp, temp_step):
                 modelled += 1e-9 * params["lsdrv_rise_ns" if direction > 0 else "lsdrv_fall_ns"]
         return measured / modelled
 
-    params["k_vddio_per_v"] = (ratio(io_point, "core") - 1.0) / (io_point["vddio"] - vddio)
-    params["k_vdd_per_v"] = (ratio(core_point, "lsdrv") - 1.0) / (core_point["vdd"] - vdd)
+    def share(moved_result, part, moved, fit, knee):
+        change = ratio(moved_result, part) / ratio(reference, part)
+        return (1.0 - change) / (1.0 - (fit - knee) / (moved - knee))
 
-    # Temperature term: the same point at the moved temperature against the grid's run
-    reference = next(r for r in grid if (r["amplitude"], r["cm_fraction"]) == SLOPE_POINT)
-    hot = thermal_results[0]
-    measured = sum(hot["delays"][e]["total"] for e in (+1, -1))
+    params["share_vddio"] = share(io_point, "core", io_point["vddio"], vddio, VDDIO_KNEE_V)
+    params["share_vdd"] = share(core_point, "lsdrv", core_point["vdd"], vdd, VDD_KNEE_V)
+
+    far = thermal_results[0]
+    measured = sum(far["delays"][e]["total"] for e in (+1, -1))
     base = sum(reference["delays"][e]["total"] for e in (+1, -1))
     params["k_temp_per_k"] = (measured / base - 1.0) / temp_step
 
@@ -391,8 +407,8 @@ def fit_params(results, thermal_results, vddio, vdd, temp, temp_step):
 
 PARAM_ORDER = ("vddio_fit", "vdd_fit", "temp_fit", "stage_rise_ns", "stage_fall_ns", "merge_rise_ns",
                "merge_fall_ns", "lsdrv_rise_ns", "lsdrv_fall_ns", "overdrive_n_mv", "overdrive_p_mv",
-               "cm_n_on_v", "headroom_p_v", "handover_width_v", "k_vddio_per_v", "k_vdd_per_v",
-               "k_temp_per_k", "input_min_mv", "vddio_min_v", "vdd_min_v")
+               "cm_n_on_v", "headroom_p_v", "handover_width_v", "share_vddio", "vddio_knee_v", "share_vdd",
+               "vdd_knee_v", "k_temp_per_k", "input_min_mv", "vddio_min_v", "vdd_min_v")
 
 
 def write_params(path, params, note):
@@ -576,7 +592,7 @@ def main(argv=None):
 
     # BLOCK RUNS
     results = run_points(folder, "block", block_points(vddio, vdd), header, netlist, pdk_root)
-    temp_step = step_inside(temp, 30.0, *TEMP_RANGE)
+    temp_step = far_end(temp, *TEMP_RANGE) - temp
     amplitude, fraction = SLOPE_POINT
     thermal_point = {"amplitude": amplitude, "cm_fraction": fraction, "vddio": vddio, "vdd": vdd}
     thermal = run_points(folder, "thermal", [thermal_point], header, netlist, pdk_root, temp + temp_step)

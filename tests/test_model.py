@@ -116,6 +116,16 @@ def test_temperature_term(simulator, tmp_path):
     assert fall == pytest.approx(1.1 * FALL_NS, abs=TOLERANCE_NS)
 
 
+def test_supply_terms(simulator, tmp_path):
+    wave = tmp_path / "wave.txt"
+    crossings = trapezoid(wave, 0.1)
+    result, edges = run(simulator, tmp_path, HAND, wave, "+vddio=2.525", "+vdd=1.1")
+    assert result.returncode == 0, result.stdout + result.stderr
+    rise, fall = delays_after(read_edges(edges), crossings)[1]
+    assert rise == pytest.approx(0.4 * 1.5 + 0.2 * 1.125, abs=TOLERANCE_NS)
+    assert fall == pytest.approx(0.4 * 1.5 + 0.35 * 1.125, abs=TOLERANCE_NS)
+
+
 # HOLD AND UNKNOWN
 
 def test_input_below_least_holds(simulator, tmp_path):
@@ -159,7 +169,7 @@ def test_unknown_strap_drives_unknown(tmp_path):
 # BROKEN PARAMETER FILES
 
 @pytest.mark.parametrize("params", ["model_params_garbled.txt", "model_params_short.txt",
-                                    "model_params_twice.txt", "no_such_file.txt"])
+                                    "model_params_twice.txt", "model_params_knee.txt", "no_such_file.txt"])
 def test_bad_parameter_file_fails(simulator, tmp_path, params):
     wave = tmp_path / "wave.txt"
     trapezoid(wave, 0.1)

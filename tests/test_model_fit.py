@@ -18,7 +18,8 @@ KNOWN = {
     "lsdrv_rise_ns": 0.25, "lsdrv_fall_ns": 0.30,
     "overdrive_n_mv": 20.0, "overdrive_p_mv": 30.0,
     "cm_n_on_v": 0.9, "headroom_p_v": 1.0, "handover_width_v": fit.HANDOVER_WIDTH_V,
-    "k_vddio_per_v": -0.05, "k_vdd_per_v": -1.5, "k_temp_per_k": 0.002,
+    "share_vddio": 0.2, "vddio_knee_v": fit.VDDIO_KNEE_V, "share_vdd": 0.6, "vdd_knee_v": fit.VDD_KNEE_V,
+    "k_temp_per_k": 0.002,
     "input_min_mv": 50.0, "vddio_min_v": 2.5, "vdd_min_v": 1.08,
 }
 
@@ -126,8 +127,8 @@ def test_fit_recovers_known_parameters():
     points = fit.block_points(3.3, 1.2)
     results = [modelled_point(p["amplitude"], p["cm_fraction"], p["vddio"], p["vdd"], 27.0) for p in points]
     amplitude, fraction = fit.SLOPE_POINT
-    thermal = [modelled_point(amplitude, fraction, 3.3, 1.2, 57.0)]
-    params, figures = fit.fit_params(results, thermal, 3.3, 1.2, 27.0, 30.0)
+    thermal = [modelled_point(amplitude, fraction, 3.3, 1.2, 105.0)]
+    params, figures = fit.fit_params(results, thermal, 3.3, 1.2, 27.0, 78.0)
     assert figures["fit_rms_ps"] < 0.5
     for name in ("stage_rise_ns", "stage_fall_ns", "merge_rise_ns", "merge_fall_ns", "lsdrv_rise_ns",
                  "lsdrv_fall_ns"):
@@ -136,9 +137,42 @@ def test_fit_recovers_known_parameters():
         assert params[name] == pytest.approx(KNOWN[name], rel=0.05), name
     for name in ("cm_n_on_v", "headroom_p_v"):
         assert params[name] == pytest.approx(KNOWN[name], abs=0.026), name
-    assert params["k_vddio_per_v"] == pytest.approx(KNOWN["k_vddio_per_v"], abs=0.005)
-    assert params["k_vdd_per_v"] == pytest.approx(KNOWN["k_vdd_per_v"], rel=0.02)
+    assert params["share_vddio"] == pytest.approx(KNOWN["share_vddio"], abs=0.01)
+    assert params["share_vdd"] == pytest.approx(KNOWN["share_vdd"], rel=0.02)
     assert params["k_temp_per_k"] == pytest.approx(KNOWN["k_temp_per_k"], rel=0.05)
+
+
+def test_supply_terms_taken_against_the_same_point():
+    points = fit.block_points(3.3, 1.2)
+    results = [modelled_point(p["amplitude"], p["cm_fraction"], p["vddio"], p["vdd"], 27.0) for p in points]
+    amplitude, fraction = fit.SLOPE_POINT
+    thermal = [modelled_point(amplitude, fraction, 3.3, 1.2, 105.0)]
+    # The level shifter runs 10% slower at the supply point than the grid's mean, at every supply
+    # and temperature, which must move neither term
+    for result in results + thermal:
+        if (result["amplitude"], result["cm_fraction"]) == fit.SLOPE_POINT:
+            for d in result["delays"].values():
+                d["total"] += 0.1 * d["lsdrv"]
+                d["lsdrv"] *= 1.1
+    params, _ = fit.fit_params(results, thermal, 3.3, 1.2, 27.0, 78.0)
+    assert params["share_vdd"] == pytest.approx(KNOWN["share_vdd"], rel=0.02)
+    assert params["k_temp_per_k"] == pytest.approx(KNOWN["k_temp_per_k"], rel=0.05)
+
+
+def test_supply_points_at_the_far_ends():
+    moved = fit.block_points(2.5, 1.08)[-2:]
+    assert (moved[0]["vddio"], moved[0]["vdd"]) == (3.6, 1.08)
+    assert (moved[1]["vddio"], moved[1]["vdd"]) == (2.5, 1.32)
+    moved = fit.block_points(3.3, 1.2)[-2:]
+    assert (moved[0]["vddio"], moved[1]["vdd"]) == (2.5, 1.08)
+    assert fit.far_end(105.0, *fit.TEMP_RANGE) == -40.0
+    assert fit.far_end(27.0, *fit.TEMP_RANGE) == 105.0
+
+
+def test_supply_scale_known_answer():
+    assert fit.supply_scale(0.5, 2.525, 3.3, 1.75) == pytest.approx(1.5)
+    assert fit.supply_scale(0.5, 1.1, 1.2, 0.7) == pytest.approx(1.125)
+    assert fit.supply_scale(0.5, 3.3, 3.3, 1.75) == pytest.approx(1.0)
 
 
 def test_fit_needs_both_edges():
