@@ -147,3 +147,8 @@ The plan was read three times against the specification and the locked limits by
      - moderate
      - Settings of 10, 20 and 30 mV, the last within 18 to 45 mV (commit 7642045).
      - not yet covered on main: toggle_hysteresis with every setting, listed in signoff/pending
+   * - Model across the ranges
+     - ss, −40 °C, VDDIO 3.6 V, VDD 1.32 V. First-order supply terms left the model 17% early.
+     - serious
+     - Supply terms scale as 1/(V − knee), fitted at each range's far end.
+     - model_delay_crossings at every corner

@@ -25,8 +25,8 @@ CM_FRACTIONS = (0.15, 0.35, 0.45, 0.55, 0.65, 0.85)
 SLOPE_POINT = (0.2, 0.35)        # amplitude and cmpos of the supply and temperature points
 HANDOVER_WIDTH_V = 0.08
 # Knees of the supply terms. With each share fitted at both ends of its range, these knees give
-# the least error in the middle over the block grid of doc/notes/model-fit.md, and any knee from
-# 1.7 to 1.9 V and 0.65 to 0.75 V does within 0.4% of the best.
+# the least error in the middle over the block grid of doc/notes/model-supply-terms.md, and any
+# knee from 1.7 to 1.9 V and 0.65 to 0.75 V comes within 0.4% of the best.
 VDDIO_KNEE_V = 1.75
 VDD_KNEE_V = 0.70
 INPUT_MIN_MV = 50.0

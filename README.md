@@ -21,7 +21,7 @@ INN --+---| CM divider |   | gain pair, clamp  |     | matched    |     |  lv la
 
 The datasheet for integration, with pins, operating conditions, characteristics and plots, is doc/datasheet.md.
 
-The circuit's figures below come from the whole CI run of commit 407a69c in a fresh clone (`.ci/run`), which makes three runs, each named in the tables: `signoff run signoff/drico.toml` (the receiver with drico_core drawn and extracted, capacitance only, and drico_term, drico_lsdrv and the clock buffer as schematic), `signoff run signoff/drico_schematic.toml` (the schematic leaves) and `signoff run signoff/drico_core.toml` (the drawn core alone). The clock bench runs at 100 MHz with 100 mVppd at the pins unless noted. All three ended SIGNOFF PASS.
+The circuit's figures below come from the whole CI run of commit 407a69c in a fresh clone (`.ci/run`), which makes three runs, each named in the tables: `signoff run signoff/drico.toml` (the receiver with drico_core drawn and extracted, capacitance only, and drico_term, drico_lsdrv and the clock buffer as schematic), `signoff run signoff/drico_schematic.toml` (the schematic leaves) and `signoff run signoff/drico_core.toml` (the drawn core alone). The clock bench runs at 100 MHz with 100 mVppd at the pins unless noted. All three ended SIGNOFF PASS. The CI run of a4406a5, which changed the model alone, gave the same figures for every row and added model_delay_crossings.
 
 Rows of the specification and the project's own rows on the whole receiver, from `signoff run signoff/drico.toml` (extracted core):
 
@@ -38,6 +38,7 @@ Rows of the specification and the project's own rows on the whole receiver, from
 | startup, bad cycles from the third | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | met |
 | loop_margin | 60 deg | 67.5 deg | tt, cmpos 1 | met |
 | model_delay, model against the transistors | 10% | 0.31 to 2.84% | fs_cold, cmpos 1 | met, and inside the 5% goal (model bench, see Model below) |
+| model_delay_crossings, the same at each crossing of the temperature and supply ends that the corner's parameters serve (project) | 10% | 1.59 to 5.37% | ff_hot's parameters at −40 °C, VDDIO 2.5 V, VDD 1.32 V, cmpos 1 | met, from the CI run of a4406a5 (model bench, see Model below) |
 | jitter, estimate from .noise over the slope of A − B (stretch) | 1 ps | 1.29 to 1.64 ps | tt, cmpos 0 | missed, reported |
 | toggle_250, bad cycles (stretch) | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | met |
 | toggle_unterminated (project) | 0 | 0 | every corner, TERM_EN low, 200 mVppd at the pins | met |
@@ -92,7 +93,7 @@ Run the tests: the netlists and the drawn core from source, the measurement test
 make check
 ```
 
-CI runs `.ci/run`, which installs what the checks use, runs `make check` and prints signoff/pending. Six targets are recorded and not run in CI: `make sweep-cmpos` (clk and loop over 17 common modes at every corner, doc/sweeps/), `make crossings` (block benches at the crossings of the ranges that are not corners, figures in each block's design note), `make layout-plot` (doc/drico_core_layout.png), `make plots` (the datasheet's plots, which need matplotlib), `make model-params` (the model's parameters of each corner, model/params/) and `make model-sweep` (the model over amplitude, common mode, supplies and temperature, doc/model/ and doc/model_sweep.png).
+CI runs `.ci/run`, which installs what the checks use, runs `make check` and prints signoff/pending. Six targets are recorded and not run in CI: `make sweep-cmpos` (clk and loop over 17 common modes at every corner, doc/sweeps/), `make crossings` (block benches at the crossings of the ranges that are not corners, figures in each block's design note), `make layout-plot` (doc/drico_core_layout.png), `make plots` (the datasheet's plots, which need matplotlib), `make model-params` (the model's parameters of each corner, model/params/, and their check at the crossings of the ranges, doc/model/) and `make model-sweep` (the model over amplitude, common mode, supplies and temperature, doc/model/ and doc/model_sweep.png).
 
 | Configuration | Kind | What it judges |
 |---|---|---|
@@ -135,11 +136,11 @@ The specification asks for LU.b (every N+ area within 20 µm of a substrate tie)
 
 ## Model
 
-model/drico.sv is a real-number model of the receiver in SystemVerilog, module `drico`, for chip-level simulation. It maps the pins' amplitude and common mode, both supplies and the temperature to CLK_OUT edges with a few equations that follow the circuit: the mean of the stage's two edges, the time the input needs past its crossing to reach the stage's overdrive, which depends on which input pairs conduct, the combiner's and level shifter's delays, and first-order supply and temperature terms. It holds CLK_OUT below 50 mVppd at the pins and drives X with a supply below its range or a strap unknown. Its parameters for each corner are in model/params (`make model-params`), and the datasheet (doc/datasheet.md) gives its ports and limits.
+model/drico.sv is a real-number model of the receiver in SystemVerilog, module `drico`, for chip-level simulation. It maps the pins' amplitude and common mode, both supplies and the temperature to CLK_OUT edges with a few equations that follow the circuit: the mean of the stage's two edges, the time the input needs past its crossing to reach the stage's overdrive, which depends on which input pairs conduct, the combiner's and level shifter's delays, supply terms that scale part of each delay as 1/(V − knee), and a linear temperature term. It holds CLK_OUT below 50 mVppd at the pins and drives X with a supply below its range or a strap unknown. Its parameters for each corner are in model/params (`make model-params`), and the datasheet (doc/datasheet.md) gives its ports and limits and which file to take at each process and temperature.
 
-model/fit.py is the command bench `model`. At each corner it fits the parameters from runs of drico_core into drico_lsdrv at 60 and 200 mVppd and cmpos 0.15 to 0.85, with VDDIO, VDD and temperature moved once each. In signoff/drico.toml it then plays the whole receiver's pin waveform at 100 mVppd and cmpos 0, 0.5 and 1 into the model in Icarus (model/replay_tb.sv) and prints delay_error_pct for the model_delay row. In signoff/drico_schematic.toml it fits on the schematic leaves and prints range_delay_ns, the model's worst delay over the common-mode range, which catches the planted stage slip. doc/notes/model-fit.md holds the equations, the fit and its results.
+model/fit.py is the command bench `model`. At each corner it fits the parameters from runs of drico_core into drico_lsdrv at 60 and 200 mVppd and cmpos 0.15 to 0.85, with VDDIO, VDD and temperature each moved to the far end of its range. In signoff/drico.toml it then plays the whole receiver's pin waveform at 100 mVppd and cmpos 0, 0.5 and 1 into the model in Icarus (model/replay_tb.sv) and prints delay_error_pct for the model_delay row. The same run repeats the check with the supplies and temperature at each crossing of their ends that the corner's parameters serve, and prints the worst as crossing_error_pct for the model_delay_crossings row. In signoff/drico_schematic.toml it fits on the schematic leaves and prints range_delay_ns, the model's worst delay over the common-mode range, which catches the planted stage slip. doc/notes/model-fit.md holds the equations, the fit and its results.
 
-tests/test_model.py runs the model in Icarus and Verilator against hand-set parameters with a known delay, with the input rising or falling first, below the least input, at low supply, with an unknown strap and with missing, short, repeated or garbled parameter files. tests/test_model_fit.py checks the fit's measurements on waveforms with known crossings and the fit itself on data made by the model's own equations.
+tests/test_model.py runs the model in Icarus and Verilator against hand-set parameters with a known delay, with the input rising or falling first, below the least input, at low supply, with both supplies moved, with an unknown strap and with missing, short, repeated or garbled parameter files. tests/test_model_fit.py checks the fit's measurements on waveforms with known crossings, the fit itself on data made by the model's own equations, and the choice of crossings for each corner.
 
 ## Benches
 
@@ -154,13 +155,13 @@ Every bench is a plain ngspice deck in bench/ with one thread. bench/measure.py 
 | noise | .noise of A−B at the trip point, and three cycles of the clk source in the same deck | jitter_ps (rms noise of A−B over the slope of A−B at its crossings), input-referred noise and density at 100 MHz, DC gain, gain peak over DC |
 | core | drico_core alone, three cycles at VDDIO/2 | delay_ns to the Y/YB crossing |
 | stage, combiner, hysteresis, lsdrv, term | block budgets, two drico_stage instances driving the combiner | swing, delay, split, S and SB levels, Y swing beside A's settled level past the trip and the combiner current, Y crossings, hysteresis, termination, divider |
-| model | command bench (model/fit.py): block runs at the corner, the fit, then the model in Icarus against the whole receiver | delay_error_pct, range_delay_ns, fit_rms_ps |
+| model | command bench (model/fit.py): block runs at the corner, the fit, then the model in Icarus against the whole receiver | delay_error_pct, crossing_error_pct, range_delay_ns, fit_rms_ps |
 
 The clk bench takes two more parameters for the project's own rows: termination = 0 pulls TERM_EN low, and coupling = 1 couples the pins through 10 nF with ACC_EN high and 100 Ω across the pins outside the chip. The clk bench steps at 20 ps at most, which moves its figures by about 2 ps against 10 ps and 3 ps against 5 ps, and takes about a third of the time of 5 ps (doc/notes/bench-clk-step.md).
 
 ## Status
 
-The whole CI run of commit 407a69c, in a fresh clone with an empty HOME (`/usr/bin/time -v bash .ci/run`, 8 cores), took 28 min 26 s of wall time and 210 CPU-minutes (12,524 s user and 90 s system): inside the 30 minutes of the budget, but 10 CPU-minutes over its 200. The run before it, of ab75814, which differed only in the model fit's grid, took 26 min 45 s and 188 CPU-minutes, and failed model_delay at ss_cold (doc/notes/model-fit-handover-grid.md). The two grid points added to the fit cost the difference, because the model bench fits afresh for each of its 15 rows' points, three at each corner, from the same block runs. The clk runs, the mismatch samples among them, take most of the time, and every bench on the extracted core now takes about 1.2 times as long as before the lending block, which added 46 devices to the drawn core (164 against 118 in LVS). A fit shared by the three points of a corner would bring the run back under 200 CPU-minutes; it is not built yet and stands in signoff/pending. The same run of e00afd5, which changed only documents, pending reasons, the recorded model parameters and plots, ended SIGNOFF PASS for all three configurations and took 26 min 3 s and 191.5 CPU-minutes (11,409 s user and 83 s system); the spread between the two runs comes from the machine's load.
+The whole CI run of commit 407a69c, in a fresh clone with an empty HOME (`/usr/bin/time -v bash .ci/run`, 8 cores), took 28 min 26 s of wall time and 210 CPU-minutes (12,524 s user and 90 s system): inside the 30 minutes of the budget, but 10 CPU-minutes over its 200. The run before it, of ab75814, which differed only in the model fit's grid, took 26 min 45 s and 188 CPU-minutes, and failed model_delay at ss_cold (doc/notes/model-fit-handover-grid.md). The two grid points added to the fit cost the difference, because the model bench fits afresh for each of its 15 rows' points, three at each corner, from the same block runs. The clk runs, the mismatch samples among them, take most of the time, and every bench on the extracted core now takes about 1.2 times as long as before the lending block, which added 46 devices to the drawn core (164 against 118 in LVS). A fit shared by the three points of a corner would save about 13 CPU-minutes; it is not built yet and stands in signoff/pending. The same run of e00afd5, which changed only documents, pending reasons, the recorded model parameters and plots, ended SIGNOFF PASS for all three configurations and took 26 min 3 s and 191.5 CPU-minutes (11,409 s user and 83 s system); the spread between the two runs comes from the machine's load. The run of a4406a5 took 29 min 48 s and 219 CPU-minutes (13,059 s user and 102 s system), all three SIGNOFF PASS. Its model bench checks each corner's parameters at the crossings of the ranges, 84 more whole-receiver runs of about 4 s each, and its 15 model runs took 63 to 117 s each.
 
 Every part of the specification is built: the four blocks, the drawn core, the real-number model with its fit, and the three planted faults (strong_latch and stage_slip in signoff/drico_schematic.toml, core_missing_contact in signoff/drico_core.toml).
 

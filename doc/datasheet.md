@@ -74,6 +74,7 @@ Every figure below comes from the whole CI run of commit 407a69c in a clean clon
 | Delay at the handover (delay_handover) | at most 1.5 ns | 1.006 to 1.438 ns | ss_hot, cmpos 0.25 | extracted core | drico |
 | Loop phase margin at the handover (loop_margin_handover) | at least 60° | 67.5 to 70.6° | tt, cmpos 0.8 | extracted core | drico |
 | Model delay against the transistors (model_delay) | at most 10% | 0.31 to 2.84% | fs_cold, cmpos 1 | model against extracted core | drico, see Model |
+| Model delay at the crossings of the temperature and supply ends (model_delay_crossings) | at most 10% | 1.59 to 5.37% | ff_hot's parameters at −40 °C, VDDIO 2.5 V, VDD 1.32 V, cmpos 1 | model against extracted core | drico at a4406a5, see Model |
 | CLK_OUT 20 to 80% edge (clock_edge, stretch) | at most 150 ps | 47 to 99 ps | ss_hot | schematic | drico_schematic |
 | Core delay, pin crossing to Y/YB crossing (core_delay) | at most 1.5 ns | 0.703 / 0.967 / 0.708 ns at tt / ss_hot / ff_hot | ss_hot | extracted core | drico_core |
 
@@ -143,21 +144,29 @@ model/drico.sv holds module `drico`, a real-number model of the receiver for chi
 | TERM_EN, ACC_EN | input logic | Straps. Either unknown drives CLK_OUT unknown |
 | CLK_OUT | output logic | High while INP is above INN, after the modelled delay |
 
-The parameters of one corner are read from a file at time zero, given by the PARAMS parameter or by `+drico_params=FILE`. model/params holds the files of the five corners, fitted on the extracted core by `make model-params`. A missing, short or garbled file stops the simulation.
+The parameters of one corner are read from a file at time zero, given by the PARAMS parameter or by `+drico_params=FILE`. model/params holds the files of the five corners, fitted on the extracted core by `make model-params`. A missing, short or garbled file stops the simulation. Take the file of the same process whose fit temperature lies nearest:
 
-The delay of each edge is the mean of one stage's rising and falling delays, plus the combiner's and the level shifter's delays for that edge, plus the time that the input takes past its crossing to reach the overdrive that the stage needs. That overdrive depends on which input pairs conduct at the common mode. VDDIO, VDD and temperature enter as first-order terms about the fit point. Below 50 mVppd at the pins CLK_OUT holds, and with VDDIO below 2.5 V or VDD below 1.08 V it is unknown. The model reads the pins as piecewise linear between updates, so they must be updated every 10 ps or finer through each edge. It has no input loading, mismatch, offset or noise. The equations and the fit are in doc/notes/model-fit.md.
-
-The model_delay row compares the model with the whole receiver on the extracted core. At each corner the command bench fits the parameters from runs of drico_core into drico_lsdrv at 60 and 200 mVppd and cmpos 0.15 to 0.85, then plays the receiver's pin waveform at 100 mVppd and cmpos 0, 0.5 and 1 into the model in Icarus. From the same CI run of 407a69c:
-
-| Corner | Model against transistors, worse edge (model_delay) | Worst at |
+| Process | Temperature | Parameter file |
 |---|---|---|
-| tt | 0.31 to 2.10% | cmpos 0 |
-| ss_cold | 1.29 to 2.44% | cmpos 0 |
-| ss_hot | 0.77 to 0.94% | cmpos 0 |
-| ff_hot | 0.48 to 1.83% | cmpos 1 |
-| fs_cold | 1.54 to 2.84% | cmpos 1 |
+| tt | −40 to 105 °C | model/params/tt.txt |
+| ss | −40 to 32.5 °C | model/params/ss_cold.txt |
+| ss | 32.5 to 105 °C | model/params/ss_hot.txt |
+| ff | −40 to 105 °C | model/params/ff_hot.txt |
+| fs | −40 to 105 °C | model/params/fs_cold.txt |
 
-The limit is 10%, and the worst figure, 2.84% at fs_cold and cmpos 1, is within the 5% goal as well. The fit grid takes cmpos 0.15, 0.35, 0.45, 0.55, 0.65 and 0.85 (doc/notes/model-fit-handover-grid.md).
+The delay of each edge is the mean of one stage's rising and falling delays, plus the combiner's and the level shifter's delays for that edge, plus the time that the input takes past its crossing to reach the overdrive that the stage needs. That overdrive depends on which input pairs conduct at the common mode. The part of the core's delay that follows VDDIO, and the part of the level shifter's that follows VDD, scale as 1/(V − knee) with knees of 1.75 V and 0.70 V, and the temperature enters linearly. Each is fitted from a run at the far end of its range, so the terms hold over the whole supply and temperature ranges. Below 50 mVppd at the pins CLK_OUT holds, and with VDDIO below 2.5 V or VDD below 1.08 V it is unknown. The model reads the pins as piecewise linear between updates, so they must be updated every 10 ps or finer through each edge. It has no input loading, mismatch, offset or noise. The equations and the fit are in doc/notes/model-fit.md.
+
+The model_delay row compares the model with the whole receiver on the extracted core. At each corner the command bench fits the parameters from runs of drico_core into drico_lsdrv at 60 and 200 mVppd and cmpos 0.15 to 0.85, then plays the receiver's pin waveform at 100 mVppd and cmpos 0, 0.5 and 1 into the model in Icarus. The model_delay_crossings row repeats the comparison at each crossing of the temperature and supply ends that the corner's parameters serve by the table above, with the supplies and temperature moved and the parameters kept. From the CI run of a4406a5:
+
+| Corner | model_delay | model_delay_crossings | Worst crossing (temperature, VDDIO, VDD, cmpos) |
+|---|---|---|---|
+| tt | 0.31 to 2.10% | 2.45 to 2.95% | 105 °C, 2.5 V, 1.32 V, cmpos 1 |
+| ss_cold | 1.29 to 2.44% | 2.17 to 2.59% | −40 °C, 3.6 V, 1.32 V, cmpos 0 |
+| ss_hot | 0.77 to 0.94% | 1.59 to 3.58% | 105 °C, 3.6 V, 1.32 V, cmpos 0 |
+| ff_hot | 0.48 to 1.83% | 4.20 to 5.37% | −40 °C, 2.5 V, 1.32 V, cmpos 1 |
+| fs_cold | 1.54 to 2.84% | 2.49 to 3.45% | 105 °C, 2.5 V, 1.32 V, cmpos 0 |
+
+The limit is 10%. Every figure at the corners, and every crossing but ff at −40 °C, is within the 5% goal as well. ff at −40 °C reads up to 5.37% late, because the level shifter's delay falls further with VDD there than at 105 °C, where ff_hot's parameters are fitted. The delay of each crossing is in doc/model/crossings_CORNER.txt from `make model-params`, and the fit and the choice of the knees are in doc/notes/model-fit.md and doc/notes/model-supply-terms.md.
 
 ![Model delay against common mode, amplitude, supplies and temperature](model_sweep.png)
 
