@@ -35,7 +35,7 @@ Rows of the specification and the project's own rows on the whole receiver, from
 | offset sigma, 30 samples | 8 mV | 3.29 to 5.63 mV | tt, cmpos 0 | met |
 | current at 1.65 V common mode | 1.2 mA | 1.119 mA | tt, cmpos 0.5 | met |
 | current at the common-mode ends (stretch) | 1.2 mA | 1.147 and 1.184 mA | tt, cmpos 1 | met, reported |
-| startup, bad cycles from the third | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | met |
+| Bad cycles from the third, after a 1 µs ramp of both supplies with the input idle for 1 µs (startup) | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | met |
 | loop_margin | 60 deg | 67.5 deg | tt, cmpos 1 | met |
 | model_delay, model against the transistors | 10% | 0.31 to 2.84% | fs_cold, cmpos 1 | met, and inside the 5% goal (model bench, see Model below) |
 | model_delay_crossings, the same at each crossing of the temperature and supply ends that the corner's parameters serve (project) | 10% | 1.59 to 5.37% | ff_hot's parameters at −40 °C, VDDIO 2.5 V, VDD 1.32 V, cmpos 1 | met, from the CI run of a4406a5 (model bench, see Model below) |

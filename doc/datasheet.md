@@ -65,7 +65,7 @@ Every figure below comes from the whole CI run of commit 407a69c in a clean clon
 | Delay (delay) | at most 1.5 ns | 0.994 to 1.420 ns | ss_hot, cmpos 0.5 | extracted core | drico |
 | Supply current, VDDIO and VDD, 1.65 V common mode (current) | at most 1.2 mA | 1.119 mA | tt, cmpos 0.5 | extracted core | drico |
 | Supply current at the common-mode ends (current_range, stretch) | at most 1.2 mA | 1.147 and 1.184 mA | tt, cmpos 1 | extracted core | drico |
-| Bad cycles after a supply ramp, from the third (startup) | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | extracted core | drico |
+| Bad cycles from the third, after a 1 µs ramp of both supplies with the input idle for 1 µs (startup) | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | extracted core | drico |
 | Self-bias loop phase margin (loop_margin) | at least 60° | 67.5 to 70.8° | tt, cmpos 1 | extracted core | drico |
 | Bad cycles at 250 MHz (toggle_250, stretch) | 0 | 0 | every corner, cmpos 0, 0.5 and 1 | extracted core | drico |
 | Additive jitter, estimate from .noise (jitter, stretch) | at most 1 ps rms | 1.29 to 1.64 ps | tt, cmpos 0 | extracted core | drico |
@@ -77,6 +77,8 @@ Every figure below comes from the whole CI run of commit 407a69c in a clean clon
 | Model delay at the crossings of the temperature and supply ends (model_delay_crossings) | at most 10% | 1.59 to 5.37% | ff_hot's parameters at −40 °C, VDDIO 2.5 V, VDD 1.32 V, cmpos 1 | model against extracted core | drico at a4406a5, see Model |
 | CLK_OUT 20 to 80% edge (clock_edge, stretch) | at most 150 ps | 47 to 99 ps | ss_hot | schematic | drico_schematic |
 | Core delay, pin crossing to Y/YB crossing (core_delay) | at most 1.5 ns | 0.703 / 0.967 / 0.708 ns at tt / ss_hot / ff_hot | ss_hot | extracted core | drico_core |
+
+With the clock already running while the supplies ramp quickly, CLK_OUT is wrong for the first cycles after the ramp, until the self-bias references settle; the startup row does not cover that case.
 
 The handover rows sit where the NMOS input pair turns on (cmpos 0.25) and the PMOS pair turns off (cmpos 0.7). With the idle-tail lending block the delay is now highest inside the handover, 20 to 40 ps above the common-mode ends (doc/sweeps/README.md). The slowest corner is ss_hot. The drawn core adds about 0.18 ns there against the schematic, most of it on the mirror inputs and S and SB (doc/notes/layout-flow.md).
 
